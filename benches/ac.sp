@@ -1,0 +1,94 @@
+osabalna ac: gain at 915 MHz, each path's gain and phase, the C_C divider, output DC and load margin
+* Specification Part 2: gain = 20 log10(|v(OUTP) - v(OUTN)| / |v(RFIN)|) at 915 MHz, source 50 ohm
+* at 290 K through a 100 pF DC block, 0.5 pF pad, each output loaded by the mixer's switch pair,
+* IREF 50 uA from VDD, EN high, TRIM at c_nom.
+* Prints: gain_915_db; gain_cg_db and gain_cs_db (each output over RFIN), phase_deg, imbalance_db
+* (signed), k_div = |v(gcs)/v(rfin)| (R2), vout_p_dc, vout_n_dc, vgs_sfp, vgs_sfn (R5),
+* load_vov_mv (the smaller of the two outputs' margins over the load switches' threshold) and
+* load_vov_p_mv, load_vov_n_mv; tau_cg_ps and tau_cs_ps, each drain's time constant read from its
+* phase lag at 915 MHz (CG drain against RFIN, CS drain against the inverted CS gate), and their
+* difference tau_diff_ps (R9: equal time constants within 5 ps).
+* The load must be biased on (Part 2, "output load"): when either margin is under 100 mV the bench
+* prints no gain figure, so the gain row fails at that corner (second review, case 2).
+
+* --- Include
+.include spice/osabalna_core.spice
+.include spice/osabalna.spice
+.include benches/fixture.spice
+
+* --- Force
+VDD vdd 0 {vdd}
+VREFS vref 0 {vdd}
+IREF vref iref 50u
+VEN en 0 {vdd}
+VT0 trim0 0 {trim0_v}
+VT1 trim1 0 {trim1_v}
+VT2 trim2 0 {trim2_v}
+VT3 trim3 0 {trim3_v}
+VS s 0 dc 0 ac 1
+* RS at 290 K: ngspice 45 reads a resistor's instance temp as an offset from TNOM (27 C), so
+* temp=-10.15 puts it at 16.85 C (290 K); the noise bench measures and checks that.
+RS s a 50 temp=-10.15
+CDC a rfin 100p
+CPAD rfin 0 0.5p
+
+* --- DUT
+Xdut vdd 0 rfin outp outn iref en trim0 trim1 trim2 trim3 osabalna
+XLP outp mixer_load
+XLN outn mixer_load
+
+* --- Control
+.control
+op
+let vop = v(outp)
+let von = v(outn)
+let vovp = 1000*(vop - @m.xlp.xl1.msky130_fd_pr__nfet_01v8[vth])
+let vovn = 1000*(von - @m.xln.xl1.msky130_fd_pr__nfet_01v8[vth])
+let vgsp = v(xdut.xcore.xsfp.g) - vop
+let vgsn = v(xdut.xcore.xsfn.g) - von
+let vovmin = vovp
+if vovn < vovp
+  let vovmin = vovn
+end
+echo "vout_p_dc = $&vop"
+echo "vout_n_dc = $&von"
+echo "vgs_sfp = $&vgsp"
+echo "vgs_sfn = $&vgsn"
+echo "load_vov_p_mv = $&vovp"
+echo "load_vov_n_mv = $&vovn"
+echo "load_vov_mv = $&vovmin"
+set vovmin = "$&vovmin"
+ac lin 1 915e6 915e6
+let hp = v(outp)/v(rfin)
+let hn = v(outn)/v(rfin)
+let gd = mag(v(outp) - v(outn))/mag(v(rfin))
+let gcg = db(hp)
+let gcs = db(hn)
+let imb = gcg - gcs
+let ph = 180/pi*(ph(hp) - ph(hn))
+let phw = ph - 360*floor(ph/360)
+let kd = mag(v(xdut.gcs))/mag(v(rfin))
+let w915 = 2*pi*915e6
+let tcg = 1e12*tan(-ph(v(xdut.xcore.outcg)/v(rfin)))/w915
+let tcs = 1e12*tan(-ph(-v(xdut.xcore.outcs)/v(xdut.gcs)))/w915
+let tdf = tcg - tcs
+echo "gain_cg_db = $&gcg"
+echo "gain_cs_db = $&gcs"
+echo "imbalance_db = $&imb"
+echo "phase_deg = $&phw"
+echo "k_div = $&kd"
+echo "tau_cg_ps = $&tcg"
+echo "tau_cs_ps = $&tcs"
+echo "tau_diff_ps = $&tdf"
+if $vovmin < 100
+  echo "ERROR: an output sits less than 100 mV over the load switches' threshold: no gain figure"
+else
+  if gd > 0
+    let gain = db(gd)
+    echo "gain_915_db = $&gain"
+  else
+    echo "ERROR: the differential output is zero: no gain figure"
+  end
+end
+.endc
+.end

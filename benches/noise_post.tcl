@@ -1,0 +1,61 @@
+# noise_post.tcl: ranks the noise bench's contributors (run after benches/noise.sp by signoff).
+# Reads noise_terms.txt in $SIGNOFF_DIR (the deck's `print all` of the noise1 plot at 915 MHz) and
+# the deck's noise_factor line from run.log there, sums each device's generators, and prints each device's term in the noise factor, (its output noise over
+# the source resistor's)^2, the eight largest as contrib_<rank>_f with the device beside it, and
+# contrib_sum_f, the sum of all the terms (it must equal noise_factor - 1).
+# Exits non-zero when the log is missing or holds no contributor.
+
+set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [lindex $argv 0]}]
+if {$dir eq ""} { puts stderr "noise_post: no SIGNOFF_DIR and no folder given"; exit 2 }
+set log [file join $dir run.log]
+set terms_file [file join $dir noise_terms.txt]
+foreach f [list $log $terms_file] {
+    if {![file readable $f]} { puts stderr "noise_post: cannot read $f"; exit 2 }
+}
+set fh [open $log]; set text [read $fh]; close $fh
+set fh [open $terms_file]; append text \n [read $fh]; close $fh
+
+set rs ""; set total ""; set nfac ""
+array set dev {}
+foreach line [split $text \n] {
+    if {[regexp {^noise_factor = (\S+)$} [string trim $line] -> v]} { set nfac $v; continue }
+    if {![regexp {^(onoise\S*) = (\S+)$} [string trim $line] -> name val]} continue
+    if {![string is double -strict $val]} { puts stderr "noise_post: unparsed value in: $line"; exit 2 }
+    switch -glob -- $name {
+        onoise_spectrum { set total $val; continue }
+        onoise_rs       { set rs $val; continue }
+        onoise_rs_*     continue
+    }
+    # a device's total: onoise.m.<path>.m<model> (MOS) or onoise_r.<path>.r<model>|rbody|rhead;
+    # the per-generator lines carry one more suffix (.id, .1overf, _thermal, ...) and are skipped.
+    if {[regexp {_(thermal|1overf)$} $name]} continue
+    if {[regexp {^onoise\.m\.(.+)\.msky130_fd_pr__[a-z0-9_]+$} $name -> path]} {
+    } elseif {[regexp {^onoise_r\.(.+)\.(rsky130_fd_pr__[a-z0-9_]+|rbody|rhead)$} $name -> path]} {
+    } else continue
+    if {![info exists dev($path)]} { set dev($path) 0.0 }
+    set dev($path) [expr {$dev($path) + $val*$val}]
+}
+if {$rs eq "" || $total eq ""} { puts stderr "noise_post: no onoise_rs or onoise_spectrum in $terms_file"; exit 2 }
+if {[array size dev] == 0} { puts stderr "noise_post: no device contributions in $terms_file"; exit 2 }
+
+set terms {}
+set sum 0.0
+foreach {path p} [array get dev] {
+    set f [expr {$p/($rs*$rs)}]
+    lappend terms [list $path $f]
+    set sum [expr {$sum + $f}]
+}
+set terms [lsort -real -decreasing -index 1 $terms]
+set rank 0
+foreach t [lrange $terms 0 7] {
+    incr rank
+    puts [format "contributor %d: %s" $rank [lindex $t 0]]
+    puts [format "contrib_%d_f = %.4f" $rank [lindex $t 1]]
+}
+puts [format "contrib_sum_f = %.4f" $sum]
+# the terms must add up to the deck's own noise factor: a device missed here would hide a term
+if {$nfac eq "" || ![string is double -strict $nfac]} { puts stderr "noise_post: no noise_factor in $log"; exit 2 }
+if {abs($sum + 1.0 - $nfac) > 0.01*$nfac} {
+    puts stderr [format "noise_post: the terms add to %.4f but noise_factor - 1 is %.4f" $sum [expr {$nfac - 1}]]
+    exit 1
+}

@@ -1,0 +1,85 @@
+# osabalna: design notes
+
+One entry a failure met while designing: what was seen, the cause, the fix, and the run that
+showed the fix. "Design run" means a plain ngspice run of the project's bench deck at one corner
+on the kit's models (the same header signoff writes), with the core as it then stood; where the
+bias block was still the ideal-current stand-in, the entry says so. Figures of the current design
+are in the README, from the signoff run it names.
+
+## Core and benches
+
+### 1. The CG stage had no gain: its gate was not AC ground
+- Seen: ac bench, tt, first cut: CG path gain 0.0 dB (OUTP over RFIN), gain 12.1 dB.
+- Cause: vgcg came from the replica's diode alone (about 770 ohm); the CG gate followed its source
+  through Cgs and the stage worked as a follower.
+- Fix: vgcg carries a bypass capacitor in lna_bias (a common gate needs its gate at AC ground).
+- Run: the same design run with 20 pF on vgcg: CG path 10.8 dB, gain 16.3 dB.
+
+### 2. The source resistor's noise temperature was 317 K, not 290 K
+- Seen: with `RS s a 50 temp=16.85`, the noise figure read 3.45 dB at tt; the same circuit with the
+  source resistor at 290 K reads 3.66 dB. A lone 50 ohm resistor with `temp=16.85` gave an
+  input noise of 9.356e-10 V/rtHz, which is 4kT·50 at 317 K.
+- Cause: ngspice 45 reads a resistor's instance `temp` as an offset from TNOM (27 C): the
+  resistor sat at 16.85 + 27 C. With `.options tnom=50` the same line gave 313 K = -10.15 + 50 +
+  273.15 for `temp=-10.15`, which confirms the offset.
+- Fix: the benches write `RS s a 50 temp=-10.15` (290 K at the default TNOM), and the noise bench
+  computes the resistor's simulated temperature from its own share of the output noise and
+  withholds the noise figure when it is not 290 K within 0.05 K. The trim bench (AC only) is not
+  affected: a resistor's temperature does not change its AC response.
+- Run: design run, lone resistor, `temp=-10.15` at -40, 27 and 85 C: 8.9486e-10 V/rtHz =
+  4kT·50 at 290.0 K each time.
+
+### 3. The followers sat below the load's on-level at ss_cold (second review, case 2)
+- Seen: ac bench, ss_cold, lvt follower W = 80 um with its gate at VDD (1.62 V): outputs at
+  0.787 V, the load switches' threshold 0.79 V there, load_vov_mv = -4; the gain figure was
+  withheld, as the bench now does.
+- Cause: the load nfet_01v8 has a threshold of 0.79 V at ss, -40 C; the follower needs 0.83 V of
+  Vgs at 1.2 mA with its source 0.8 V above the body. An lvt follower with its body tied to its
+  source (deep n-well) reached 0.863 V, 73 mV over the threshold: still short.
+- Fix: native followers (nfet_03v3_nvt, threshold near 0 V), their gates biased at VDD - 0.4 V
+  (vgsf, from lna_bias) so that they keep 0.4 V of Vds at ff_hot. The ac bench prints the margin
+  of each output and withholds the gain figure under 100 mV; the project's row load_on judges
+  the margin at every corner.
+- Run: design run, ss_cold: outputs 1.10 V, load_vov_mv = 310.
+
+### 4. The noise figure missed 4.5 dB at ff_hot
+- Seen: noise bench, ff_hot, with the source at 290 K (note 2): 4.64 dB; the contributors were the
+  CS channel 0.56, R_CG 0.30, the two followers 0.33, their sinks 0.14, R_SRC 0.17, the CG's
+  residual 0.15 (terms of the noise factor).
+- Cause: at 85 C every device's noise is 1.23 times that of the 290 K source and gm is lower; the
+  followers and sinks took 0.47 against the plan's 0.12, because the gain ahead of them (about
+  5 at each drain) was set by the CS stage's headroom at 1.62 V.
+- Fix, in three steps: the sinks at L = 2 um (gm/Id about 2.5, from L = 0.5 um); the followers'
+  current from 1.2 to 1.6 mA each with four native devices (the current spent there bought more
+  than the same current in the CS stage); R_CG from 300 to 360 ohm and R_CS to 94 ohm, using the
+  CS stage's headroom at ss_cold to the cascode's 0.5 V of Vds.
+- Tried and dropped: (a) a tapped R_CG feeding the P follower from a fraction of the drain: the
+  upper resistor's noise is not divided down with the signal and its term grew to 0.31; (b) the CS
+  at W = 1000 um with C_C raised: RFIN capacitance 2.03 pF, S11 -9.5 dB, no gain in noise;
+  (c) C_F of 1.5 pF: 0.4 dB less gain and 0.1 dB more noise figure.
+- Run: design run (bias stand-in), ff_hot: 4.29 dB; tt 3.45 dB. The README's figures come from
+  the signoff run it names, with the transistor bias.
+
+### 5. vgcg reached 1.55 V at ss_cold (R6)
+- Seen: with the CG at W = 80 um, 1.5 mA and R_SRC = 400 ohm, vgcg was 1.36 V at tt and 1.55 V at
+  ss_cold (res high lifts RFIN to 0.69 V): the replica's feed leg would keep 70 mV.
+- Cause: RFIN's DC level plus the lvt's Vgs with 0.6 V of body bias.
+- Fix: the CG at W = 160 um and 1.25 mA (Vov about 0.08 V) with R_SRC = 350 ohm: RFIN at 0.44 V
+  and vgcg at 1.21 V at ss_cold. R_SRC is under R11's 400 ohm: its noise term is 0.14, not 0.125.
+- Run: design run, ss_cold: v(rfin) = 0.440 V, vgcg = 1.208 V.
+
+### 6. The trim steps were 0.75 dB and the range lopsided (R1)
+- Seen: codesweep bench, all corners, with n0 = 5, R_unit = 27.7 ohm, c_nom = 5: the step from
+  code 0 to 1 was 0.71 to 0.79 dB, the range +2.5 dB below c_nom and -1.6 dB above.
+- Cause: the CS current follows Rdeg (its gate is held by the replica), so the CS gain moves
+  about 1.65 times as much as Gm alone; with only 5 base units the first steps are large.
+- Fix: n0 = 8, R_unit = 33 ohm, c_nom = 4 (Rdeg at c_nom unchanged at 2.75 ohm).
+- Run: codesweep bench, tt (`signoff sim signoff/osabalna.toml codesweep --corner tt`): code 0
+  +1.28 dB, code 15 -1.61 dB about c_nom, largest step 0.42 dB.
+
+### 7. Capacitor sizes were written at 1 fF/um^2
+- Seen: the trim helper's run printed C_C at 12.2 pF for 78 x 78 um, not the 6 pF its comment
+  gave; C_F at 38.7 um square is 3 pF, not 1 pF.
+- Cause: cap_mim_m3_1 is about 2 fF/um^2 in this kit.
+- Fix: the comments give the simulated values; the sizes stay (k = 0.93 with 12 pF; C_F of 3 pF
+  against the native follower's gate, note 4).
