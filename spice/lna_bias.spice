@@ -53,7 +53,7 @@ XCBG vss vgcg vss vss sky130_fd_pr__nfet_01v8 W=300 L=2 nf=30
 
 * --- vbcs: CS replica, 1:80 (100 uA, 32 fingers), cascoded as the CS is (R4): 8.75 um under the
 * CS's W/80, 6.25 um of cascode (its W/80) on vcas, and 80 x Rdeg(c_nom) = 80/12 R_unit in the
-* source: one array unit (lna_degen) scaled to 0.15 of its width (resistor W = 2.25 um, r = 6.9/0.15
+* source: one array unit (lna_degen) scaled to 0.15 of its width (resistor W = 2.4 um, r = 6.47/0.15
 * ohm; switch W = 15 um with its gate at VDD as the array's), so the replica's drain sits where the
 * CS's does and I_CS/(80·I_rep) = 1.00 to 1.02 from 1.62 to 1.98 V at every corner. The gate is
 * the cascode's drain (cascoded diode); R_B (lna_cs) carries no current, and lna_pd shorts it at
@@ -62,7 +62,7 @@ XMP2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=32
 XMPC2 vbcs vbpc p2 vdd sky130_fd_pr__pfet_01v8_lvt W=140 L=0.35 nf=32
 XMCCR vbcs vcas dcr vss sky130_fd_pr__nfet_01v8 W=6.25 L=0.15 nf=1
 XMCSR dcr vbcs scr vss sky130_fd_pr__nfet_01v8 W=8.75 L=0.15 nf=1
-XRDR scr ndr sky130_fd_pr__res_generic_po W=2.25 L=5.75 r=46
+XRDR scr ndr sky130_fd_pr__res_generic_po W=2.4 L=6.29 r=43.1
 XSDR ndr vdd vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.15 nf=2
 
 * --- vcas: 100 uA (32 fingers) into a diode at the cascode's density (6.25 um, as the replica's

@@ -57,8 +57,11 @@ are in the README, from the signoff run it names.
   upper resistor's noise is not divided down with the signal and its term grew to 0.31; (b) the CS
   at W = 1000 um with C_C raised: RFIN capacitance 2.03 pF, S11 -9.5 dB, no gain in noise;
   (c) C_F of 1.5 pF: 0.4 dB less gain and 0.1 dB more noise figure.
-- Run: design run (bias stand-in), ff_hot: 4.29 dB; tt 3.45 dB. The README's figures come from
-  the signoff run it names, with the transistor bias.
+- Run: design run (bias stand-in), ff_hot: 4.29 dB; tt 3.45 dB. With the transistor bias and the
+  balance at c_nom restored (R_CS 89 ohm), the signoff run named in the README reads 4.41 dB at
+  ff_hot: its MOS bypass capacitors cost about 0.25 dB of gain against ideal grounds, and the
+  balanced CS path cancels the CG's noise less well than the CS-heavy balance before it (-0.47 dB
+  of imbalance read 4.31 dB). The margin to 4.5 dB is thin ahead of extraction.
 
 ### 5. vgcg reached 1.55 V at ss_cold (R6)
 - Seen: with the CG at W = 80 um, 1.5 mA and R_SRC = 400 ohm, vgcg was 1.36 V at tt and 1.55 V at
@@ -83,3 +86,91 @@ are in the README, from the signoff run it names.
 - Cause: cap_mim_m3_1 is about 2 fF/um^2 in this kit.
 - Fix: the comments give the simulated values; the sizes stay (k = 0.93 with 12 pF; C_F of 3 pF
   against the native follower's gate, note 4).
+
+### 8. The CG leaks 0.67 uA in power-down at ff_hot
+- Seen: pd bench, ff_hot: i_pd_ua = 0.679, of which 0.672 uA in the CG (lvt, W = 160 um,
+  L = 0.15 um, Vgs = 0); the bias legs carry 0.11 nA each.
+- Cause: lvt subthreshold leakage at 85 C, fast corner, 1.98 V across R_CG, the CG and R_SRC.
+- Tried: L = 0.18 um (and its replica): 0.031 uA, but the noise figure at ff_hot rose from 4.31 to
+  4.42 dB and the phase moved 2 degrees (the larger drain capacitance).
+- Kept: L = 0.15 um. The stretch row (1 uA) is met at 0.68 uA; the architecture's 0.5 uA budget is
+  not. A power-down switch that lifts the CG's source or cuts R_CG would remove it; not built.
+- Run: `signoff sim signoff/osabalna.toml pd --corner ff_hot`, both lengths.
+
+## Bias, power-down and wake-up
+
+### 9. MOS bypass capacitors wired drain to line
+- Seen: ac bench, tt: CG path gain 3.2 dB.
+- Cause: the gate and the drain of the MOS capacitors were swapped in the netlist: 0.1 pF on vgcg,
+  not 4.7 pF.
+- Fix: gate on the line; source, drain and body on VSS. A C-V check read 4.7 pF; CG path 12.8 dB.
+
+### 10. An all-lvt PMOS mirror left its reference in triode at ff_hot
+- Seen: biasdc bench, ff_hot: the reference's cascode and source device at -13 and -88 mV out of
+  saturation; leg currents +16 to +27 %.
+- Cause: a reference whose cascode drain is its own gate needs the source device's Vsg to exceed
+  its Vds plus the cascode's Vdsat; the lvt threshold is 0.27 V at ff_hot.
+- Fix: standard-Vt source devices under lvt cascodes, the cascode bias from its own leg.
+- Run: biasdc bench, ff_hot: leg currents within 2 %.
+
+### 11. Leg currents moved 6 to 10 % over the supply range
+- Cause: source devices at the edge of triode, L = 0.35 um cascodes, L = 2 um NMOS copies.
+- Fix: source devices at Vds about 0.17 V, NMOS copies at L = 4 um.
+- Run: biasdc bench, every corner: the legs move 1.0 to 3.8 % from 1.62 to 1.98 V. The CG itself
+  moves 5.5 to 9.5 % (its drain sits at VDD - I·R_CG, which a diode replica does not copy).
+
+### 12. A standard nfet fast-start switch was nearly off at ss_cold
+- Seen: wakeup bench, ss_cold: gcs lagged vbcs by 40 to 100 mV; t_wake 325 ns.
+- Cause: 1.62 V on its gate with its source at 0.88 V left about 0.1 V of overdrive.
+- Fix: an lvt pair, 100 um each half (210 ohm at ss_cold).
+- Run: wakeup bench, ss_cold: 83 ns.
+
+### 13. The fast-start's end dipped the output by 1.2 to 2.1 dB for one cycle
+- Seen: wakeup bench, tt: t_wake 143 ns, set by one cycle after the fast-start ended.
+- Cause: fast logic edges coupled 0.7 mV onto gcs and RFIN through the switches' overlap, against
+  3 mV of signal at RFIN at -40 dBm.
+- Fix: long, weak driver stages after the detector (the switch gates move over 10 to 30 ns).
+- Run: wakeup bench, tt: dip under 0.35 dB, t_wake 68 ns.
+
+### 14. Power-down logic leaked 0.2 uA
+- Seen: pd bench, ff_hot: 0.91 uA.
+- Cause: pfet_01v8 at L = 0.15 um leaks about 40 nA/um at ff_hot with Vgs = 0.
+- Fix: logic PMOS at L >= 0.5 um (about 0.1 nA each). Run: pd bench, ff_hot: 0.68 uA (note 8).
+
+### 15. A native follower on vcas moved the CS drain with its own Vgs
+- Seen: biasdc bench: the CS drain at 0.25 to 0.49 V over corners.
+- Fix: vcas from a diode at the cascode's density over a high_po resistor, 100 uA: 0.26 to 0.40 V.
+
+### 16. The interim bias stand-in oscillated in transient
+- Seen: p1db bench on the ideal-current stand-in: the transient's small-signal gain 3.5 to 4.6 dB
+  under the AC gain; vbcs swung 0.2 to 0.98 V within 4 ns with no input.
+- Cause: the stand-in's controlled-source loop had no capacitance at its node.
+- Fix: the stand-in is gone (transistor bias); the p1db bench now checks its transient gain
+  against an AC run within 0.1 dB and withholds its figure otherwise.
+- Run: p1db bench, ss_cold, transistor bias: the check passes.
+
+## Bench pitfalls (the benches, not the circuit)
+
+### 17. Settling of the P1dB transient was set by the CS gate, not the DC block
+- Seen: 40 ns of settling read the gain 0.2 dB low at -6 dBm.
+- Cause: the slowest node the signal moves is the CS gate through R_B (about 250 ns), not the
+  10 ns DC block.
+- Fix: 251 ns of settling; against 3 us runs the gain near P1dB reads at most 0.03 dB low.
+
+### 18. The pd bench read -0.35 uA
+- Cause: the supply's branch current rings from point to point under trapezoidal integration, and
+  a mean of resampled points was wrong.
+- Fix: means from the running integral over the simulator's own points (0.679 uA at ff_hot,
+  matching a direct average).
+
+### 19. ngspice control-language traps met
+- `>` and `<` inside `let` are output redirection: comparisons use `gt` and `lt`.
+- Vectors made by `let` vanish when the next analysis starts: values carried across analyses go
+  in `set` variables.
+- In pipe mode ngspice echoes each command after its prompt: the trim bench matches its end mark
+  only as a whole line.
+- Tcl's `string is double` takes NaN, Inf, hex and padded spaces: the tester-record parser uses
+  an explicit decimal pattern and a finiteness check.
+- Some kit expressions read `temper` when the deck is read: the trim bench runs the tester's
+  condition (1.8 V, 27 C) and the corner's in separate ngspice runs, and checks in each that the
+  condition took effect and that both runs drew the same mismatch.
