@@ -105,7 +105,7 @@ benches/    plain ngspice decks: ac, noise (+ noise_post.tcl), sparam, p1db, wak
 trim/       trim.tcl (the search), bench.tcl (its signoff command bench), tests/ (tcltest)
 signoff/    osabalna.toml, the locked osabalna.limits.toml, pending
 docs/       design-notes.md (each failure: cause, fix, run), review.md (review findings and their tests)
-tools/      simtable.tcl (the tables of make sim and make review)
+tools/      simtable.tcl (the tables of make sim and make review), results_table.tcl (the README's results table)
 .ci/run     installs, then make check
 ```
 
