@@ -3,7 +3,7 @@
 * and cancels in OUTP - OUTN when the CS path balances it.
 .subckt lna_cg vdd vss rfin vgcg outcg
 * 1.25 mA at gm/Id about 17 (W = 160 um keeps Vov near 0.08 V): gm + gmb about 21 mS, which with
-* R_SRC in parallel and R_CG seen through ro gives Rin near 50 ohm (45 to 55 over the corners).
+* R_SRC in parallel and R_CG seen through ro gives Rin near 50 ohm (46 to 58 over the corners).
 * lvt, the low Vov and the 0.44 V source keep vgcg near 1.2 V at ss_cold, under R6's 1.3 V.
 * 16 fingers of 10 um: gate resistance small against 50 ohm. Junctions from 0.29 um strips:
 * drain 8 strips, source 9 (RFIN carries the larger side: counted in S11).

@@ -7,8 +7,9 @@
 * figure is taken there.
 * R_unit about 33 ohm at tt (resistor 25.5 ohm, switch 7.6 ohm): Rdeg(c_nom) = 2.75 ohm,
 * gm·Rdeg about 0.25 at c_nom. The CS current follows Rdeg (its gate is held by the replica), so
-* the CS path moves by about 1.65 times the Gm change: codes 0 to 15 span about +1.4 to -1.4 dB
-* of imbalance about c_nom, in steps of at most 0.45 dB (largest at code 0; R1).
+* the CS path moves by about 1.65 times the Gm change: over the corners code 0 sits +1.2 to
+* +1.5 dB and code 15 -1.4 to -1.75 dB of imbalance from c_nom, in steps of at most 0.47 dB
+* (largest at code 0; R1; codesweep bench).
 .subckt lna_degen src vss en trim0 trim1 trim2 trim3
 * Unit resistor: W = 16 um so that 47 contacts a head make 2 x 152/47 = 6.5 ohm, under a fifth
 * of the unit (R10); body 19 ohm. Unit switch: W = 100 um in 10 fingers, 7.6 ohm at 1.8 V on its

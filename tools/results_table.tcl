@@ -18,7 +18,6 @@ foreach line [lrange $lines 1 end] {
     if {[llength $f] != 5} { puts stderr "results_table: unreadable line in values.csv: $line"; exit 1 }
     lassign $f row where value unit netlist
     if {$row ni $order} { lappend order $row }
-    set unitof($row) $unit
     if {[regexp {^tt sample \d+$} $where]} {
         lappend samples($row) $value
     } else {

@@ -13,7 +13,7 @@ the two outputs' amplitudes; a production tester finds it with the Tcl search in
 
 ```
             VDD ──────────┬──────────────────────────────┬──────────────────────────
-                        R_CG 360                       R_CS 94        vgsf (VDD - 0.4 V)
+                        R_CG 360                       R_CS 89        vgsf (VDD - 0.4 V)
                           │ outcg ── C_F ──┬─ SF_P ──► OUTP │ outcs ── C_F ──┬─ SF_N ──► OUTN
             vgcg ──┤ M_CG (lvt, 1.25 mA)  R_G      vcas ──┤ M_CC            R_G
                           │              native             │              native
@@ -71,8 +71,8 @@ docs/design-notes.md has each failure met and its fix; docs/review.md the review
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | 0 V |
-| rfin | RF in | single-ended 50 ohm input, DC at about 0.44 V: the antenna side brings its coupling capacitor |
-| outp | RF out | in phase with RFIN (CG path), DC about 1.1 to 1.6 V: biases the mixer's switch gates |
+| rfin | RF in | single-ended 50 ohm input, DC at 0.41 to 0.51 V over the corners (the run above): the antenna side brings its coupling capacitor |
+| outp | RF out | in phase with RFIN (CG path), DC 1.08 to 1.69 V over the corners (the run above): biases the mixer's switch gates |
 | outn | RF out | antiphase (CS path), same DC as outp |
 | iref | analog in | 50 uA reference current into an NMOS diode; may stay on in power-down |
 | en | 1.8 V CMOS | high: active; low: power-down |
