@@ -9,8 +9,11 @@ BENCHES := ac noise sparam p1db wakeup power pd trim codesweep rdeg biasdc
 REVIEW  := codesweep rdeg biasdc
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 SIMLOG  := build/sim
+CROSSCFG   := signoff/crossings.toml
+CROSSBENCH := ac noise sparam p1db wakeup pd biasdc trim
+CROSSINGS  := ss_low_cold ss_low_hot ff_high_cold ff_high_hot ff_hot_low_supply ss_cold_high_supply
 
-.PHONY: sim check test signoff review clean $(addprefix sim-,$(BENCHES))
+.PHONY: sim check test signoff review crossings clean $(addprefix sim-,$(BENCHES)) $(addprefix crossing-,$(CROSSBENCH))
 
 sim: $(addprefix sim-,$(BENCHES))
 	@tclsh tools/simtable.tcl $(addprefix $(SIMLOG)/,$(addsuffix .log,$(BENCHES)))
@@ -31,6 +34,19 @@ review:
 	done; done; \
 	tclsh tools/simtable.tcl $(foreach b,$(REVIEW),$(foreach c,$(CORNERS),$(SIMLOG)/review/$(b).$(c).log)) || rc=1; \
 	exit $$rc
+
+# crossings of the ranges, once, outside CI; one bench's corners run one after another
+crossings: $(addprefix crossing-,$(CROSSBENCH))
+	@tclsh tools/simtable.tcl $(foreach b,$(CROSSBENCH),$(foreach c,$(CROSSINGS),$(SIMLOG)/crossings/$(b).$(c).log))
+
+$(addprefix crossing-,$(CROSSBENCH)): crossing-%:
+	@mkdir -p $(SIMLOG)/crossings
+	@rc=0; for c in $(CROSSINGS); do \
+	  echo "crossing: $* at $$c"; \
+	  signoff sim $(CROSSCFG) $* --corner $$c --samples 0 > $(SIMLOG)/crossings/$*.$$c.log 2>&1 || rc=1; \
+	  d=build/signoff/crossings.sim.$*/spec/$*/$$c; \
+	  if [ -f $$d/run.log ]; then cp $$d/run.log $(SIMLOG)/crossings/$*.$$c.run.log; else cp $$d/command.log $(SIMLOG)/crossings/$*.$$c.run.log || rc=1; fi; \
+	done; exit $$rc
 
 test:
 	tclsh trim/tests/all.tcl

@@ -66,15 +66,15 @@ XRDR scr ndr sky130_fd_pr__res_generic_po W=2.4 L=6.29 r=43.1
 XSDR ndr vdd vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.15 nf=2
 
 * --- vcas: 100 uA (32 fingers) into a diode at the cascode's density (6.25 um, as the replica's
-* cascode: 16 uA/um) over 3.45 kohm of high_po: vcas = Vgs(cascode) + 0.34 V, so the CS drain
-* sits at 0.26 to 0.40 V over corners and supply (the diode cancels the cascode's Vgs; the
-* resistor's spread is what is left). The current is for wake-up: the 4.7 pF charge in 60 ns and
+* cascode: 16 uA/um) over 3 kohm of high_po: vcas = Vgs(cascode) + 0.3 V splits the stack's
+* headroom between the CS and its cascode, each about 170 mV out of triode at ss_hot (a lower
+* vcas cost 0.8 dB of S11 and 0.15 dB of NF with the CS near triode; design notes). The current is for wake-up: the 4.7 pF charge in 60 ns and
 * settle with 4.7 pF x 4.3 kohm = 20 ns. A native follower (37 uA in all) charged it faster but
 * moved the CS drain 0.25 to 0.49 V with its own Vgs over corners (design notes).
 XMP3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=32
 XMPC3 vcas vbpc p3 vdd sky130_fd_pr__pfet_01v8_lvt W=140 L=0.35 nf=32
 XMCV vcas vcas sv vss sky130_fd_pr__nfet_01v8 W=6.25 L=0.15 nf=1
-XRCV sv vss vss sky130_fd_pr__res_high_po W=2 L=20
+XRCV sv vss vss sky130_fd_pr__res_high_po W=2 L=17.5
 * Bypass: the cascode's Cgd couples the CS drain swing onto vcas; 4.7 pF keeps the CS-path loss
 * near 0.15 dB against an ideal ground (0.6 dB at 1 pF).
 XCBC vss vcas vss vss sky130_fd_pr__nfet_01v8 W=300 L=2 nf=30
