@@ -12,13 +12,14 @@ XRB vbcs gcs vss sky130_fd_pr__res_high_po_0p69 W=0.69 L=41.1
 * M_CS: 8 mA at gm/Id about 11, gm about 90 mS
 * its channel noise is the largest term of the noise factor
 * W = 1000 um cost k and S11 more than it gave in noise
-XMCS dcs gcs src vss sky130_fd_pr__nfet_01v8 W=700 L=0.15 nf=70
-+ ad=101.5 as=104.4 pd=20.3 ps=39.72
+* 200 fingers of 3.5 um contacted at both ends: gate under 1 ohm
+XMCS dcs gcs src vss sky130_fd_pr__nfet_01v8 W=700 L=0.15 nf=200
++ ad=117.53 as=115.5 pd=781.16 ps=766.0
 
 * M_CC: cascode, Miller factor near 2 keeps C_in under 1 pF
 * narrower than M_CS: a small drain junction on outcs
-XMCC outcs vcas dcs vss sky130_fd_pr__nfet_01v8 W=500 L=0.15 nf=50
-+ ad=72.5 as=75.4 pd=14.5 ps=33.92
+XMCC outcs vcas dcs vss sky130_fd_pr__nfet_01v8 W=500 L=0.15 nf=125
++ ad=83.08 as=83.08 pd=545.54 ps=545.54
 
 * R_CS: 102 ohm balances the CG path at c_nom
 * 0.82 V at 8 mA leaves the cascode 165 mV out of triode at ss_hot

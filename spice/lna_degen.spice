@@ -16,53 +16,53 @@
 * gate (a quarter of the unit: its spread over corners is part of the pre-trim spread).
 * base: 8 units on EN
 XR_en_0 src n_en_0 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_en_0 n_en_0 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_en_0 n_en_0 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_en_1 src n_en_1 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_en_1 n_en_1 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_en_1 n_en_1 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_en_2 src n_en_2 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_en_2 n_en_2 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_en_2 n_en_2 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_en_3 src n_en_3 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_en_3 n_en_3 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_en_3 n_en_3 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_en_4 src n_en_4 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_en_4 n_en_4 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_en_4 n_en_4 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_en_5 src n_en_5 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_en_5 n_en_5 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_en_5 n_en_5 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_en_6 src n_en_6 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_en_6 n_en_6 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_en_6 n_en_6 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_en_7 src n_en_7 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_en_7 n_en_7 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_en_7 n_en_7 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 * bit 0: 1 unit on TRIM0
 XR_trim0_0 src n_trim0_0 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_trim0_0 n_trim0_0 trim0 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_trim0_0 n_trim0_0 trim0 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 * bit 1: 2 units on TRIM1
 XR_trim1_0 src n_trim1_0 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_trim1_0 n_trim1_0 trim1 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_trim1_0 n_trim1_0 trim1 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_trim1_1 src n_trim1_1 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_trim1_1 n_trim1_1 trim1 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_trim1_1 n_trim1_1 trim1 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 * bit 2: 4 units on TRIM2
 XR_trim2_0 src n_trim2_0 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_trim2_0 n_trim2_0 trim2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_trim2_0 n_trim2_0 trim2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_trim2_1 src n_trim2_1 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_trim2_1 n_trim2_1 trim2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_trim2_1 n_trim2_1 trim2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_trim2_2 src n_trim2_2 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_trim2_2 n_trim2_2 trim2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_trim2_2 n_trim2_2 trim2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_trim2_3 src n_trim2_3 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_trim2_3 n_trim2_3 trim2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_trim2_3 n_trim2_3 trim2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 * bit 3: 8 units on TRIM3
 XR_trim3_0 src n_trim3_0 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_trim3_0 n_trim3_0 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_trim3_0 n_trim3_0 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_trim3_1 src n_trim3_1 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_trim3_1 n_trim3_1 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_trim3_1 n_trim3_1 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_trim3_2 src n_trim3_2 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_trim3_2 n_trim3_2 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_trim3_2 n_trim3_2 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_trim3_3 src n_trim3_3 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_trim3_3 n_trim3_3 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_trim3_3 n_trim3_3 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_trim3_4 src n_trim3_4 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_trim3_4 n_trim3_4 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_trim3_4 n_trim3_4 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_trim3_5 src n_trim3_5 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_trim3_5 n_trim3_5 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_trim3_5 n_trim3_5 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_trim3_6 src n_trim3_6 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_trim3_6 n_trim3_6 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_trim3_6 n_trim3_6 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_trim3_7 src n_trim3_7 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
-XS_trim3_7 n_trim3_7 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=22.3
+XS_trim3_7 n_trim3_7 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 .ends lna_degen

@@ -1,0 +1,242 @@
+# Source follower cell
+
+# Draws the AC-coupled follower of one output (C_F, R_G, four native followers, the sink) as
+# cell $cell in the current Magic session and prints its figures. Coordinates are in microns,
+# origin at the lower-left corner of the cell; every port is met2 on the cell's edge.
+proc follower_draw {cell} {
+    set saveunits [units]
+    set savesnap [snap]
+    units internal
+    snap internal
+
+    # Paint helpers
+    set rect {{layer x0 y0 x1 y1} {
+        box values [expr {round($x0 * 200)}] [expr {round($y0 * 200)}] \
+            [expr {round($x1 * 200)}] [expr {round($y1 * 200)}]
+        paint $layer
+    }}
+    set pin {{name layer x0 y0 x1 y1} {
+        box values [expr {round($x0 * 200)}] [expr {round($y0 * 200)}] \
+            [expr {round($x1 * 200)}] [expr {round($y1 * 200)}]
+        label $name center $layer
+        port make
+    }}
+    set place {{x0 y0} {
+        box values [expr {round($x0 * 200)}] [expr {round($y0 * 200)}] \
+            [expr {round($x0 * 200)}] [expr {round($y0 * 200)}]
+    }}
+
+    # New cell
+    if {[lsearch [cellname list allcells] $cell] >= 0} {
+        error "follower_draw: cell $cell exists already"
+    }
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+    select clear
+
+    # Cell height, set by C_F
+    set height 30.0
+
+    # Followers, rings overlapped
+    # The shared ring strip is 0.39 um wide (pitch 7.76, not 7.66): the native implant stops
+    # 0.185 um short of any ring, and its spacing rule wants 0.7 um between the pieces.
+    # Generator geometry: strips at -3.16 + 0.79 k, gate pads at +-(5.16 .. 5.39).
+    set follower_w 10
+    set follower_l 0.5
+    set follower_nf 8
+    set follower_x0 0.6
+    set follower_pitch 7.76
+    set yf [expr {$height - 0.5 - 5.965}]
+    for {set i 0} {$i < 4} {incr i} {
+        set xc [expr {$follower_x0 + 3.83 + $follower_pitch * $i}]
+        lappend follower_xc $xc
+        apply $place [expr {$xc - 3.83}] [expr {$yf - 5.965}]
+        magic::gencell sky130::sky130_fd_pr__nfet_03v3_nvt XMSF[expr {$i + 1}] \
+            w $follower_w l $follower_l nf $follower_nf topc 1 botc 1 full_metal 1 guard 1
+    }
+    set follower_x1 [expr {$follower_x0 + 4 * $follower_pitch}]
+    set band_x1 [expr {$follower_x1 + 0.06}]
+    set bar_x0 [expr {$follower_x1 - 0.39}]
+    set bar_x1 [expr {$follower_x1 + 0.21}]
+
+    # Follower drains to vdd, sources to out
+    foreach xc $follower_xc {
+        for {set k 0} {$k <= $follower_nf} {incr k} {
+            set xs [expr {$xc - 3.16 + 0.79 * $k}]
+            apply $rect metal1 [expr {$xs - 0.16}] [expr {$yf - 5.0}] [expr {$xs + 0.16}] [expr {$yf + 5.0}]
+            if {$k % 2} {
+                apply $rect via1 [expr {$xs - 0.16}] [expr {$yf + 0.3}] [expr {$xs + 0.16}] [expr {$yf + 4.8}]
+            } else {
+                apply $rect via1 [expr {$xs - 0.16}] [expr {$yf - 4.8}] [expr {$xs + 0.16}] [expr {$yf - 0.3}]
+            }
+        }
+    }
+    apply $rect metal2 0.45 [expr {$yf + 0.15}] $band_x1 $height
+    apply $rect metal2 0.0 [expr {$yf - 4.9}] $band_x1 [expr {$yf - 0.15}]
+
+    # Follower gate bars, joined at the right end
+    set gate_left [expr {[lindex $follower_xc 0] - 2.995}]
+    apply $rect metal1 $gate_left [expr {$yf + 5.16}] $bar_x1 [expr {$yf + 5.75}]
+    apply $rect metal1 $gate_left [expr {$yf - 5.75}] $bar_x1 [expr {$yf - 5.16}]
+    apply $rect metal1 $bar_x0 [expr {$yf - 5.75}] $bar_x1 [expr {$yf + 5.75}]
+
+    # Sink
+    # Generator geometry: strips at -9.16 + 2.29 k, gate pads at +-(4.16 .. 4.39).
+    set sink_w 8
+    set sink_l 2
+    set sink_nf 8
+    set xs0 [expr {4.2 + 9.73}]
+    set ys0 [expr {1.2 + 4.785}]
+    apply $place 4.2 1.2
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 XMSK \
+        w $sink_w l $sink_l nf $sink_nf topc 1 botc 1 full_metal 1 guard 1
+    for {set k 0} {$k <= $sink_nf} {incr k} {
+        set xs [expr {$xs0 - 9.16 + 2.29 * $k}]
+        apply $rect metal1 [expr {$xs - 0.15}] [expr {$ys0 - 4.0}] [expr {$xs + 0.15}] [expr {$ys0 + 4.0}]
+        if {$k % 2} {
+            apply $rect via1 [expr {$xs - 0.15}] [expr {$ys0 + 0.3}] [expr {$xs + 0.15}] [expr {$ys0 + 3.7}]
+        } else {
+            apply $rect via1 [expr {$xs - 0.15}] [expr {$ys0 - 3.7}] [expr {$xs + 0.15}] [expr {$ys0 - 0.3}]
+        }
+    }
+
+    # Sink drain band and out strip to the bottom edge
+    apply $rect metal2 0.0 [expr {$ys0 + 0.15}] 23.3 [expr {$ys0 + 4.7}]
+    apply $rect metal2 0.0 0.0 4.1 [expr {$yf - 0.15}]
+
+    # Sink source band: vss along the bottom edge
+    apply $rect metal2 4.4 0.0 23.3 [expr {$ys0 - 0.15}]
+
+    # Sink gate bars, joined at the right end, down to vbsf
+    set sink_gate_left [expr {$xs0 - 8.995}]
+    apply $rect metal1 $sink_gate_left [expr {$ys0 + 4.16}] 23.95 [expr {$ys0 + 4.6}]
+    apply $rect metal1 $sink_gate_left [expr {$ys0 - 4.39}] 23.95 [expr {$ys0 - 4.16}]
+    apply $rect metal1 23.4 [expr {$ys0 - 4.39}] 23.95 [expr {$ys0 + 4.6}]
+    apply $rect via1 23.6 [expr {$ys0 - 3.0}] 23.9 [expr {$ys0 - 2.5}]
+    apply $rect metal2 23.6 0.0 24.8 [expr {$ys0 - 2.4}]
+
+    # Substrate ties: sink ring to the vss band
+    apply $rect locali 5.9 [expr {$ys0 - 4.87}] 21.1 [expr {$ys0 - 4.6}]
+    apply $rect viali 6.0 [expr {$ys0 - 4.82}] 21.0 [expr {$ys0 - 4.65}]
+    apply $rect metal1 5.9 [expr {$ys0 - 4.88}] 21.1 [expr {$ys0 - 4.59}]
+    apply $rect via1 6.0 [expr {$ys0 - 4.88}] 21.0 [expr {$ys0 - 4.59}]
+
+    # R_G and C_F places
+    set xr [expr {$follower_x1 + 4.86}]
+    set yr 18.7
+    set cap_y0 0.3
+    set cap_x0 [expr {$xr + 4.1}]
+    set cap_x1 [expr {$cap_x0 + 29.96}]
+    set width [expr {$cap_x1 + 29.46}]
+
+    # R_G in five series segments
+    # Generator geometry: segments at -2.34 + 1.17 i, end pads at +-(8.195 .. 10.3).
+    set res_w 0.69
+    set res_l 16.5
+    set res_n 5
+    apply $place [expr {$xr - 3.25}] [expr {$yr - 10.895}]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 XRG \
+        w $res_w l $res_l nx $res_n guard 1 full_metal 1
+    set pad_top0 [expr {$yr + 8.195}]
+    set pad_top1 [expr {$yr + 10.3}]
+    set pad_bot0 [expr {$yr - 10.3}]
+    set pad_bot1 [expr {$yr - 8.195}]
+    for {set i 0} {$i < $res_n - 1} {incr i} {
+        set xa [expr {$xr - 2.34 + 1.17 * $i - 0.295}]
+        set xb [expr {$xr - 2.34 + 1.17 * ($i + 1) + 0.295}]
+        if {$i % 2} {
+            apply $rect metal1 $xa $pad_top0 $xb $pad_top1
+        } else {
+            apply $rect metal1 $xa $pad_bot0 $xb $pad_bot1
+        }
+    }
+
+    # R_G end to vgsf
+    set xv [expr {$xr + 2.34}]
+    apply $rect via1 [expr {$xv - 0.24}] [expr {$pad_bot0 + 0.2}] [expr {$xv + 0.24}] [expr {$pad_bot1 - 0.2}]
+    apply $rect metal2 [expr {$xv - 0.6}] 0.0 [expr {$xv + 0.6}] [expr {$pad_bot1 - 0.1}]
+
+    # Gate node: follower bars to R_G, then met2 to C_F's bottom plate
+    set xg [expr {$xr - 2.34}]
+    apply $rect metal1 $bar_x1 [expr {$yf + 5.16}] [expr {$xg + 0.295}] $pad_top1
+    apply $rect via1 [expr {$xg - 0.24}] [expr {$pad_top0 + 0.3}] [expr {$xg + 0.24}] [expr {$pad_top1 - 0.1}]
+    apply $rect metal2 [expr {$xg - 0.3}] [expr {$pad_top0 + 0.2}] [expr {$cap_x0 + 1.4}] [expr {$pad_top1 - 0.1}]
+
+    # Ring ties: follower ring to the sink ring, R_G ring to the follower ring
+    apply $rect locali 13.0 [expr {$ys0 + 4.7}] 13.6 [expr {$yf - 5.93}]
+    apply $rect locali [expr {$follower_x1 - 0.15}] 20.0 [expr {$xr - 3.2}] 20.5
+
+    # C_F: two 27.3 um MIM units, the left one mirrored so its plate contact strip faces R_G
+    set cap_w 27.3
+    set cap_l 27.3
+    foreach {name x0 flip} [list XCF1 $cap_x0 1 XCF2 $cap_x1 0] {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $cap_w l $cap_l nx 1 ny 1
+        select cell $name
+        if {$flip} {sideways}
+        select cell $name
+        set bb [box values]
+        move e [expr {round($x0 * 200) - [lindex $bb 0]}]
+        move n [expr {round($cap_y0 * 200) - [lindex $bb 1]}]
+        select cell $name
+        select clear
+    }
+    set cap_top [expr {$cap_y0 + 27.7}]
+
+    # Bottom plates joined in met3, top plates in met4
+    apply $rect metal3 [expr {$cap_x0 + 29.0}] $cap_y0 [expr {$cap_x1 + 0.14}] $cap_top
+    apply $rect metal4 [expr {$cap_x0 + 28.6}] 10.0 [expr {$cap_x1 + 0.54}] 20.0
+
+    # Gate node up to the bottom plate strip
+    apply $rect metal2 [expr {$cap_x0 + 0.4}] 15.0 [expr {$cap_x0 + 1.4}] [expr {$pad_top1 - 0.1}]
+    apply $rect via2 [expr {$cap_x0 + 0.5}] 15.2 [expr {$cap_x0 + 1.3}] [expr {$cap_top - 0.4}]
+
+    # Top plate to in: met4 stub, met3 island, met2 port on the right edge
+    # The island keeps 1.2 um from the bottom plate and 1.34 um from the capacitor layer.
+    set xi [expr {$cap_x1 + 25.74}]
+    apply $rect metal4 $xi [expr {$cap_top - 1.0}] [expr {$xi + 0.65}] 29.95
+    apply $rect metal3 $xi [expr {$cap_top + 1.25}] [expr {$xi + 1.6}] 29.95
+    apply $rect via3 [expr {$xi + 0.05}] [expr {$cap_top + 1.3}] [expr {$xi + 0.6}] 29.9
+    apply $rect via2 [expr {$xi + 1.0}] [expr {$cap_top + 1.3}] [expr {$xi + 1.55}] 29.9
+    apply $rect metal2 [expr {$xi + 0.95}] $cap_top $width $height
+
+    # Ports and the gate label
+    apply $pin vdd metal2 0.45 [expr {$height - 1.0}] $band_x1 $height
+    apply $pin in metal2 [expr {$width - 1.0}] $cap_top $width $height
+    apply $pin out metal2 0.0 0.0 4.1 1.0
+    apply $pin vss metal2 4.4 0.0 23.3 1.0
+    apply $pin vbsf metal2 23.6 0.0 24.8 1.0
+    apply $pin vgsf metal2 [expr {$xv - 0.6}] 0.0 [expr {$xv + 0.6}] 1.0
+    box values [expr {round(($xg + 1.0) * 200)}] [expr {round(($pad_top0 + 0.4) * 200)}] \
+        [expr {round(($xg + 2.0) * 200)}] [expr {round(($pad_top1 - 0.2) * 200)}]
+    label g center metal2
+
+    property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]"
+
+    # Gate resistance of the followers
+    # Each finger has one poly contact at each end: the distributed poly gives R_sq W / (12 L),
+    # each end adds its contact and the poly from contact to gate edge (0.19 um of 0.5 um poly).
+    set rsq 48.2
+    set rcon 152.0
+    set r_head [expr {$rsq * 0.19 / $follower_l}]
+    set r_finger [expr {$rsq * $follower_w / (12.0 * $follower_l) + ($rcon + $r_head) / 2.0}]
+    set r_gate [expr {$r_finger / (4 * $follower_nf)}]
+
+    # Figures
+    set in_wire [expr {(29.95 - ($cap_top - 1.0)) + ($width - $xi - 0.95)}]
+    puts "follower_width_um = [format %.2f $width]"
+    puts "follower_height_um = [format %.2f $height]"
+    puts "follower_area_um2 = [format %.1f [expr {$width * $height}]]"
+    puts "gate_resistance_follower_ohm = [format %.2f $r_gate]"
+    puts "follower_total_w_um = [expr {4 * $follower_w * $follower_nf}]"
+    puts "sink_total_w_um = [expr {$sink_w * $sink_nf}]"
+    puts "rg_length_um = [expr {$res_l * $res_n}]"
+    puts "cf_units = 2"
+    puts "in_wire_um = [format %.2f $in_wire]"
+
+    select clear
+    box values 0 0 0 0
+    snap $savesnap
+    units {*}$saveunits
+}
