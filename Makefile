@@ -1,10 +1,15 @@
-# osabalna: the two commands of the README.
-#   make sim    each bench at the typical corner (signoff sim ... --corner tt), one table
-#   make check  the trim tests and the whole sign-off (what CI runs); prints signoff/pending
-#   make review the design-review benches (codesweep, rdeg, biasdc) at every corner, one table
-# Every ngspice run is single-threaded ([spice] init); benches run side by side (make -j).
+# osabalna build
+#   make layout     the core's GDS, its extraction and the annotated netlist
+#   make sim        each bench at the typical corner, one table
+#   make check      layout, tests, both sign-off configurations (what CI runs)
+#   make review     the design-review benches at every corner, one table
+#   make crossings  every bench at the crossings of the ranges, once, outside CI
 
 CONFIG  := signoff/osabalna.toml
+CORE    := signoff/osabalna_core.toml
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS     := build/layout/osabalna_core.gds
+NETLIST := build/extracted/osabalna_core.annotated.spice
 BENCHES := ac noise sparam p1db wakeup power pd trim codesweep rdeg biasdc
 REVIEW  := codesweep rdeg biasdc
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
@@ -13,23 +18,40 @@ CROSSCFG   := signoff/crossings.toml
 CROSSBENCH := ac noise sparam p1db wakeup pd biasdc trim
 CROSSINGS  := ss_low_cold ss_low_hot ff_high_cold ff_high_hot ff_hot_low_supply ss_cold_high_supply
 
-.PHONY: sim check test signoff review crossings clean $(addprefix sim-,$(BENCHES)) $(addprefix crossing-,$(CROSSBENCH))
+.PHONY: layout sim check test signoff review crossings clean $(addprefix sim-,$(BENCHES)) $(addprefix crossing-,$(CROSSBENCH))
+
+# layout, extraction, annotation
+layout: $(NETLIST)
+
+$(GDS): layout/osabalna_core.tcl layout/cs_stage.tcl layout/cg_stage.tcl layout/follower.tcl
+	@mkdir -p build/layout
+	@echo "layout: drawing the core"
+	@$(MAGIC) layout/osabalna_core.tcl > build/layout/osabalna_core.log 2>&1 || { cat build/layout/osabalna_core.log; exit 1; }
+	@grep -q "^wrote build/layout/osabalna_core.gds" build/layout/osabalna_core.log || { cat build/layout/osabalna_core.log; echo "layout: no GDS written"; exit 1; }
+	@grep -E "^(core_|gate_resistance_.*_total|rfin_strap|gcs_strap|src_strap|head|gate |strap )" build/layout/osabalna_core.log
+
+$(NETLIST): $(GDS) layout/annotate.tcl $(CORE) spice/osabalna_core.spice spice/lna_cg.spice spice/lna_cs.spice spice/lna_degen.spice spice/lna_sf.spice
+	@echo "layout: extracting the core"
+	@signoff extract -D annotated= $(CORE) osabalna_core
+	@tclsh layout/annotate.tcl build/extracted/osabalna_core.spice build/layout/osabalna_core.log $@
 
 sim: $(addprefix sim-,$(BENCHES))
 	@tclsh tools/simtable.tcl $(addprefix $(SIMLOG)/,$(addsuffix .log,$(BENCHES)))
 
-$(addprefix sim-,$(BENCHES)): sim-%:
+$(addprefix sim-,$(BENCHES)): sim-%: $(NETLIST)
 	@mkdir -p $(SIMLOG)
 	@signoff sim $(CONFIG) $* --corner tt --samples 0 > $(SIMLOG)/$*.log 2>&1; rc=$$?; \
 	  if [ $$rc -ne 0 ]; then cat $(SIMLOG)/$*.log; echo "bench $* failed (exit $$rc)"; exit $$rc; fi; \
 	  d=build/signoff/osabalna.sim.$*/spec/$*/tt; \
 	  if [ -f $$d/run.log ]; then cp $$d/run.log $(SIMLOG)/$*.run.log; else cp $$d/command.log $(SIMLOG)/$*.run.log; fi
 
-# signoff sim writes one folder a bench, so the corners of one bench run one after another.
-review:
+# one folder a bench, so one bench's corners run in turn; biasdc probes the core's
+# own devices, which only the schematic has
+review: $(NETLIST)
 	@mkdir -p $(SIMLOG)/review
 	@rc=0; for b in $(REVIEW); do for c in $(CORNERS); do \
-	  signoff sim $(CONFIG) $$b --corner $$c --samples 0 > $(SIMLOG)/review/$$b.$$c.log 2>&1 || rc=1; \
+	  view=""; [ $$b = biasdc ] && view=--schematic; \
+	  signoff sim $(CONFIG) $$b --corner $$c --samples 0 $$view > $(SIMLOG)/review/$$b.$$c.log 2>&1 || rc=1; \
 	  cp build/signoff/osabalna.sim.$$b/spec/$$b/$$c/run.log $(SIMLOG)/review/$$b.$$c.run.log || rc=1; \
 	done; done; \
 	tclsh tools/simtable.tcl $(foreach b,$(REVIEW),$(foreach c,$(CORNERS),$(SIMLOG)/review/$(b).$(c).log)) || rc=1; \
@@ -50,14 +72,18 @@ $(addprefix crossing-,$(CROSSBENCH)): crossing-%:
 
 test:
 	tclsh trim/tests/all.tcl
+	tclsh layout/tests/annotate.test
 
-signoff:
+signoff: $(NETLIST)
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
-# Both parts always run; the target fails when either failed. The pending list is printed last.
-check:
+# every part runs; the target fails when one failed; the pending list comes last
+check: $(NETLIST)
 	@rc=0; \
 	tclsh trim/tests/all.tcl || rc=1; \
+	tclsh layout/tests/annotate.test || rc=1; \
+	signoff run $(CORE) || rc=1; \
 	signoff run $(CONFIG) || rc=1; \
 	echo "--- signoff/pending (open items, each with its reason)"; \
 	cat signoff/pending || rc=1; \

@@ -3,7 +3,7 @@ osabalna ac: gain at 915 MHz, each path's gain and phase, the C_C divider, outpu
 * at 290 K through a 100 pF DC block, 0.5 pF pad, each output loaded by the mixer's switch pair,
 * IREF 50 uA from VDD, EN high, TRIM at c_nom.
 * Prints: gain_915_db; gain_cg_db and gain_cs_db (each output over RFIN), phase_deg, imbalance_db
-* (signed), k_div = |v(gcs)/v(rfin)| (R2), vout_p_dc, vout_n_dc, vgs_sfp, vgs_sfn (R5),
+* (signed), k_div = |v(gcs)/v(rfin)| (R2), vout_p_dc, vout_n_dc (R5),
 * load_vov_mv (the smaller of the two outputs' margins over the load switches' threshold) and
 * load_vov_p_mv, load_vov_n_mv; tau_cg_ps and tau_cs_ps, each drain's time constant read from its
 * phase lag at 915 MHz (CG drain against RFIN, CS drain against the inverted CS gate), and their
@@ -12,7 +12,6 @@ osabalna ac: gain at 915 MHz, each path's gain and phase, the C_C divider, outpu
 * prints no gain figure, so the gain row fails at that corner (second review, case 2).
 
 * --- Include
-.include spice/osabalna_core.spice
 .include spice/osabalna.spice
 .include benches/fixture.spice
 
@@ -44,16 +43,12 @@ let vop = v(outp)
 let von = v(outn)
 let vovp = 1000*(vop - @m.xlp.xl1.msky130_fd_pr__nfet_01v8[vth])
 let vovn = 1000*(von - @m.xln.xl1.msky130_fd_pr__nfet_01v8[vth])
-let vgsp = v(xdut.xcore.xsfp.g) - vop
-let vgsn = v(xdut.xcore.xsfn.g) - von
 let vovmin = vovp
 if vovn < vovp
   let vovmin = vovn
 end
 echo "vout_p_dc = $&vop"
 echo "vout_n_dc = $&von"
-echo "vgs_sfp = $&vgsp"
-echo "vgs_sfn = $&vgsn"
 echo "load_vov_p_mv = $&vovp"
 echo "load_vov_n_mv = $&vovn"
 echo "load_vov_mv = $&vovmin"

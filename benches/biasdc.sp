@@ -1,11 +1,11 @@
 osabalna biasdc: DC check of the bias distribution at 1.62 V and 1.98 V (design review R4, R6, R7)
 * No row of the specification reads this bench: it prints the figures of the design review's
-* findings R4 and R6 (docs/review.md). Fixture as the ac bench: source 50 ohm through the 100 pF DC
+* findings R4 and R6 (doc/design_review.rst). Fixture as the ac bench: source 50 ohm through the 100 pF DC
 * block, 0.5 pF pad, each output loaded by the mixer's switch pair, IREF 50 uA from its own supply
 * at VDD, EN high, TRIM at c_nom. Operating points at VDD = 1.62 V and at 1.98 V (the reference
 * supply follows), at the corner's process, temperature and resistor corner.
 * Prints, for each supply (suffix _lo at 1.62 V, _hi at 1.98 V):
-*   cs_ratio = I(M_CS) / (80·I(CS replica)) (R4: 1 +- 5 %), i_cs_ma, i_cg_ma and
+*   cs_ratio = I(M_CS) / (40·I(CS replica)) (R4: 1 +- 5 %), i_cs_ma, i_cg_ma and
 *   cg_ratio = I(M_CG) / (8·I(CG replica));
 *   vgcg_v (R6: at most 1.3 V at ss_cold), vcs_drain_v (the CS drain under its cascode),
 *   vgsf_drop_v = VDD - vgsf, vbsf_v;
@@ -19,7 +19,6 @@ osabalna biasdc: DC check of the bias distribution at 1.62 V and 1.98 V (design 
 * between 0.2 V and VDD - 0.2 V): on a failure the bench prints an ERROR and no figures.
 
 * --- Include
-.include spice/osabalna_core.spice
 .include spice/osabalna.spice
 .include benches/fixture.spice
 
@@ -66,14 +65,14 @@ foreach vs 1.62 1.98
   let i_cg = @m.xdut.xcore.xcg.xmcg.msky130_fd_pr__nfet_01v8_lvt[id]
   let i_bias = i_ref + i_vbpc + i_vgsf + i_cgrep + i_csrep + i_vcas + i_vbsf
   let okop = (abs(i_ref/50u - 1) lt 0.3) and (abs(i_vbpc/25u - 1) lt 0.3) and (abs(i_vgsf/50u - 1) lt 0.3)
-  let okop = okop and (abs(i_cgrep/156.25u - 1) lt 0.3) and (abs(i_csrep/100u - 1) lt 0.3)
+  let okop = okop and (abs(i_cgrep/156.25u - 1) lt 0.3) and (abs(i_csrep/200u - 1) lt 0.3)
   let okop = okop and (abs(i_vcas/100u - 1) lt 0.3) and (abs(i_vbsf/50u - 1) lt 0.3)
   let okop = okop and (v(xdut.vbp) gt 0.2) and (v(xdut.vbp) lt $vs - 0.2) and (v(xdut.vbpc) gt 0.2) and (v(xdut.vbpc) lt $vs - 0.2)
   if okop = 0
     echo "ERROR: the operating point at VDD = $vs V is out of range (a leg off its current or a PMOS gate at a rail): no figures"
     quit
   end
-  let cs_ratio = i_cs/(80*i_csrep)
+  let cs_ratio = i_cs/(40*i_csrep)
   let cg_ratio = i_cg/(8*i_cgrep)
   let i_cs_ma = 1e3*i_cs
   let i_cg_ma = 1e3*i_cg

@@ -13,7 +13,6 @@ osabalna codesweep: imbalance and phase at 915 MHz at each of the 16 trim codes
 * the imbalance falls at every step, else 0).
 
 * --- Include
-.include spice/osabalna_core.spice
 .include spice/osabalna.spice
 .include benches/fixture.spice
 

@@ -9,7 +9,6 @@ osabalna noise: noise figure at 915 MHz and its largest contributors
 * are checked against it).
 
 * --- Include
-.include spice/osabalna_core.spice
 .include spice/osabalna.spice
 .include benches/fixture.spice
 

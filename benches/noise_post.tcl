@@ -15,6 +15,41 @@ foreach f [list $log $terms_file] {
 set fh [open $log]; set text [read $fh]; close $fh
 set fh [open $terms_file]; append text \n [read $fh]; close $fh
 
+# an extracted core lists each finger as its own device: group them by model and
+# gate net (resistors by model and width), from the run's own cells.spice
+array set group {}
+set cells [file join $dir cells.spice]
+if {[file readable $cells]} {
+    set fh [open $cells]; set netlist [read $fh]; close $fh
+    set inside ""
+    foreach line [split $netlist \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} { set inside [string tolower [lindex $words 1]]; continue }
+        if {$first eq ".ends"} { set inside ""; continue }
+        if {$inside ne "osabalna_core" || ![regexp {^x[0-9]+$} $first]} continue
+        set nodes {}
+        foreach w [lrange $words 1 end] {
+            if {[string first = $w] >= 0} break
+            lappend nodes [string tolower $w]
+        }
+        set model [string map {sky130_fd_pr__ ""} [lindex $nodes end]]
+        if {[llength $nodes] == 5} {
+            set group($first) "xcore: $model on [lindex $nodes 1]"
+        } elseif {[regexp -nocase {(?:^| )w=(\S+)} $line -> w]} {
+            set group($first) "xcore: $model w=$w"
+        } else {
+            set group($first) "xcore: $model"
+        }
+    }
+}
+proc group_of {path} {
+    if {[regexp {^xdut\.xcore\.(x[0-9]+)(\..*)?$} $path -> device] && [info exists ::group($device)]} {
+        return $::group($device)
+    }
+    return $path
+}
+
 set rs ""; set total ""; set nfac ""
 array set dev {}
 foreach line [split $text \n] {
@@ -31,7 +66,9 @@ foreach line [split $text \n] {
     if {[regexp {_(thermal|1overf)$} $name]} continue
     if {[regexp {^onoise\.m\.(.+)\.msky130_fd_pr__[a-z0-9_]+$} $name -> path]} {
     } elseif {[regexp {^onoise_r\.(.+)\.(rsky130_fd_pr__[a-z0-9_]+|rbody|rhead)$} $name -> path]} {
+    } elseif {[regexp {^onoise_r\.(.+)$} $name -> path]} {
     } else continue
+    set path [group_of $path]
     if {![info exists dev($path)]} { set dev($path) 0.0 }
     set dev($path) [expr {$dev($path) + $val*$val}]
 }

@@ -25,7 +25,6 @@ osabalna p1db: input 1 dB compression point at 915 MHz
 * step<k>_gain_db; ip1db_dbm.
 
 * --- Include
-.include spice/osabalna_core.spice
 .include spice/osabalna.spice
 .include benches/fixture.spice
 

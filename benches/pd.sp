@@ -8,14 +8,13 @@ osabalna pd: supply current in power-down, and each bias leg's current there (de
 * 20 mV, the PMOS mirror gates within 20 mV of VDD, ena under 20 mV) and the current must be
 * settled (the two halves of the window within 2 % or 2 nA): else an ERROR and no figure.
 * Leg probes (R7): the product cells hold no sources, so each leg's probe is the drain current of
-* its own series device as ngspice saves it: the EN switch of each leg on the IREF diode's gate, the
-* source device of each PMOS leg, and, for where the rest goes, the core's CG, CS and the followers'
-* devices. Each is the mean over the same window, in nA.
+* its own series device as ngspice saves it: the EN switch of each leg on the IREF diode's gate and
+* the source device of each PMOS leg. Each is the mean over the same window, in nA. The core's own
+* devices are not probed: its extraction renumbers them.
 * Prints: i_pd_ua; i_ref_ua (the reference supply's own current, not counted); i_leg_<name>_na for
-* the legs above; i_core_cg_na, i_core_cs_na, i_core_sfp_na, i_core_sfn_na.
+* the legs above.
 
 * --- Include
-.include spice/osabalna_core.spice
 .include spice/osabalna.spice
 .include benches/fixture.spice
 
@@ -47,8 +46,6 @@ save vdd#branch vrefs#branch v(xdut.vgcg) v(xdut.vbcs) v(xdut.vcas) v(xdut.vbsf)
 save @m.xdut.xbias.xsn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsn2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsn3.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xbias.xmp0.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp5.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xcg.xmcg.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcs.xmcc.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xcore.xsfp.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xsfn.xmsk.msky130_fd_pr__nfet_01v8[id]
 tran 10n 6.2u 0 10n
 * window tf + 5 us to tf + 6 us. A source's branch current rings from one time point to the next
 * under trapezoidal integration, so means are taken from the running integral over the simulator's
@@ -111,18 +108,5 @@ echo "i_leg_vbsf_na = $&u"
 let sv = integ(@m.xdut.xbias.xmp5.msky130_fd_pr__pfet_01v8[id])
 let u = 1e9*(sv[i1] - sv[i0])/dt
 echo "i_leg_timer_na = $&u"
-* where the rest goes: the core's CG, CS (its cascode) and the followers' sinks
-let sv = integ(@m.xdut.xcore.xcg.xmcg.msky130_fd_pr__nfet_01v8_lvt[id])
-let u = 1e9*(sv[i1] - sv[i0])/dt
-echo "i_core_cg_na = $&u"
-let sv = integ(@m.xdut.xcore.xcs.xmcc.msky130_fd_pr__nfet_01v8[id])
-let u = 1e9*(sv[i1] - sv[i0])/dt
-echo "i_core_cs_na = $&u"
-let sv = integ(@m.xdut.xcore.xsfp.xmsk.msky130_fd_pr__nfet_01v8[id])
-let u = 1e9*(sv[i1] - sv[i0])/dt
-echo "i_core_sfp_na = $&u"
-let sv = integ(@m.xdut.xcore.xsfn.xmsk.msky130_fd_pr__nfet_01v8[id])
-let u = 1e9*(sv[i1] - sv[i0])/dt
-echo "i_core_sfn_na = $&u"
 .endc
 .end

@@ -15,7 +15,6 @@ osabalna power: active power, reference current included
 * vgsf legs; lna_pd draws only leakage), and i_core_ma = i_vdd_ma - i_bias_ua.
 
 * --- Include
-.include spice/osabalna_core.spice
 .include spice/osabalna.spice
 .include benches/fixture.spice
 

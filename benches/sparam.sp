@@ -6,7 +6,6 @@ osabalna sparam: input reflection from 400 MHz to 1 GHz
 * R parallel C at 915 MHz, pad included) for the RFIN capacitance budget (R3).
 
 * --- Include
-.include spice/osabalna_core.spice
 .include spice/osabalna.spice
 .include benches/fixture.spice
 

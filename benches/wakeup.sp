@@ -25,7 +25,6 @@ osabalna wakeup: wake-up time from the EN edge until the gain stays within 1 dB 
 * final value); fs_end_ns, the first cycle whose mean of that gate is back under VDD/2.
 
 * --- Include
-.include spice/osabalna_core.spice
 .include spice/osabalna.spice
 .include benches/fixture.spice
 

@@ -6,6 +6,8 @@
 # resistance. This adds, from what the layout script printed of its own drawing,
 #     head w=W contacts=N    r = 2 x 152 ohm / N on every res_generic_po of width W
 #     gate NET ohm=R         R in series between NET and the gates of every MOS on NET
+#     strap NET gate=G ohm=R R in series between NET and the MOS terminals on NET of
+#                            every MOS whose gate is G (a shared source strap)
 # and writes a netlist that the benches simulate. It fails on any line it cannot read.
 
 namespace eval ::annotate {
@@ -31,6 +33,7 @@ proc ::annotate::parse_report {text} {
     variable number_re
     set heads [dict create]
     set gates [dict create]
+    set straps [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[string match "head *" $line]} {
@@ -50,11 +53,18 @@ proc ::annotate::parse_report {text} {
             }
             if {[dict exists $gates $net]} { fail "two gate lines for $net" }
             dict set gates $net $r
+        } elseif {[string match "strap *" $line]} {
+            if {![regexp {^strap (\S+) gate=(\S+) ohm=(\S+)$} $line -> net gate r]
+                || ![regexp $number_re $r] || $r <= 0} {
+                fail "unreadable strap line: $line"
+            }
+            if {[dict exists $straps $gate]} { fail "two strap lines for gate $gate" }
+            dict set straps $gate [list $net $r]
         }
     }
     if {[dict size $heads] == 0} { fail "the layout report has no head line" }
     if {[dict size $gates] == 0} { fail "the layout report has no gate line" }
-    return [list $heads $gates]
+    return [list $heads $gates $straps]
 }
 
 # the value of key=VALUE on a device line
@@ -66,7 +76,7 @@ proc ::annotate::param {words key} {
 }
 
 # the annotated netlist as text
-proc ::annotate::annotate {netlist heads gates} {
+proc ::annotate::annotate {netlist heads gates {straps {}}} {
     variable contact_ohm
     variable number_re
     variable mos_re
@@ -83,6 +93,7 @@ proc ::annotate::annotate {netlist heads gates} {
 
     set out {}
     set used [dict create]
+    set strapped [dict create]
     set nheads 0
     set nsub 0
     foreach line $lines {
@@ -95,6 +106,12 @@ proc ::annotate::annotate {netlist heads gates} {
             dict for {net r} $gates {
                 if {[dict exists $used $net]} {
                     lappend out "Rgate_$net $net ${net}_gate $r"
+                }
+            }
+            dict for {gate strap} $straps {
+                lassign $strap net r
+                if {[dict exists $strapped $gate]} {
+                    lappend out "Rstrap_$net ${net}_strap $net $r"
                 }
             }
         }
@@ -126,14 +143,24 @@ proc ::annotate::annotate {netlist heads gates} {
             continue
         }
 
-        # gate resistance
+        # source strap, then gate resistance
         if {[regexp $mos_re $model] && [llength $nodes] == 4} {
             set gate [lindex $nodes 1]
+            if {[dict exists $straps $gate]} {
+                lassign [dict get $straps $gate] net r
+                foreach k {1 3} {
+                    if {[lindex $words $k] eq $net} {
+                        lset words $k ${net}_strap
+                        dict incr strapped $gate
+                    }
+                }
+            }
             if {[dict exists $gates $gate]} {
                 dict incr used $gate
-                lappend out [join [concat [lrange $words 0 1] [list ${gate}_gate] [lrange $words 3 end]] " "]
-                continue
+                lset words 2 ${gate}_gate
             }
+            lappend out [join $words " "]
+            continue
         }
         lappend out $line
     }
@@ -144,19 +171,28 @@ proc ::annotate::annotate {netlist heads gates} {
     dict for {net r} $gates {
         if {![dict exists $used $net]} { fail "no MOS gate on net $net in the extraction" }
     }
-    return [list [join $out \n] $nheads $used]
+    dict for {gate strap} $straps {
+        if {![dict exists $strapped $gate]} {
+            fail "no MOS with gate $gate has a terminal on [lindex $strap 0]"
+        }
+    }
+    return [list [join $out \n] $nheads $used $strapped]
 }
 
 proc ::annotate::main {argv} {
     if {[llength $argv] != 3} { fail "usage: tclsh layout/annotate.tcl EXTRACTED LAYOUT_REPORT OUTPUT" }
     lassign $argv netlist_path report_path output_path
     puts "annotate: reading $report_path"
-    lassign [parse_report [read_file $report_path]] heads gates
+    lassign [parse_report [read_file $report_path]] heads gates straps
     puts "annotate: reading $netlist_path"
-    lassign [annotate [read_file $netlist_path] $heads $gates] text nheads used
+    lassign [annotate [read_file $netlist_path] $heads $gates $straps] text nheads used strapped
     puts "annotate: $nheads poly heads set"
     dict for {net n} $used {
         puts "annotate: gate resistance [dict get $gates $net] ohm on $net, $n fingers"
+    }
+    dict for {gate n} $strapped {
+        lassign [dict get $straps $gate] net r
+        puts "annotate: strap of $r ohm on $net for $n terminals of the MOS on $gate"
     }
     set fh [open $output_path w]
     puts $fh "* generated by layout/annotate.tcl from $netlist_path and $report_path"

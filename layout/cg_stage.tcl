@@ -221,7 +221,7 @@ proc cg_stage::stage {cell} {
     # R_CG and R_SRC
     set rb [+ $top_strap_high 1.0]
     set rsrc_x [- $rfin_right 6.0]
-    set rcg [place sky130_fd_pr__res_generic_po rcg [+ $mx 0.5] $rb w 6 l 56 guard 0]
+    set rcg [place sky130_fd_pr__res_generic_po rcg [+ $mx 0.5] $rb w 6 l 49 guard 0]
     set rsrc [place sky130_fd_pr__res_generic_po rsrc $rsrc_x $rb w 6 l 41.3 guard 0]
     set head_cuts [cuts [- 6.0 0.16]]
 
@@ -375,7 +375,7 @@ proc cg_stage::load_resistor {cell} {
     begin_cell $cell
 
     set rcs_width 30.0
-    set rcs_length 61.5
+    set rcs_length 56
     set ry 0.5
     set rcs [place sky130_fd_pr__res_generic_po rcs 0 $ry w $rcs_width l $rcs_length guard 0]
     set top [lindex $rcs 3]

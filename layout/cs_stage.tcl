@@ -46,6 +46,30 @@ proc cs_stage_draw {cell} {
         }
     }]
 
+    # CS gate strap: poly bar, poly contact rows, li, and a short pad of stacked cuts to met3
+    # Nothing in met1 or met2 runs along the strap; the met3 plate feeds every pad.
+    set cs_strap [list {s rect x1 x2 de dir pads h1 hpc} {
+        set t $dir
+        set e0 [expr {0.19 + $hpc}]
+        apply $rect $s poly $x1 [expr {$de + $t * 0.08}] $x2 [expr {$de + $t * ($e0 + 0.08)}]
+        apply $rect $s li $x1 [expr {$de + $t * 0.19}] $x2 [expr {$de + $t * $e0}]
+        apply $rect $s pc [expr {$x1 + 0.08}] [expr {$de + $t * 0.19}] \
+            [expr {$x2 - 0.08}] [expr {$de + $t * $e0}]
+        set e1 [expr {0.16 + $h1}]
+        foreach xc $pads {
+            apply $rect $s m1 [expr {$xc - 0.16}] [expr {$de + $t * 0.16}] \
+                [expr {$xc + 0.16}] [expr {$de + $t * $e1}]
+            apply $rect $s mcon [expr {$xc - 0.085}] [expr {$de + $t * 0.22}] \
+                [expr {$xc + 0.085}] [expr {$de + $t * ($e1 - 0.06)}]
+            apply $rect $s via1 [expr {$xc - 0.13}] [expr {$de + $t * 0.19}] \
+                [expr {$xc + 0.13}] [expr {$de + $t * ($e1 - 0.03)}]
+            apply $rect $s m2 [expr {$xc - 0.185}] [expr {$de + $t * 0.145}] \
+                [expr {$xc + 0.185}] [expr {$de + $t * ($e1 + 0.005)}]
+            apply $rect $s via2 [expr {$xc - 0.14}] [expr {$de + $t * 0.19}] \
+                [expr {$xc + 0.14}] [expr {$de + $t * ($e1 - 0.04)}]
+        }
+    }]
+
     # substrate ring: ptap, li, and met1 on the sides listed
     set ring [list {s rect x1 y1 x2 y2 sides} {
         set e 0.5
@@ -91,8 +115,13 @@ proc cs_stage_draw {cell} {
     set y_ring1 [expr {$y_band1 + 0.5}]
     set src_run 4.0
     set drn_run 0.5
-    set w_src 0.3
-    set feed_step 10
+    set w_cross 0.17
+    set h_pad 0.45
+    set n_row 2
+    set h_pc [expr {0.17 + 0.34 * ($n_row - 1)}]
+    set y_gate0 [expr {$y_ring1 + 1.0}]
+    set y_gate3 [expr {$y_ring1 + 11.5}]
+    set src_top [expr {$y_ring1 + 4.0}]
     set w_cs 3.5
     set nf_half 100
     set w_cc 4.0
@@ -179,41 +208,33 @@ proc cs_stage_draw {cell} {
     }
     set cs_x1 [expr {$a_llx + 0.22}]
     set cs_x2 [expr {$b_urx - 0.22}]
-    apply $strap $s $rect $cs_x1 $cs_x2 $cs_dt 1 $top_pads
-    apply $strap $s $rect $cs_x1 $cs_x2 $cs_db -1 $bot_pads
+    apply $cs_strap $s $rect $cs_x1 $cs_x2 $cs_dt 1 $top_pads $h_pad $h_pc
+    apply $cs_strap $s $rect $cs_x1 $cs_x2 $cs_db -1 $bot_pads $h_pad $h_pc
     set cs_pads [expr {[llength $top_pads] + [llength $bot_pads]}]
 
     # CS drains up, sources down
     for {set j 0} {$j <= $nf_half} {incr j} {
         foreach x [list [lindex $xs_a $j] [lindex $xs_b $j]] {
+            set hw [expr {$w_cross / 2.0}]
             if {$j % 2 == 0} {
-                apply $rect $s m1 [expr {$x - 0.115}] $cs_dt [expr {$x + 0.115}] [expr {$dcs0 + 0.1}]
+                apply $rect $s m1 [expr {$x - $hw}] $cs_dt [expr {$x + $hw}] [expr {$dcs0 + 0.1}]
             } else {
-                apply $rect $s m1 [expr {$x - 0.115}] [expr {$cs_db - 1.25}] [expr {$x + 0.115}] $cs_db
-                apply $rect $s m1 [expr {$x - $w_src / 2.0}] [expr {$y_band1 - 0.5}] \
-                    [expr {$x + $w_src / 2.0}] [expr {$cs_db - 1.25}]
+                apply $rect $s m1 [expr {$x - $hw}] [expr {$src_top - 0.1}] [expr {$x + $hw}] $cs_db
             }
         }
     }
 
-    # CS gate metal: plate on the source side, bar on the drain side, feeders between
-    # Metal over the drain risers is Miller capacitance, so the drain side gets only the bar;
-    # the feeders sit over source fingers.
-    set px1 [expr {$a_llx - 2.16}]
-    set px2 [expr {$b_urx + 1.8}]
-    set plate_cs [list $px1 $y_ring1 $px2 [expr {$cs_db - 0.16}]]
-    apply $rect $s m2 {*}$plate_cs
-    apply $rect $s m2 $px1 [expr {$cs_dt + 0.16}] $px2 [expr {$cs_dt + 1.07}]
-    foreach xe [list $px1 [expr {$px2 - 1.0}]] {
-        apply $rect $s m2 $xe $y_ring1 [expr {$xe + 1.0}] [expr {$cs_dt + 1.07}]
-    }
-    set n_feed 0
-    for {set j [expr {$feed_step / 2}]} {$j < $nf_half} {incr j $feed_step} {
-        foreach x [list [lindex $xs_a $j] [lindex $xs_b $j]] {
-            apply $rect $s m2 [expr {$x - 0.25}] [expr {$cs_db - 0.3}] [expr {$x + 0.25}] [expr {$cs_dt + 0.3}]
-            incr n_feed
-        }
-    }
+    # CS source plane under the gate plate
+    # The risers merge just below the strap, so the met3 above sees one flat plate, not a comb.
+    set sx1 [expr {[lindex $xs_a 1] - 0.15}]
+    set sx2 [expr {[lindex $xs_b 1] + 0.15}]
+    apply $rect $s m1 $sx1 [expr {$y_band1 - 0.5}] $sx2 $src_top
+
+    # CS gate plate: met3 over the whole CS, fed from the band at its left end
+    set px1 [expr {$a_llx - 2.0}]
+    set px2 $b_urx
+    set plate_cs [list $px1 $y_gate0 $px2 [expr {$cs_dt + 0.2 + $h_pad}]]
+    apply $rect $s m3 {*}$plate_cs
 
     # CS dummies tied off
     foreach dx $dummy_x side {l r} {
@@ -262,17 +283,18 @@ proc cs_stage_draw {cell} {
     apply $text $s m2 $c_llx [expr {$ytop - 1.0}] $c_urx $ytop outcs
 
     # CS ring
-    # Left and bottom sides are li only: the gate feeds and CS sources cross them in met1.
+    # Left and bottom sides are li only: the CS source plane crosses the bottom in met1.
     set cs_ring [list [expr {$x0 - 52.5}] $y_ring1 [expr {$x0 + 52.5}] [expr {$out0 + 2.5}]]
     apply $ring $s $rect {*}$cs_ring rt
 
-    # gcs feed and port
-    set g0 $y_ring1
+    # gcs feed and port: met2 under met3, via2 between
+    set g0 $y_gate0
     set g1 [expr {$cs_dt + 1.07}]
+    set g3 $y_gate3
     set gx [expr {$a_llx - 1.6}]
+    apply $rect $s m3 0 $g0 [expr {$px1 + 0.5}] $g3
     apply $rect $s m2 0 $g0 $gx $g1
-    apply $rect $s m1 0 $g0 [expr {$gx - 0.5}] $g1
-    apply $rect $s via1 0.1 [expr {$g0 + 0.1}] [expr {$gx - 0.6}] [expr {$g1 - 0.1}]
+    apply $rect $s via2 0.1 [expr {$g0 + 0.1}] [expr {$gx - 0.1}] [expr {$g1 - 0.1}]
     apply $text $s m2 0 $g0 1.0 $g1 gcs
 
     # vcas feed and port
@@ -378,30 +400,37 @@ proc cs_stage_draw {cell} {
 
     # gate resistance
     # Poly: Rfinger/12 a finger, both ends contacted; each end adds its 0.08 um stub and the
-    # spread into the first contact row; the 3 contact rows a strap, mcons and vias in parallel.
-    # Metal: the met2 plate as a line fed at its left end under uniform load (R/3); on the CS
-    # the drain-side bar takes half the current through the feeders.
-    set gate [list {w l nf lpc pads} {
-        set n_pc [expr {2 * 3 * int(floor(($lpc + 0.17) / 0.34))}]
+    # spread into the first contact row; the contact rows of both straps, then the cuts of every
+    # pad in parallel (mcon, via1, via2) and the li between pads.
+    # Metal: each plate as a line fed at its left end under uniform load (R/3); the CS band
+    # (met2 and met3 in parallel) from the left edge to the first CS finger.
+    set gate [list {w l nf lpc pads rows cuts} {
+        lassign $cuts n_mc n_v1 n_v2
+        set n_pc [expr {2 * $rows * int(floor(($lpc + 0.17) / 0.34))}]
+        set w_li [expr {0.17 + 0.34 * ($rows - 1)}]
         set r_ch [expr {48.2 * $w / $l / 12.0 / $nf}]
         set r_end [expr {(48.2 * 0.08 / $l + 48.2 * 0.195 / 0.48) / 2.0 / $nf}]
-        set r_con [expr {152.0 / $n_pc + 9.3 / (2 * $pads) + 4.5 / (2 * $pads) + 12.8 * 0.24 / 0.85 / $pads}]
+        set r_con [expr {152.0 / $n_pc + 9.3 / ($n_mc * $pads) + 4.5 / ($n_v1 * $pads) \
+            + 12.8 * 0.24 / $w_li / $pads}]
+        if {$n_v2 > 0} {set r_con [expr {$r_con + 3.4 / ($n_v2 * $pads)}]}
         return [list [expr {$r_ch + $r_end + $r_con}] $n_pc]
     }]
-    lassign [apply $gate $w_cs $l_ch [expr {2 * $nf_half}] [expr {$cs_x2 - $cs_x1 - 0.16}] $cs_pads] r_cs n_cs
-    lassign [apply $gate $w_cc $l_ch $nf_cc [expr {$cc_w - 0.6}] $cc_pads] r_cc n_cc
-    set p_cs [expr {0.125 * ($px2 - $px1) / ($cs_db - 0.16 - $y_ring1) / 3.0 \
-        + 0.125 * ($w_cs + 0.46) / 0.5 / $n_feed / 2.0}]
+    set cuts_cs [list [expr {int(floor(($h_pad - 0.12 + 0.19) / 0.36))}] \
+        [expr {int(floor(($h_pad - 0.06 - 0.11 + 0.17) / 0.32))}] \
+        [expr {int(floor(($h_pad - 0.07 - 0.08 + 0.2) / 0.4))}]]
+    lassign [apply $gate $w_cs $l_ch [expr {2 * $nf_half}] [expr {$cs_x2 - $cs_x1 - 0.16}] $cs_pads \
+        $n_row $cuts_cs] r_cs n_cs
+    lassign [apply $gate $w_cc $l_ch $nf_cc [expr {$cc_w - 0.6}] $cc_pads 3 {2 2 0}] r_cc n_cc
+    set p_cs [expr {0.047 * ($b_urx - $a_llx) / ([lindex $plate_cs 3] - [lindex $plate_cs 1]) / 3.0}]
     set p_cc [expr {0.125 * ([lindex $plate_cc 2] - [lindex $plate_cc 0]) / ($w_cc + 2.14) / 3.0}]
-    set r_gcs [expr {0.0625 * $gx / ($g1 - $g0)}]
+    set r_gcs [expr {$a_llx / (($g1 - $g0) / 0.125 + ($g3 - $g0) / 0.047)}]
     set r_vcas [expr {0.0625 * $c_llx / ($v1 - $v0)}]
 
     # src strap
     # From the CS source centroid along the band and plane (met1 and met2 in parallel),
     # plus the parts every unit shares alike: CS source risers, plane down to the head, head vias.
     set g_band [expr {($y_band1 - $y_plane) / 0.125 + ($y_band1 - $y_band0) / 0.125}]
-    set l_riser [expr {$cs_db - 1.25 - ($y_band1 - 0.5)}]
-    set r_riser [expr {0.125 * (1.25 / 0.23 + $l_riser / $w_src) / $nf_half}]
+    set r_riser [expr {0.125 * ($cs_db - $src_top) / $w_cross / $nf_half}]
     set r_down [expr {0.125 * ($y_band0 - $y_res - 8.0) / $pitch}]
     set n_head [expr {int(floor((1.93 - 0.11 + 0.17) / 0.32)) * int(floor((15.4 - 0.11 + 0.17) / 0.32))}]
     set r_common [expr {$r_riser + $r_down + 4.5 / $n_head}]
@@ -434,6 +463,8 @@ proc cs_stage_draw {cell} {
     puts "gate_contacts_cs = $n_cs"
     puts "gate_contacts_cascode = $n_cc"
     puts [format "gcs_feed_ohm = %.3f" $r_gcs]
+    puts [format "gate_path_cs_ohm = %.3f" [expr {$r_gcs + $r_cs + $p_cs}]]
+    puts "gate_cuts_cs_pad = $cuts_cs"
     puts [format "vcas_feed_ohm = %.3f" $r_vcas]
     puts [format "src_strap_ohm_max = %.3f" $r_max]
     puts [format "src_strap_ohm_min = %.3f" $r_min]

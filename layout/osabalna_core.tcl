@@ -179,6 +179,7 @@ proc core::build {} {
     set xn [+ $xl $wl 3.0]
     set width [+ $xs $ws]
     set top [+ $yg $hg 5.0]
+    set vdd_y1 [- [+ $yg $hg] 2.5]
 
     record xcs cs_stage $xs 0 none
     record xcg cg_stage $xg $yg none
@@ -191,7 +192,7 @@ proc core::build {} {
     puts "core_area_um2 = [format %.0f [* $width $top]]"
 
     # vdd strap along the top
-    set vdd_y1 [- [+ $yg $hg] 2.5]
+    set pad_side 6.0
     rect metal3 0 $vdd_y1 $width $top
     lassign [at xcg vdd] x1 y1 x2 y2
     via [+ $x1 0.5] [+ $y1 0.3] [- $x2 0.5] [- $y2 0.3] metal2 metal3
@@ -254,8 +255,25 @@ proc core::build {} {
     rect metal2 $vx1 $ny1 [+ $nx1 0.5] $ny2
     puts "outcs_wire_um = [format %.1f [+ [- $ny2 $sy2] [- $nx1 $vx1]]]"
 
-    # gcs: C_C's bottom plates to the CS gate plate, on met3 and met4 over met2
-    # The gate plate is cs_stage's met2 over its source side, 90.65 to 191.49 um.
+    # outcs pad: a MIM to vdd above the N follower, so that both drains'
+    # time constants agree; its bottom plate rises into the vdd strap
+    set px [+ $nx1 5.0]
+    set py [+ $ny2 8.0]
+    box values [um $px] [um $py] [um $px] [um $py]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcpad w $pad_side l $pad_side
+    select cell xcpad
+    set bb [select bbox]
+    move [- [round [/ $px 0.005]] [lindex $bb 0]] [- [round [/ $py 0.005]] [lindex $bb 1]]
+    select clear
+    rect metal2 $vx1 $ny2 $vx2 [+ $py 4.5]
+    via [+ $vx1 0.2] [+ $py 2.2] [- $vx2 0.2] [+ $py 4.3] metal2 metal3
+    via [+ $vx1 0.2] [+ $py 2.2] [- $vx2 0.2] [+ $py 4.3] metal3 metal4
+    rect metal4 $vx1 [+ $py 2.1] [+ $px 2.0] [+ $py 4.4]
+    rect metal3 [+ $px 0.5] [+ $py $pad_side] [+ $px $pad_side] $vdd_y1
+    puts "outcs_pad_um = $pad_side x $pad_side"
+
+    # gcs: C_C's bottom plates across the gap onto the CS stage's gate band,
+    # with met4 over the band (x 0 to 91 of the cell, bare field) beside its met3
     set gap_x [+ $xc $wc]
     lassign [at xcc gcs] x1 y1 x2 y2
     rect metal2 [- $x2 1.0] $y1 [+ $gap_x 1.5] $y2
@@ -264,28 +282,18 @@ proc core::build {} {
     set gy2 [- $by2 0.2]
     rect metal2 [+ $gap_x 0.3] $gy1 [+ $gap_x 1.5] $gy2
     rect metal2 [+ $gap_x 0.3] 0 [+ $gap_x 1.5] $gy2
-    set plate_x1 [+ $xs 90.65]
-    set plate_x2 [+ $xs 191.49]
-    set plate_y2 [+ $by1 5.46]
-    foreach {lower upper} {metal2 metal3 metal3 metal4} {
-        via [+ $gap_x 0.4] [+ $gy1 0.1] [+ $gap_x 1.4] [- $gy2 0.1] $lower $upper
-        via [+ $bx1 0.5] [+ $gy1 0.1] [- $bx2 1.0] [- $gy2 0.1] $lower $upper
-        via [+ $plate_x1 0.5] [+ $gy1 0.1] [- $plate_x2 0.5] [- $plate_y2 0.3] $lower $upper
+    via [+ $gap_x 0.4] [+ $gy1 0.1] [+ $gap_x 1.4] [- $gy2 0.1] metal2 metal3
+    rect metal3 [+ $gap_x 0.3] $gy1 [+ $bx1 2.0] $gy2
+    foreach x [list [+ $gap_x 0.4] [+ $bx1 0.5]] {
+        via $x [+ $gy1 0.1] [+ $x 1.0] [- $gy2 0.1] metal3 metal4
     }
-    foreach layer {metal3 metal4} {
-        rect $layer [+ $gap_x 0.3] $gy1 [- $bx2 0.5] $gy2
-        rect $layer [- $bx2 1.0] $gy1 $plate_x2 [- $plate_y2 0.2]
-    }
+    rect metal4 [+ $gap_x 0.3] $gy1 [- $bx2 0.2] $gy2
+    via [+ $bx1 2.5] [+ $gy1 0.1] [- $bx2 0.5] [- $gy2 0.1] metal3 metal4
     label_port gcs metal2 [+ $gap_x 0.3] 0 [+ $gap_x 1.5] 1
-    set feed [/ 1.0 [+ [/ 1.0 [wire_ohm metal3 [- $bx2 $gap_x] [- $gy2 $gy1]]] \
-        [/ 1.0 [wire_ohm metal4 [- $bx2 $gap_x] [- $gy2 $gy1]]] \
-        [/ 1.0 [wire_ohm metal2 [- $bx2 $bx1] [- $by2 $by1]]]]]
-    set plate [/ 1.0 [+ [/ 1.0 [wire_ohm metal3 [- $plate_x2 $plate_x1] [- $plate_y2 $gy1]]] \
-        [/ 1.0 [wire_ohm metal4 [- $plate_x2 $plate_x1] [- $plate_y2 $gy1]]] \
-        [/ 1.0 [wire_ohm metal2 [- $plate_x2 $plate_x1] 5.46]]]]
-    # a plate fed at one end under an even load counts a third of its end-to-end resistance
-    set cs_gate [+ [figure gate_resistance_cs_ohm] $feed [/ $plate 3.0]]
-    puts "gcs_strap_ohm = [format %.3f [+ $feed [/ $plate 3.0]]]"
+    set band [wire_ohm metal4 [- $bx2 $bx1] [- $gy2 $gy1]]
+    set feed [/ 1.0 [+ [/ 1.0 [figure gcs_feed_ohm]] [/ 1.0 $band]]]
+    set cs_gate [+ [figure gate_network_cs_ohm] $feed]
+    puts "gcs_feed_with_met4_ohm = [format %.3f $feed]"
 
     # C_C's vbcs and vss, off its top edge and down the gap
     lassign [at xcc vbcs] x1 y1 x2 y2
@@ -382,6 +390,8 @@ proc core::build {} {
     }
     puts "head w=30 contacts=[figure head_contacts_rcs]"
     puts "gate gcs ohm=[format %.3f $cs_gate]"
+    # the src strap's share common to every unit: the nearest unit's path
+    puts "strap src gate=gcs ohm=[figure src_strap_ohm_min]"
     puts "gate vgcg ohm=[format %.3f $cg_gate]"
     puts "gate vcas ohm=[format %.3f $cascode_gate]"
     # the followers' gates are named by their instances, as the extraction names them

@@ -3,9 +3,9 @@
 * vbsf (followers' sinks) and vgsf (followers' gates); one more leg times the fast-start in lna_pd.
 * Every leg on the IREF diode's gate has its own series switch on ena (R7); lna_pd pulls the PMOS
 * gates (vbp, vbpc) to VDD and the lines to VSS when EN is low. The diode stays biased from IREF.
-* Supply current: 531 uA from VDD plus the 50 uA reference (581 uA against the 600 uA budget).
+* Supply current: 631 uA from VDD plus the 50 uA reference.
 * The replicas follow the core's sizes (lna_cg, lna_cs, lna_degen): when a core size changes, its
-* replica here changes by the ratio written beside it; benches/biasdc.sp prints I_CS/(80·I_rep).
+* replica here changes by the ratio written beside it; benches/biasdc.sp prints I_CS/(40·I_rep).
 .subckt lna_bias vdd vss iref ena vbp vbpc vgcg vbcs vcas vbsf vgsf ifs
 
 * --- Reference. 50 uA at about 0.75 V of Vgs. L = 4 um: its copies' drains move with VDD, and at
@@ -36,14 +36,14 @@ XMPC0 vbp vbpc p0 vdd sky130_fd_pr__pfet_01v8_lvt W=70 L=0.35 nf=16
 XRVD vdd q vss sky130_fd_pr__res_high_po W=1 L=20
 XMPD vbpc vbpc q vdd sky130_fd_pr__pfet_01v8_lvt W=35 L=0.35 nf=8
 
-* --- vgcg: CG replica, 1:8 of the CG (156.25 uA, 50 fingers). Two of the CG's 16 fingers of
-* 10 um over 8 x R_SRC of the same width (L = 8 x 41.3 um, r = 8 x 17.9 ohm): same current
+* --- vgcg: CG replica, 1:8 of the CG (156.25 uA, 50 fingers). Four of the CG's 32 fingers of
+* 5 um over 8 x R_SRC of the same width (L = 8 x 41.3 um, r = 8 x 17.9 ohm): same current
 * density, same source level (body effect), same resistor corner, so I_CG = 8·I_rep at every
 * corner; only the CG's own Vds (its drain at VDD - I·R_CG) is not copied: I_CG moves 5 to 10 %
 * from 1.62 to 1.98 V, the replica 2.4 to 3.1 % (biasdc).
 XMP1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=156.25 L=0.5 nf=50
 XMPC1 vgcg vbpc p1 vdd sky130_fd_pr__pfet_01v8_lvt W=218.75 L=0.35 nf=50
-XMCGR vgcg vgcg scg vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=2
+XMCGR vgcg vgcg scg vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4
 XRCGR scg vss sky130_fd_pr__res_generic_po W=6 L=330.4 r=143.2
 * Bypass: the CG gate must be AC ground (common gate); 4.7 pF of gate capacitance against the CG's
 * 0.3 pF costs about 0.5 dB of CG-path gain (0.25 dB of the gain) against an ideal ground. The
@@ -51,19 +51,19 @@ XRCGR scg vss sky130_fd_pr__res_generic_po W=6 L=330.4 r=143.2
 * slewing at 156 uA.
 XCBG vss vgcg vss vss sky130_fd_pr__nfet_01v8 W=300 L=2 nf=30
 
-* --- vbcs: CS replica, 1:80 (100 uA, 32 fingers), cascoded as the CS is (R4): 8.75 um under the
-* CS's W/80, 6.25 um of cascode (its W/80) on vcas, and 80 x Rdeg(c_nom) = 80/12 R_unit in the
-* source: one array unit (lna_degen) scaled to 0.15 of its width (resistor W = 2.4 um, r = 6.47/0.15
-* ohm; switch W = 15 um with its gate at VDD as the array's), so the replica's drain sits where the
-* CS's does and I_CS/(80·I_rep) = 1.00 to 1.02 from 1.62 to 1.98 V at every corner. The gate is
-* the cascode's drain (cascoded diode); R_B (lna_cs) carries no current, and lna_pd shorts it at
-* wake-up.
-XMP2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=32
-XMPC2 vbcs vbpc p2 vdd sky130_fd_pr__pfet_01v8_lvt W=140 L=0.35 nf=32
-XMCCR vbcs vcas dcr vss sky130_fd_pr__nfet_01v8 W=6.25 L=0.15 nf=1
-XMCSR dcr vbcs scr vss sky130_fd_pr__nfet_01v8 W=8.75 L=0.15 nf=1
-XRDR scr ndr sky130_fd_pr__res_generic_po W=2.4 L=6.29 r=43.1
-XSDR ndr vdd vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.15 nf=2
+* --- vbcs: CS replica, 1:40 (200 uA, 64 fingers), cascoded as the CS is (R4). Five of the CS's
+* 3.5 um fingers (its drawn finger width: a wider replica finger moves the ratio by the narrow-width
+* effect, 8 mA against 6.9 mA), three of the cascode's 4 um fingers on vcas, and 40 x Rdeg(c_nom) =
+* 40/12 R_unit in the source: one array unit at 0.3 of its width (resistor W = 4.8 um, r = 6.47/0.3
+* ohm; switch three 10 um fingers with its gate at VDD as the array's), so the replica's drain sits
+* where the CS's does. The gate is the cascode's drain (cascoded diode); R_B (lna_cs) carries no
+* current, and lna_pd shorts it at wake-up.
+XMP2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=64
+XMPC2 vbcs vbpc p2 vdd sky130_fd_pr__pfet_01v8_lvt W=280 L=0.35 nf=64
+XMCCR vbcs vcas dcr vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=3
+XMCSR dcr vbcs scr vss sky130_fd_pr__nfet_01v8 W=17.5 L=0.15 nf=5
+XRDR scr ndr sky130_fd_pr__res_generic_po W=4.8 L=6.29 r=21.6
+XSDR ndr vdd vss vss sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=3
 
 * --- vcas: 100 uA (32 fingers) into a diode at the cascode's density (6.25 um, as the replica's
 * cascode: 16 uA/um) over 3 kohm of high_po: vcas = Vgs(cascode) + 0.3 V splits the stack's

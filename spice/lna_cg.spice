@@ -12,7 +12,7 @@ XMCG outcg vgcg rfin vss sky130_fd_pr__nfet_01v8_lvt W=160 L=0.15 nf=32
 * 0.59 V at 1.25 mA; the CG's Vds is not critical
 * same resistor type as R_CS, so the balance holds over corners
 * r = 2 x 152 ohm over the head contacts
-XRCG vdd outcg sky130_fd_pr__res_generic_po W=6 L=56 r=17.9
+XRCG vdd outcg sky130_fd_pr__res_generic_po W=6 L=49 r=17.9
 
 * R_SRC: DC return, 350 ohm
 * 400 ohm would lift vgcg past the feed leg's headroom at ss_cold

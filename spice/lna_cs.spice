@@ -24,5 +24,5 @@ XMCC outcs vcas dcs vss sky130_fd_pr__nfet_01v8 W=500 L=0.15 nf=125
 * R_CS: 102 ohm balances the CG path at c_nom
 * 0.82 V at 8 mA leaves the cascode 165 mV out of triode at ss_hot
 * r = 2 x 152 ohm over 88 head contacts
-XRCS vdd outcs sky130_fd_pr__res_generic_po W=30 L=61.5 r=3.45
+XRCS vdd outcs sky130_fd_pr__res_generic_po W=30 L=56 r=3.45
 .ends lna_cs

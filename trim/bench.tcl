@@ -119,7 +119,6 @@ proc ::bench::write_deck {name vdd temp} {
     puts $f "* Written by trim/bench.tcl for corner $::env(SIGNOFF_CORNER); driven through ngspice's pipe."
     puts $f ".include \"$::env(SIGNOFF_HEADER)\""
     puts $f ".include \"$::env(SIGNOFF_NETLIST)\""
-    puts $f ".include \"[file join $root spice osabalna_core.spice]\""
     puts $f ".include \"[file join $root spice osabalna.spice]\""
     puts $f ".include \"[file join $root benches fixture.spice]\""
     puts $f ""
@@ -166,11 +165,17 @@ proc ::bench::write_deck {name vdd temp} {
 
 # Start ngspice on a deck; returns a handle (a dict). Its output goes to NAME.out, its errors
 # to NAME.err, both in $SIGNOFF_DIR.
+# It reads signoff's start-up file, as the deck benches do: without it (ngspice -n) the kit's
+# models read differently (ngbehavior) and the CS path came out 0.3 to 0.4 dB apart.
 proc ::bench::ng_start {name deck} {
     set dir $::env(SIGNOFF_DIR)
     set out [file join $dir trim_$name.out]
     set err [file join $dir trim_$name.err]
-    set ch [open |[list ngspice -n -p $deck 2> $err] r+]
+    if {![info exists ::env(SPICE_USERINIT_DIR)]
+        || ![file readable [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]} {
+        fail "SPICE_USERINIT_DIR does not hold signoff's .spiceinit"
+    }
+    set ch [open |[list ngspice -p $deck 2> $err] r+]
     fconfigure $ch -buffering line -translation auto
     set tr [open $out w]
     set h [dict create name $name chan $ch transcript $tr errfile $err erroffset 0]
@@ -406,7 +411,7 @@ proc ::bench::main {} {
     env_file SIGNOFF_NETLIST
     set vdd [env_number SIGNOFF_VDD]
     set temp [env_number SIGNOFF_TEMP]
-    foreach f {spice/osabalna_core.spice spice/osabalna.spice benches/fixture.spice} {
+    foreach f {spice/osabalna.spice benches/fixture.spice} {
         if {![file isfile [file join $root $f]]} {
             fail "[file join $root $f] is missing"
         }
