@@ -58,21 +58,21 @@ review: $(NETLIST)
 	exit $$rc
 
 # crossings of the ranges, once, outside CI; one bench's corners run one after another
-crossings: $(addprefix crossing-,$(CROSSBENCH))
+crossings: $(NETLIST) $(addprefix crossing-,$(CROSSBENCH))
 	@tclsh tools/simtable.tcl $(foreach b,$(CROSSBENCH),$(foreach c,$(CROSSINGS),$(SIMLOG)/crossings/$(b).$(c).log))
 
-$(addprefix crossing-,$(CROSSBENCH)): crossing-%:
+$(addprefix crossing-,$(CROSSBENCH)): crossing-%: $(NETLIST)
 	@mkdir -p $(SIMLOG)/crossings
 	@rc=0; for c in $(CROSSINGS); do \
 	  echo "crossing: $* at $$c"; \
-	  signoff sim $(CROSSCFG) $* --corner $$c --samples 0 > $(SIMLOG)/crossings/$*.$$c.log 2>&1 || rc=1; \
+	  view=""; [ $* = biasdc ] && view=--schematic; \
+	  signoff sim $(CROSSCFG) $* --corner $$c --samples 0 $$view > $(SIMLOG)/crossings/$*.$$c.log 2>&1 || rc=1; \
 	  d=build/signoff/crossings.sim.$*/spec/$*/$$c; \
 	  if [ -f $$d/run.log ]; then cp $$d/run.log $(SIMLOG)/crossings/$*.$$c.run.log; else cp $$d/command.log $(SIMLOG)/crossings/$*.$$c.run.log || rc=1; fi; \
 	done; exit $$rc
 
 test:
-	tclsh trim/tests/all.tcl
-	tclsh layout/tests/annotate.test
+	tclsh tests/all.tcl
 
 signoff: $(NETLIST)
 	signoff run $(CORE)
@@ -81,8 +81,7 @@ signoff: $(NETLIST)
 # every part runs; the target fails when one failed; the pending list comes last
 check: $(NETLIST)
 	@rc=0; \
-	tclsh trim/tests/all.tcl || rc=1; \
-	tclsh layout/tests/annotate.test || rc=1; \
+	tclsh tests/all.tcl || rc=1; \
 	signoff run $(CORE) || rc=1; \
 	signoff run $(CONFIG) || rc=1; \
 	echo "--- signoff/pending (open items, each with its reason)"; \

@@ -1,62 +1,135 @@
-# results_table.tcl: the README's results table, written from one signoff run's spec/table.md and
-# spec/values.csv (the run folder is the argument, e.g. build/signoff/osabalna).
-# One line a row of the specification: its limit, its figure at each corner (schematic), the
-# 50-sample range where the row has samples, the worst and signoff's status. Prints Markdown.
-# Fails (exit 1) on a missing file or a line it cannot read.
-set dir [lindex $argv 0]
-if {$dir eq ""} { puts stderr "usage: tclsh tools/results_table.tcl RUN_FOLDER"; exit 2 }
-set corners {tt ss_hot ss_cold ff_cold ff_hot}
-foreach f {table.md values.csv} {
-    if {![file readable [file join $dir spec $f]]} { puts stderr "results_table: no [file join $dir spec $f]"; exit 1 }
+# results table
+#
+#     tclsh tools/results_table.tcl SCHEMATIC_RUN EXTRACTED_RUN
+#
+# Reads two signoff runs' spec/table.md and spec/values.csv (a run folder such as
+# build/signoff/osabalna) and prints the README's table in Markdown: each row's
+# limit, its worst on the schematic, its figure at each corner on the extraction,
+# the range over the mismatch samples, its worst there and signoff's status.
+# Fails on a missing file or a line it cannot read.
+
+namespace eval ::results {
+    variable corners {tt ss_hot ss_cold ff_cold ff_hot}
 }
-# values.csv: row,where,value,unit,netlist
-set fh [open [file join $dir spec values.csv]]; set lines [split [string trim [read $fh]] \n]; close $fh
-if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { puts stderr "results_table: unexpected header in values.csv"; exit 1 }
-set order {}
-foreach line [lrange $lines 1 end] {
-    set f [split $line ,]
-    if {[llength $f] != 5} { puts stderr "results_table: unreadable line in values.csv: $line"; exit 1 }
-    lassign $f row where value unit netlist
-    if {$row ni $order} { lappend order $row }
-    if {[regexp {^tt sample \d+$} $where]} {
-        lappend samples($row) $value
-    } else {
-        set val($row,$where) $value
-    }
+
+proc ::results::fail {msg} {
+    return -code error -errorcode {OSABALNA RESULTS} $msg
 }
-# table.md: | about | limit | worst | unit | where | least | greatest | status |, in the rows' order
-set fh [open [file join $dir spec table.md]]; set tlines [split [string trim [read $fh]] \n]; close $fh
-set trows {}
-foreach line [lrange $tlines 2 end] {
-    set cells [lrange [split $line |] 1 end-1]
-    if {[llength $cells] != 8} { puts stderr "results_table: unreadable line in table.md: $line"; exit 1 }
-    lappend trows [lmap c $cells {string trim $c}]
+
+proc ::results::read_text {path} {
+    if {![file readable $path]} { fail "no $path" }
+    set fh [open $path]
+    set text [string trim [read $fh]]
+    close $fh
+    return $text
 }
-proc fmt {v} { if {$v eq ""} { return "" }; return [format %.4g $v] }
-puts "| row | limit | unit | [join $corners { | }] | 50 samples (tt) | worst | status |"
-puts "|---|---|---|[string repeat ---| [llength $corners]]---|---|---|"
-# values.csv lists only measured rows; table.md lists every row: pair them by position among the
-# measured ones and keep the unmeasured ones by their words.
-set i 0
-foreach t $trows {
-    lassign $t about limit worst unit where least greatest status
-    if {[string match "not measured*" $status]} {
-        puts "| $about | $limit | $unit |[string repeat " |" [llength $corners]] | | $status |"
-        continue
+
+proc ::results::number {text} {
+    return [regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]
+}
+
+# one run: a list of rows, each a dict
+proc ::results::read_run {dir} {
+    variable corners
+
+    # values.csv: row,where,value,unit,netlist
+    set lines [split [read_text [file join $dir spec values.csv]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "unexpected header in [file join $dir spec values.csv]"
     }
-    set row [lindex $order $i]; incr i
-    # the pairing must hold: table.md's worst figure is one of this row's values
-    set all [concat [expr {[info exists samples($row)] ? $samples($row) : {}}] \
-        [lmap c $corners {expr {[info exists val($row,$c)] ? $val($row,$c) : [continue]}}]]
-    if {![string is double -strict $worst] || [llength [lmap v $all {expr {abs($v - $worst) <= 1e-3*abs($worst) + 1e-9 ? 1 : [continue]}}]] == 0} {
-        puts stderr "results_table: table.md's row '$about' does not pair with values.csv's $row"; exit 1
+    set order {}
+    foreach line [lrange $lines 1 end] {
+        set f [split $line ,]
+        if {[llength $f] != 5 || ![number [lindex $f 2]]} { fail "unreadable line in values.csv: $line" }
+        lassign $f row where value unit netlist
+        if {$row ni $order} { lappend order $row }
+        if {[regexp {^(\S+) sample \d+$} $where -> corner]} {
+            dict lappend samples $row $value
+        } elseif {$where in $corners} {
+            dict set values $row $where $value
+        } else {
+            fail "unknown place '$where' in values.csv: $line"
+        }
     }
-    set cells {}
-    foreach c $corners { lappend cells [expr {[info exists val($row,$c)] ? [fmt $val($row,$c)] : ""}] }
-    set s ""
-    if {[info exists samples($row)]} {
-        set vs [lsort -real $samples($row)]
-        set s "[fmt [lindex $vs 0]] to [fmt [lindex $vs end]] ([llength $vs])"
+
+    # table.md: | about | limit | worst | unit | where | least | greatest | status |
+    set tlines [split [read_text [file join $dir spec table.md]] \n]
+    if {[llength $tlines] < 3} { fail "no rows in [file join $dir spec table.md]" }
+    set rows {}
+    set i 0
+    foreach line [lrange $tlines 2 end] {
+        set cells [lmap c [lrange [split $line |] 1 end-1] {string trim $c}]
+        if {[llength $cells] != 8} { fail "unreadable line in table.md: $line" }
+        lassign $cells about limit worst unit where least greatest status
+        set row [dict create about $about limit $limit unit $unit status $status worst "" where ""]
+        if {![string match "not measured*" $status]} {
+
+            # table.md lists every row, values.csv the measured ones, in the same order
+            set name [lindex $order $i]
+            incr i
+            if {$name eq ""} { fail "table.md has more measured rows than values.csv" }
+            set all [concat [expr {[dict exists $samples $name] ? [dict get $samples $name] : {}}] \
+                [expr {[dict exists $values $name] ? [dict values [dict get $values $name]] : {}}]]
+            if {![number $worst] || ![llength [lmap v $all {expr {abs($v - $worst) <= 1e-3 * abs($worst) + 1e-9 ? 1 : [continue]}}]]} {
+                fail "table.md's row '$about' does not pair with values.csv's $name"
+            }
+            dict set row name $name
+            dict set row worst $worst
+            dict set row where $where
+            if {[dict exists $values $name]} { dict set row corners [dict get $values $name] }
+            if {[dict exists $samples $name]} { dict set row samples [dict get $samples $name] }
+        }
+        lappend rows $row
     }
-    puts "| $row | $limit | $unit | [join $cells { | }] | $s | [fmt $worst] at $where | $status |"
+    if {$i != [llength $order]} { fail "values.csv has rows that table.md does not list" }
+    return $rows
+}
+
+proc ::results::fmt {v} {
+    if {$v eq ""} { return "" }
+    return [format %.4g $v]
+}
+
+# least and greatest of a list, whatever its order
+proc ::results::span {values} {
+    set sorted [lsort -real $values]
+    return [list [lindex $sorted 0] [lindex $sorted end]]
+}
+
+proc ::results::table {schematic extracted} {
+    variable corners
+    if {[llength $schematic] != [llength $extracted]} { fail "the two runs list different rows" }
+    set out {}
+    lappend out "| row | limit | unit | schematic, worst | [join $corners { | }] | samples | extraction, worst | status |"
+    lappend out "|---|---|---|---|[string repeat ---| [llength $corners]]---|---|---|"
+    foreach s $schematic e $extracted {
+        if {[dict get $s about] ne [dict get $e about]} { fail "the two runs' rows differ: [dict get $s about]" }
+        set name [expr {[dict exists $e name] ? [dict get $e name] : [dict get $e about]}]
+        set cells {}
+        foreach c $corners {
+            lappend cells [expr {[dict exists $e corners $c] ? [fmt [dict get $e corners $c]] : ""}]
+        }
+        set range ""
+        if {[dict exists $e samples]} {
+            lassign [span [dict get $e samples]] lo hi
+            set range "[fmt $lo] to [fmt $hi] ([llength [dict get $e samples]])"
+        }
+        set sw [expr {[dict get $s worst] eq "" ? "" : "[fmt [dict get $s worst]] at [dict get $s where]"}]
+        set ew [expr {[dict get $e worst] eq "" ? "" : "[fmt [dict get $e worst]] at [dict get $e where]"}]
+        lappend out "| $name | [dict get $e limit] | [dict get $e unit] | $sw | [join $cells { | }] | $range | $ew | [dict get $e status] |"
+    }
+    return [join $out \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh tools/results_table.tcl SCHEMATIC_RUN EXTRACTED_RUN"
+        exit 2
+    }
+    if {[catch {
+        puts [::results::table [::results::read_run [lindex $argv 0]] [::results::read_run [lindex $argv 1]]]
+    } msg]} {
+        puts stderr "results_table: $msg"
+        exit 1
+    }
 }

@@ -3,8 +3,10 @@
 One entry a failure met while designing: what was seen, the cause, the fix, and the run that
 showed the fix. "Design run" means a plain ngspice run of the project's bench deck at one corner
 on the kit's models (the same header signoff writes), with the core as it then stood; where the
-bias block was still the ideal-current stand-in, the entry says so. Figures of the current design
-are in the README, from the signoff run it names.
+bias block was still the ideal-current stand-in, the entry says so. From entry 20 on, a run is
+`signoff sim signoff/osabalna.toml BENCH --corner C --samples 0` (add `--schematic` for the
+schematic; without it the drawn core's annotated extraction is simulated once it exists).
+Figures of the current design are in the README, from the signoff run it names.
 
 ## Core and benches
 
@@ -174,3 +176,122 @@ are in the README, from the signoff run it names.
 - Some kit expressions read `temper` when the deck is read: the trim bench runs the tester's
   condition (1.8 V, 27 C) and the corner's in separate ngspice runs, and checks in each that the
   condition took effect and that both runs drew the same mismatch.
+
+## Noise margin, crossings and the drawn core
+
+### 20. The noise margin at ff_hot was 0.09 dB before drawing
+- Seen: noise, ff_hot, first cut: 4.41 dB (noise factor 2.76: CS channel 0.57, R_CG 0.26,
+  R_SRC 0.19, the CG's residual 0.18). Extraction was expected to cost 0.2 to 0.3 dB.
+- Cause: the gain ahead of the followers (R_CG 360 ohm, R_CS 89 ohm) was low, so R_CG, R_CS and
+  the followers weighed heavily. Raising both loads is limited by the CS stack's headroom at
+  ss_hot and by the CG's input resistance at the hot corners.
+- Attempts, schematic, noise at ff_hot, R_CS rebalanced each time:
+
+  | attempt | NF ff_hot | stopped by |
+  |---|---|---|
+  | R_CG L = 51 um, R_CS L = 64 um | 4.22 dB | CS 0.55 dB heavy at tt |
+  | R_CG 57 um, R_CS 67.3 um | 4.14 dB | cascode 39 mV out of triode at ss_hot, P1dB -15.0 dBm |
+  | R_CG 57 um, R_CS 63.8 um, vcas 0.1 V lower | 4.20 dB | S11 at ss_hot (found later, entry 21) |
+  | R_CG 65 um, R_CS 73.2 um | 4.10 dB | cascode 40 mV at ss_hot, P1dB -16.6 dBm |
+  | CG W = 240 um at 1.0 mA, R_SRC 440 ohm | 4.12 dB | Rin 67 ohm at ss_hot, S11 -8.10 dB, phase 176.8 deg |
+  | C_C 15.3 pF (k 0.93 to 0.94) | -0.04 dB | kept |
+  | R_CG 56 um, R_CS 61.5 um, vcas restored | 4.11 dB | kept for drawing; S11 on the extraction (entry 25) |
+
+- Kept for drawing: R_CG 468 ohm, R_CS 102 ohm, C_C 15.3 pF, vcas at Vgs + 0.3 V, power 24.0 mW
+  at tt. After drawing, S11 pulled R_CG back to 412 ohm (entry 25).
+
+### 21. A lower vcas cost 0.8 dB of S11 and 0.15 dB of NF
+- Seen: with the vcas resistor at 2.2 kohm (CS drain 0.17 to 0.25 V), S11 at ss_hot was -8.28 dB
+  and NF at ff_hot 4.19 dB; with it back at 3.45 kohm, -9.08 dB and 4.04 dB at the same loads.
+- Cause: the CS sat near triode (105 mV out of it at ff_cold), which raised its input
+  capacitance and lowered its gm.
+- Fix: 3 kohm, which splits the stack's headroom between the CS and the cascode (about 170 mV
+  each at ss_hot).
+
+### 22. The replicas no longer copied the drawn CS and CG
+- Seen: power at tt fell from 24.0 to 22.0 mW on the schematic when the CS went to 200 fingers of
+  3.5 um; the CS drew 6.9 mA on the extraction.
+- Cause: the CS replica was one 8.75 um finger and the CG replica two 10 um fingers; narrow
+  fingers have another threshold, so the 80:1 ratio no longer held.
+- Fix: the CS replica is five of the CS's own 3.5 um fingers at 200 uA (1:40, its cascode and
+  array unit scaled with it), the CG replica four of the CG's 5 um fingers.
+- Run: biasdc, `--schematic`, tt, ss_hot, ff_cold: I_CS/(40·I_rep) 1.005 to 1.011,
+  I_CG/(8·I_rep) 0.975 to 1.017; power 23.98 mW at tt on the extraction.
+
+### 23. The trim bench read the kit's models in another mode than every deck
+- Seen: at tt the trim bench's pre-trim imbalance was +0.36 dB, the ac bench's -0.01 dB, on the
+  same netlist at the same code.
+- Cause: the bench started ngspice with `-n`, which skips signoff's start-up file and with it
+  `set ngbehavior=hsa`; in that mode the CS path reads 0.3 to 0.4 dB apart (schematic and
+  extraction alike).
+- Fix: the bench starts ngspice without `-n` and fails if SPICE_USERINIT_DIR holds no start-up
+  file. Run: trim and ac, tt: -0.0113 dB both.
+- The same mode difference had made the trimmed imbalance at ff_cold look out of reach: 1.21 dB
+  over 50 samples (9 outside 1 dB) with the bench's old mode; 0.13 dB with the decks' mode on the
+  extraction (`--samples 50`). Three circuit attempts made in the old mode are not kept: vcas
+  raised (drift -0.90 dB), CG current +12 % (-1.00 dB), CG replica resistor in high_po (-1.01 dB).
+
+### 24. Crossings of the ranges
+- `make crossings` runs ac, noise, sparam, p1db, wakeup, pd, biasdc and trim at six crossings
+  (signoff/crossings.toml): ss with res and cap low at -40 and 85 C, ff with res and cap high at
+  -40 and 85 C, ff at 85 C and 1.62 V, ss at -40 C and 1.98 V. The figures of the final design
+  are in the table below this list; the misses stand in signoff/pending.
+
+### 25. On the extraction, S11 missed at four corners
+- Seen: sparam on the first extraction: -7.43 dB at ss_hot, -7.90 at tt and ff_hot, -7.84 at
+  ss_cold; RFIN carried 2.63 pF at tt against 2.26 pF on the schematic.
+- Cause: the CS gate's wiring. gcs carried 242 fF to vss (107 fF of it the C_C bottom plates over
+  the substrate), 138 fF to src and 67 fF to dcs; C_C passes most of it to RFIN.
+- Fix, in two steps: the CS stage's gate distribution moved to a met3 plate over a flat met1 source
+  plane, with small stacked gate pads (gcs to vss, src and dcs 280 to 184 fF inside the cell,
+  S11 +0.3 dB); then R_CG from 468 to 412 ohm (L 56 to 49 um) and R_CS from 102 to 93 ohm, which
+  lowers Rin at the hot corners (ss_hot 60.8 to 59.3 ohm).
+- Run: sparam on the extraction, every corner: -8.04 dB at worst (ss_hot), -8.52 dB at tt. NF at
+  ff_hot on the extraction rose from 4.31 to 4.38 dB.
+- A gate resistance under 1 ohm and half the gate capacitance could not both be had without met4
+  over the CS: the CS gate is 1.01 ohm from C_C (poly and contacts 0.83 ohm).
+
+### 26. The followers' gate capacitance moved the phase
+- Seen: ac on the first extraction, tt: tau_cg 90 ps, tau_cs 85 ps against 63 and 67 ps on the
+  schematic; phase 178.4 to 177.4 deg over the corners.
+- Cause: each follower's gate carries about 65 fF to vss and vdd (C_F's bottom plate, R_G and
+  the gate wiring), which its drain sees through C_F; R_CG is 4.4 times R_CS, so the same
+  capacitance on both drains lags the CG path more.
+- Fix: a 6 x 6 um MIM (80 fF) from outcs to vdd beside the N follower.
+- Run: ac on the extraction: tau_diff -2.4 ps at tt, phase 179.5 to 181.6 deg over the corners.
+
+### 27. The noise ranking failed on the extraction
+- Seen: noise, first extraction: "the terms add to 1.2478 but noise_factor - 1 is 1.2886".
+- Cause: the annotation's plain resistors (gate and strap resistors) have no subcircuit path, and
+  the extraction lists every finger as its own device.
+- Fix: benches/noise_post.tcl counts plain resistors and groups the extracted core's devices by
+  model and gate net (resistors by model and width), reading the run's cells.spice.
+
+### 28. Heads, gates and the strap were missing from the extraction
+- Seen: the extraction gives res_generic_po with w and l only, and no gate or strap resistance.
+- Fix: layout/annotate.tcl adds r = 2 x 152 ohm over each head's contacts (as the layout script
+  printed them: 47, 17 and 88 contacts for the 16, 6 and 30 um widths), a gate resistor on gcs
+  (1.01 ohm), vgcg (8.0 ohm), vcas (3.8 ohm) and each follower gate (5.2 ohm), and the src strap's
+  common 0.15 ohm between the CS fingers and the array.
+- Run: rdeg, tt: R_unit 33.05 ohm on the extraction against 33.04 ohm on the schematic array
+  (r_unit_error_pct 0.02).
+
+### 29. signoff extract refuses a configuration whose extracted netlist is not built yet
+- Seen: `signoff extract signoff/osabalna_core.toml osabalna_core` failed: "there is no file
+  build/extracted/osabalna_core.annotated.spice".
+- Fix: the key reads a variable, and `make layout` extracts with `-D annotated=`.
+
+### 30. Layout rules met while drawing the parts
+- Native implant spacing (hvntm.2): abutting follower rings left 0.66 um between implants; the
+  pitch went from 7.66 to 7.76 um.
+- Wide met2 spacing (met2.3b): bands over 3 um wide need 0.28 um; the gaps went to 0.3 um.
+- MIM spacing (capm.11, capm.2b_a): a met3 island 0.3 um from a bottom plate; moved 1.25 um off.
+- The MIM generator's arrays neither join the units' plates nor give a box covering both; the
+  units are placed one by one and joined by drawn met3 and met4.
+- Latch-up (Magic's 15 um tap rule): the array switches' tops were too far from the ring; a
+  p-tap row runs between switches and resistors.
+- Overlapping poly contacts merged in the GDS: the CS and cascode fingers are generated without
+  gate contacts and contacted by the drawn poly straps at both ends.
+- The CG's full-height source and drain met1 gave 30 fF from outcg to rfin; it now covers part of
+  each strip (14 fF).
+- A substrate ring's implant reached 0.125 um past the cell edge; rings sit 0.13 um inside.
