@@ -1,0 +1,155 @@
+osabalna design review
+======================
+
+The findings of the plan's two design reviews and the two cases of the second review of the
+first cut, each with the test or run that covers it and its state. "Schematic run" is
+``signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=`` and "extraction run" is
+``signoff run signoff/osabalna.toml`` with ``signoff run signoff/osabalna_core.toml``, both on the
+commit the README names; "design run" is ``signoff sim`` of one bench, as the design notes say.
+Severity: high where a limit of the specification was at stake, medium where a design target was,
+low where only a figure's truth was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 6 22 18 18
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+     - state on the extraction
+   * - R1. Trim range one-sided about code 8
+     - balance at code 8 left +0.7/-2.2 dB of range; ff_cold ended out of range
+     - high
+     - c_nom = 4, n0 = 8, R_unit 33 ohm
+     - ``benches/codesweep.sp`` (``make review``); rows imbalance_trimmed and imbalance_pretrim,
+       50 samples at every corner
+     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+   * - R2. Balance equation left out the C_C divider
+     - k about 0.89 made the die read +1 dB at c_nom
+     - high
+     - R_CS sized with the simulated k; C_C 15.3 pF
+     - ``benches/ac.sp`` prints k_div and each path's gain
+     - k_div 0.90 to 0.92 over the corners (design run); the CS gate's wiring lowers it from 0.93
+   * - R3. CS input capacitance broke the divider or S11
+     - C_in 2 to 3.5 pF uncascoded
+     - high
+     - cascoded CS, W = 700 um at 8 mA; gate wiring on met3 (design notes 25)
+     - ``benches/sparam.sp`` (row s11, cin_915_pf)
+     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+   * - R4. CS replica did not set the CS current
+     - uncascoded 1:N replica, CS 20 to 75 % heavy
+     - high
+     - cascoded replica of the CS's own 3.5 um fingers, 1:40 (design notes 22)
+     - ``benches/biasdc.sp`` (``make review``, schematic: it probes the core's devices)
+     - I_CS/(40·I_rep) 1.005 to 1.011 (design run, schematic)
+   * - R5. Followers below the load's on-level at ss_cold
+     - outputs 0.4 to 0.5 V against 0.7 V needed
+     - high
+     - AC-coupled native followers, gates at VDD - 0.4 V
+     - row load_on; ``benches/ac.sp`` withholds the gain under 100 mV
+     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+   * - R6. CG replica feed leg without headroom at ss_cold
+     - vgcg 1.37 V left 0.25 V for two PMOS
+     - medium
+     - lvt CG at low Vov, R_SRC 350 ohm
+     - ``benches/biasdc.sp`` at ss_cold
+     - vgcg 1.23 V at ss_cold (design run, schematic); the CG current still moves 5 to 10 % with VDD
+   * - R7. Power-down left the mirror leg conducting
+     - 25 to 100 uA at ff_hot
+     - high
+     - an EN switch in every leg on the IREF diode's gate
+     - ``benches/pd.sp`` (row pd_current)
+     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+   * - R8. Fast-start ended before RFIN settled
+     - a 0.2 to 0.3 V kick on the CS gate
+     - high
+     - fast-start timed by an IREF current into a MIM
+     - ``benches/wakeup.sp`` (rows wakeup, function_tt, function)
+     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+   * - R9. Equal drain capacitance contradicted the phase condition
+     - 200 fF on each drain gave 169 deg
+     - high
+     - equal time constants: an 80 fF pad on outcs (design notes 26)
+     - row drain_time_constants (tt); rows phase
+     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+   * - R10. Contact and wiring resistance the size of Rdeg
+     - 150 ohm of contacts on a 30 ohm unit; 1 ohm of strap is -0.5 dB
+     - high
+     - 47 contacts a head, counted through r; strap within 0.23 ohm from unit to unit
+     - ``benches/rdeg.sp`` (row unit_resistance); the layout script's src_strap figures
+     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+   * - R11. Noise budget undercounted three terms
+     - NF near 3.4 dB at tt against the 3.5 dB stretch
+     - medium
+     - budget restated; the noise bench ranks every device group
+     - ``benches/noise.sp`` with ``benches/noise_post.tcl``
+     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+   * - R12. Three core devices not drawable as drawn in the schematic
+     - MIM over 30 um, high_po at 1 um
+     - high
+     - C_C 10 units and C_F 2 units of at most 27.5 um; R_B and R_G as res_high_po_0p69
+     - LVS in ``signoff/osabalna_core.toml``
+     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+   * - R13. Capacitance-only extraction drops the poly heads
+     - an extracted unit 20 % low
+     - high
+     - ``layout/annotate.tcl`` adds r from the drawn contact counts (design notes 28)
+     - row unit_resistance (rdeg on the extraction against the schematic array, within 2 %)
+     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+   * - R14. Locked trim rows ran their samples at tt only
+     - 0.79 dB at worst over 250 samples on the first cut
+     - high
+     - the lock runs the 50 samples at every corner
+     - rows imbalance_trimmed, phase, imbalance_pretrim
+     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+   * - R15. No row for the whole circuit's main function
+     - nothing judged the circuit woken by EN in transient
+     - high
+     - rows function_tt and function
+     - ``benches/wakeup.sp`` gain_final_db
+     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+   * - R16. 440 um of wire on the phase-critical drain
+     - phase 172 to 177 deg
+     - high
+     - each follower beside its own drain: outcg wire 10 um, outcs 33 um
+     - rows phase; tau_cg_ps and tau_cs_ps of ``benches/ac.sp``
+     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+   * - R17. CS gate resistance invisible, 0.5 dB of NF
+     - 18 ohm on the CS gate, NF 4.41 to 5.08 dB at ff_hot
+     - high
+     - fingers contacted at both ends; gate resistors added to the extraction
+     - rows nf_915 and nf_915_typical on the annotated extraction
+     - CS gate 1.01 ohm against the 1 ohm target, CG 8.0 ohm under 10 ohm; not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+   * - R18. netgen might refuse r on a resistor the layout lacks
+     - a property on one side only
+     - low
+     - none needed: LVS compares w and l and ignores r
+     - LVS of the core
+     - LVS clean with r in the schematic
+   * - R19. The model's comparison could not fail
+     - a fit from the whole circuit's outputs
+     - high
+     - not built yet: the model waits for its own round
+     - row model_gain (pending: verilog_a_model)
+     - not measured
+   * - R20. Noise margin at ff_hot smaller than extraction costs
+     - NF 4.41 dB at ff_hot on the schematic
+     - high
+     - higher R_CG and R_CS, C_C 15.3 pF, vcas restored (design notes 20, 21, 25)
+     - row nf_915
+     - schematic 4.08 dB at ff_hot (schematic run); not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+   * - Second review, case 1. The trim bench re-trimmed at each supply and temperature
+     - a real die is trimmed once
+     - high
+     - the search runs at 1.8 V and 27 C and the code is frozen; the bench now reads signoff's
+       start-up file like every deck (design notes 23)
+     - ``trim/bench.tcl``; rows imbalance_trimmed and phase
+     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+   * - Second review, case 2. Nothing failed when the outputs could not turn the mixer on
+     - lvt follower 4 mV under the load's threshold at ss_cold
+     - high
+     - native followers; the ac bench withholds its gain under 100 mV
+     - row load_on
+     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
