@@ -121,7 +121,7 @@ low where only a figure's truth was.
      - high
      - fingers contacted at both ends; gate resistors added to the extraction
      - rows nf_915 and nf_915_typical on the annotated extraction
-     - CS gate 1.01 ohm against the 1 ohm target, CG 8.0 ohm under 10 ohm; not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - CS gate 0.95 ohm, CG 8.0 ohm (make layout); not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
    * - R18. netgen might refuse r on a resistor the layout lacks
      - a property on one side only
      - low

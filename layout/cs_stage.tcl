@@ -460,6 +460,9 @@ proc cs_stage_draw {cell} {
     puts [format "gate_metal_cascode_ohm = %.3f" $p_cc]
     puts [format "gate_network_cs_ohm = %.3f" [expr {$r_cs + $p_cs}]]
     puts [format "gate_network_cascode_ohm = %.3f" [expr {$r_cc + $p_cc}]]
+    foreach name {x1 y1 x2 y2} value $plate_cs {
+        puts [format "gate_plate_cs_${name}_um = %.3f" $value]
+    }
     puts "gate_contacts_cs = $n_cs"
     puts "gate_contacts_cascode = $n_cc"
     puts [format "gcs_feed_ohm = %.3f" $r_gcs]

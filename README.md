@@ -45,7 +45,7 @@ runs is to be written by `tools/results_table.tcl` from the CI run.
 ![osabalna_core layout](doc/osabalna_core.png)
 
 The picture is drawn from the built GDS by `layout/plot_core.py`. The core measures
-588.3 x 194.3 um (0.114 mm²), as `make layout` prints it. From left to right: the P follower, the
+588.3 x 187.3 um (0.110 mm²), as `make layout` prints it. From left to right: the P follower, the
 CG stage with R_CG and R_SRC, the ten C_C units, and the CS stage (cascode, CS as two mirrored
 halves, the 25-column array underneath) with R_CS, the outcs pad and the N follower above it. RFIN
 enters on the top edge between the P follower and the CG; every other pin is on the bottom edge,
@@ -54,7 +54,7 @@ OUTP and OUTN at its two ends on equal 98.6 um paths.
 | figure the layout script prints | value |
 |---|---|
 | CS gate resistance, poly and contacts | 0.83 ohm |
-| CS gate resistance from C_C | 1.01 ohm |
+| CS gate resistance from C_C | 0.95 ohm |
 | CG gate resistance, with its feed | 8.0 ohm |
 | cascode gate resistance | 3.8 ohm |
 | follower gate resistance, each | 5.2 ohm |

@@ -234,8 +234,27 @@ Figures of the current design are in the README, from the signoff run it names.
 ### 24. Crossings of the ranges
 - `make crossings` runs ac, noise, sparam, p1db, wakeup, pd, biasdc and trim at six crossings
   (signoff/crossings.toml): ss with res and cap low at -40 and 85 C, ff with res and cap high at
-  -40 and 85 C, ff at 85 C and 1.62 V, ss at -40 C and 1.98 V. The figures of the final design
-  are in the table below this list; the misses stand in signoff/pending.
+  -40 and 85 C, ff at 85 C and 1.62 V, ss at -40 C and 1.98 V, each at its nominal sample.
+- Run: `make -k -j4 crossings` on the annotated extraction of the circuit and layout of commit
+  1b594fc (neither changed since); biasdc on the schematic. The trim figures are the search's at
+  the nominal sample, without mismatch.
+
+| crossing | gain dB | NF dB | S11 dB | IP1dB dBm | t_wake ns | trimmed dB | phase deg | code | I_pd uA |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_low_cold | 18.43 | 3.07 | -9.22 | -8.3 | 66 | 0.15 | 179.3 | 11 | 0.002 |
+| ss_low_hot | 17.20 | **4.69** | -8.89 | -9.9 | 73 | 0.17 | 178.7 | 11 | 0.012 |
+| ff_high_cold | 20.12 | 2.56 | **-7.98** | -7.7 | 58 | 0.12 | 182.3 | 2 | 0.003 |
+| ff_high_hot | 18.84 | 3.92 | **-7.59** | -9.2 | 63 | 0.00 | 182.2 | 2 | 0.089 |
+| ff_hot_low_supply | 16.81 | **4.52** | -8.37 | -11.4 | 70 | 0.01 | 179.7 | 6 | 0.059 |
+| ss_cold_high_supply | 20.52 | 2.66 | -8.51 | -7.4 | 64 | 0.29 | 181.4 | 4 | 0.002 |
+
+- Misses, in bold: NF over 4.5 dB where the supply is low and the die hot, and S11 over -8 dB
+  where fast transistors meet high resistors (Rin 51 ohm at -40 C, 61 ohm at 85 C). The noise
+  miss is not traced to its devices yet. Neither is mended; both stand in signoff/pending with
+  these figures.
+- biasdc at ss_low_hot: the vbsf mirror's PMOS sits 15 mV inside triode at the low reference
+  (margin_mp_vbsf_mv_lo -15.1 mV); the follower bias and the gain still hold there. At
+  ss_low_cold the same margin is 5.5 mV.
 
 ### 25. On the extraction, S11 missed at four corners
 - Seen: sparam on the first extraction: -7.43 dB at ss_hot, -7.90 at tt and ff_hot, -7.84 at
@@ -248,8 +267,8 @@ Figures of the current design are in the README, from the signoff run it names.
   lowers Rin at the hot corners (ss_hot 60.8 to 59.3 ohm).
 - Run: sparam on the extraction, every corner: -8.04 dB at worst (ss_hot), -8.52 dB at tt. NF at
   ff_hot on the extraction rose from 4.31 to 4.38 dB.
-- A gate resistance under 1 ohm and half the gate capacitance could not both be had without met4
-  over the CS: the CS gate is 1.01 ohm from C_C (poly and contacts 0.83 ohm).
+- This left the CS gate at 1.01 ohm from C_C (poly and contacts 0.83 ohm); entry 31 brings it
+  under 1 ohm.
 
 ### 26. The followers' gate capacitance moved the phase
 - Seen: ac on the first extraction, tt: tau_cg 90 ps, tau_cs 85 ps against 63 and 67 ps on the
@@ -271,7 +290,7 @@ Figures of the current design are in the README, from the signoff run it names.
 - Seen: the extraction gives res_generic_po with w and l only, and no gate or strap resistance.
 - Fix: layout/annotate.tcl adds r = 2 x 152 ohm over each head's contacts (as the layout script
   printed them: 47, 17 and 88 contacts for the 16, 6 and 30 um widths), a gate resistor on gcs
-  (1.01 ohm), vgcg (8.0 ohm), vcas (3.8 ohm) and each follower gate (5.2 ohm), and the src strap's
+  (1.01 ohm, 0.95 ohm after entry 31), vgcg (8.0 ohm), vcas (3.8 ohm) and each follower gate (5.2 ohm), and the src strap's
   common 0.15 ohm between the CS fingers and the array.
 - Run: rdeg, tt: R_unit 33.05 ohm on the extraction against 33.04 ohm on the schematic array
   (r_unit_error_pct 0.02).
@@ -295,3 +314,14 @@ Figures of the current design are in the README, from the signoff run it names.
 - The CG's full-height source and drain met1 gave 30 fF from outcg to rfin; it now covers part of
   each strip (14 fF).
 - A substrate ring's implant reached 0.125 um past the cell edge; rings sit 0.13 um inside.
+
+### 31. The CS gate was 1.01 ohm from C_C
+- Seen: `make layout` printed gate gcs ohm=1.010 against the 1 ohm aim: poly and contacts
+  0.832 ohm, the met3 gate plate 0.173 ohm (99 x 8.8 um, fed at its left end), the feed 0.005.
+- First try: met4 over the whole plate (0.926 ohm). The extraction gave gcs 10 fF more (3.8 to
+  vss, 3.6 to src, 1.4 to the cascode's source) and S11 at ss_hot went from -8.037 to -8.012 dB;
+  NF at ff_hot stayed at 4.386 dB.
+- Fix: met4 over the fed half of the plate only, 1.5 um inside its long edges. The far half
+  carries an eighth of the current, so half the met4 keeps most of the gain: 0.953 ohm.
+- Run: `make layout`, then sparam at ss_hot on the extraction, -8.029 dB (-8.037 before), and
+  noise at ff_hot, 4.384 dB (4.385 before). The core configuration passed DRC and LVS again.
