@@ -3,9 +3,10 @@ osabalna design review
 
 The findings of the plan's two design reviews and the two cases of the second review of the
 first cut, each with the test or run that covers it and its state. "Schematic run" is
-``signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=`` and "extraction run" is
-``signoff run signoff/osabalna.toml`` with ``signoff run signoff/osabalna_core.toml``, both on the
-commit the README names; "design run" is ``signoff sim`` of one bench, as the design notes say.
+``signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=`` on commit 0aeb95f, and
+"extraction run" is the CI run of commit 0aeb95f on a clean clone (``make check``: the layout
+built from source, ``signoff run signoff/osabalna_core.toml`` and ``signoff run
+signoff/osabalna.toml``); "design run" is ``signoff sim`` of one bench, as the design notes say.
 Severity: high where a limit of the specification was at stake, medium where a design target was,
 low where only a figure's truth was.
 
@@ -25,19 +26,19 @@ low where only a figure's truth was.
      - c_nom = 4, n0 = 8, R_unit 33 ohm
      - ``benches/codesweep.sp`` (``make review``); rows imbalance_trimmed and imbalance_pretrim,
        50 samples at every corner
-     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - trimmed 0.42 dB at worst over 250 samples, pre-trim up to 0.78 dB (extraction run)
    * - R2. Balance equation left out the C_C divider
      - k about 0.89 made the die read +1 dB at c_nom
      - high
      - R_CS sized with the simulated k; C_C 15.3 pF
      - ``benches/ac.sp`` prints k_div and each path's gain
-     - k_div 0.90 to 0.92 over the corners (design run); the CS gate's wiring lowers it from 0.93
+     - k_div 0.91 to 0.93 over the corners (extraction run)
    * - R3. CS input capacitance broke the divider or S11
      - C_in 2 to 3.5 pF uncascoded
      - high
      - cascoded CS, W = 700 um at 8 mA; gate wiring on met3 (design notes 25)
      - ``benches/sparam.sp`` (row s11, cin_915_pf)
-     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - S11 -8.03 dB at worst, ss_hot (extraction run)
    * - R4. CS replica did not set the CS current
      - uncascoded 1:N replica, CS 20 to 75 % heavy
      - high
@@ -49,7 +50,7 @@ low where only a figure's truth was.
      - high
      - AC-coupled native followers, gates at VDD - 0.4 V
      - row load_on; ``benches/ac.sp`` withholds the gain under 100 mV
-     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - load_on 299 mV at worst, ss_cold (extraction run)
    * - R6. CG replica feed leg without headroom at ss_cold
      - vgcg 1.37 V left 0.25 V for two PMOS
      - medium
@@ -61,67 +62,67 @@ low where only a figure's truth was.
      - high
      - an EN switch in every leg on the IREF diode's gate
      - ``benches/pd.sp`` (row pd_current)
-     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - 0.089 uA at ff_hot (extraction run)
    * - R8. Fast-start ended before RFIN settled
      - a 0.2 to 0.3 V kick on the CS gate
      - high
      - fast-start timed by an IREF current into a MIM
      - ``benches/wakeup.sp`` (rows wakeup, function_tt, function)
-     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - t_wake 69.9 ns at worst, ss_hot; function 17.3 dB at worst (extraction run)
    * - R9. Equal drain capacitance contradicted the phase condition
      - 200 fF on each drain gave 169 deg
      - high
      - equal time constants: an 80 fF pad on outcs (design notes 26)
      - row drain_time_constants (tt); rows phase
-     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - tau_diff -2.4 ps at tt; phase 179.2 to 181.9 deg over 250 samples (extraction run)
    * - R10. Contact and wiring resistance the size of Rdeg
      - 150 ohm of contacts on a 30 ohm unit; 1 ohm of strap is -0.5 dB
      - high
      - 47 contacts a head, counted through r; strap within 0.23 ohm from unit to unit
      - ``benches/rdeg.sp`` (row unit_resistance); the layout script's src_strap figures
-     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - R_unit 0.016 % from the schematic array's at tt (extraction run)
    * - R11. Noise budget undercounted three terms
      - NF near 3.4 dB at tt against the 3.5 dB stretch
      - medium
      - budget restated; the noise bench ranks every device group
      - ``benches/noise.sp`` with ``benches/noise_post.tcl``
-     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - the ranking adds up on the extraction (extraction run, noise bench's own check)
    * - R12. Three core devices not drawable as drawn in the schematic
      - MIM over 30 um, high_po at 1 um
      - high
      - C_C 10 units and C_F 2 units of at most 27.5 um; R_B and R_G as res_high_po_0p69
      - LVS in ``signoff/osabalna_core.toml``
-     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - LVS clean (core configuration, CI run)
    * - R13. Capacitance-only extraction drops the poly heads
      - an extracted unit 20 % low
      - high
      - ``layout/annotate.tcl`` adds r from the drawn contact counts (design notes 28)
      - row unit_resistance (rdeg on the extraction against the schematic array, within 2 %)
-     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - unit_resistance 0.016 % at tt (extraction run)
    * - R14. Locked trim rows ran their samples at tt only
      - 0.79 dB at worst over 250 samples on the first cut
      - high
      - the lock runs the 50 samples at every corner
      - rows imbalance_trimmed, phase, imbalance_pretrim
-     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - 250 samples run: trimmed 0.42 dB, phase 179.2 to 181.9 deg at worst (extraction run)
    * - R15. No row for the whole circuit's main function
      - nothing judged the circuit woken by EN in transient
      - high
      - rows function_tt and function
      - ``benches/wakeup.sp`` gain_final_db
-     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - function 17.3 dB at worst, ff_hot; function_tt 18.8 dB (extraction run)
    * - R16. 440 um of wire on the phase-critical drain
      - phase 172 to 177 deg
      - high
      - each follower beside its own drain: outcg wire 10 um, outcs 33 um
      - rows phase; tau_cg_ps and tau_cs_ps of ``benches/ac.sp``
-     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - phase 179.2 to 181.9 deg over 250 samples (extraction run)
    * - R17. CS gate resistance invisible, 0.5 dB of NF
      - 18 ohm on the CS gate, NF 4.41 to 5.08 dB at ff_hot
      - high
      - fingers contacted at both ends; gate resistors added to the extraction
      - rows nf_915 and nf_915_typical on the annotated extraction
-     - CS gate 0.95 ohm, CG 8.0 ohm (make layout); not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - CS gate 0.95 ohm, CG 8.0 ohm (make layout); NF 4.38 dB at ff_hot, 3.56 dB at tt, so the 3.5 dB stretch is missed (extraction run)
    * - R18. netgen might refuse r on a resistor the layout lacks
      - a property on one side only
      - low
@@ -139,17 +140,17 @@ low where only a figure's truth was.
      - high
      - higher R_CG and R_CS, C_C 15.3 pF, vcas restored (design notes 20, 21, 25)
      - row nf_915
-     - schematic 4.08 dB at ff_hot (schematic run); not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - 4.08 dB at ff_hot on the schematic (schematic run), 4.38 dB on the extraction (extraction run)
    * - Second review, case 1. The trim bench re-trimmed at each supply and temperature
      - a real die is trimmed once
      - high
      - the search runs at 1.8 V and 27 C and the code is frozen; the bench now reads signoff's
        start-up file like every deck (design notes 23)
      - ``trim/bench.tcl``; rows imbalance_trimmed and phase
-     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - trimmed 0.42 dB at worst over 250 samples (extraction run)
    * - Second review, case 2. Nothing failed when the outputs could not turn the mixer on
      - lvt follower 4 mV under the load's threshold at ss_cold
      - high
      - native followers; the ac bench withholds its gain under 100 mV
      - row load_on
-     - not yet judged by a whole extraction run (design runs only, design notes 20 to 28)
+     - load_on 299 mV at worst, ss_cold (extraction run)

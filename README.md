@@ -32,13 +32,53 @@ from the drawn geometry.
 
 ## Results
 
-No whole sign-off run of this commit has been made on a clean clone yet. The schematic run
-(`signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=`, this commit's circuit) met
-every row but model_gain (no model yet) and the project's drain_time_constants (-5.6 ps at tt:
-the outcs pad is sized for the extraction). Design runs on the annotated extraction (design notes
-20 to 28) met every row at every corner without samples; `signoff run signoff/osabalna_core.toml`
-passed DRC in Magic and KLayout, LVS, the extraction and the core's gain row. The table of both
-runs is to be written by `tools/results_table.tcl` from the CI run.
+Two runs of commit 0aeb95f give the figures below. The extraction run is the CI run on a clean
+clone (`.ci/run`, which runs `make check`: the layout built from source, then `signoff run
+signoff/osabalna_core.toml` and `signoff run signoff/osabalna.toml`, 25 min 26 s on 8 cores).
+The schematic run is `signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=`. The
+corner columns are the extraction run's; the trim rows run 50 mismatch samples at each of the
+five corners. The table is written by `tclsh tools/results_table.tcl SCHEMATIC_RUN
+EXTRACTION_RUN` from the two run folders.
+
+| row | limit | unit | schematic, worst | tt | ss_hot | ss_cold | ff_cold | ff_hot | samples | extraction, worst | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain_915 | at least 11 | dB | 17.93 at ff_hot | 18.78 | 18.88 | 20.12 | 18.61 | 17.34 |  | 17.34 at ff_hot | met on the schematic |
+| nf_915 | at most 4.5 | dB | 4.078 at ff_hot | 3.563 | 4.147 | 2.705 | 2.901 | 4.384 |  | 4.384 at ff_hot | met on the schematic |
+| s11 | at most -8 | dB | -9.114 at ss_hot | -8.511 | -8.029 | -8.45 | -8.841 | -8.504 |  | -8.028 at ss_hot | met on the schematic |
+| imbalance_trimmed | at most 1 | dB | 0.369 at ss_hot sample 37 |  |  |  |  |  | 0.000654 to 0.4168 (250) | 0.4168 at ss_hot sample 43 | met on the schematic |
+| phase | at least 175, at most 185 | deg | 182.9 at ss_cold sample 22 |  |  |  |  |  | 179.2 to 181.9 (250) | 181.8 at ss_cold sample 15 | met on the schematic |
+| imbalance_pretrim | no limit | dB | 0.06857 at tt sample 1 |  |  |  |  |  | 0.001123 to 0.7779 (250) | 0.2419 at tt sample 1 | measured on the schematic (stretch) |
+| ip1db | at least -18 | dBm | -11.96 at ss_hot | -8.479 | -10.91 | -9.272 | -7.783 | -10.59 |  | -10.91 at ss_hot | met on the schematic |
+| wakeup | at most 500 | ns | 68.85 at ss_hot | 61.2 | 69.95 | 68.85 | 56.83 | 63.39 |  | 69.94 at ss_hot | met on the schematic |
+| power | at most 25 | mW | 24.24 at tt | 24.05 |  |  |  |  |  | 24.05 at tt | met on the schematic |
+| pd_current | at most 1 | uA | 0.08235 at ff_hot |  |  |  |  | 0.08896 |  | 0.08896 at ff_hot | met on the schematic (stretch) |
+| nf_915_typical | at most 3.5 | dB | 3.3 at tt | 3.563 |  |  |  |  |  | 3.563 at tt | missed on the schematic (stretch) |
+| function_tt | at least 11 | dB | 19.45 at tt | 18.78 |  |  |  |  |  | 18.78 at tt | met on the schematic |
+| function | at least 11 | dB | 17.92 at ff_hot | 18.78 | 18.88 | 20.12 | 18.6 | 17.34 |  | 17.34 at ff_hot | met on the schematic |
+| Verilog-A model's gain at 915 MHz against the extracted transistors, magnitude of the difference | at most 0.5 | dB |  |  |  |  |  |  |  |  | not measured |
+| input IP3 at 915 MHz, reported from the Verilog-A model | no limit | dBm |  |  |  |  |  |  |  |  | not measured (stretch) |
+| load_on | at least 100 | mV | 300.3 at ss_cold | 669.2 | 484.5 | 299.4 | 841.5 | 1036 |  | 299.4 at ss_cold | met on the schematic |
+| drain_time_constants | at least -5, at most 5 | ps | -5.569 at tt | -2.371 |  |  |  |  |  | -2.371 at tt | met on the schematic |
+| unit_resistance | at least -2, at most 2 | % | 0.02269 at tt | 0.01585 |  |  |  |  |  | 0.01585 at tt | met |
+
+The core configuration gave SIGNOFF PASS: DRC in Magic and KLayout, LVS, the extraction, and
+the core's gain at 915 MHz at tt, 18.78 dB, which its values.csv marks as judged on the layout.
+The whole macro's run ended SIGNOFF OPEN, with only model_gain failing; it is pending until the
+model is built.
+
+In the extraction run, signoff's status reads "on the schematic" and the netlist column of its
+values.csv reads "schematic" for every row whose bench holds the whole macro. Its report names
+lna_bias and lna_pd, which are schematics by design, as the cells simulated without a layout, and
+each deck's cells.spice holds the core as its annotated extraction ("osabalna_core, extracted by
+the project"). The rdeg bench holds the core alone, and its row reads "configured". This stands in
+`signoff/pending`. nf_915_typical, a stretch row, misses on the extraction (3.56 dB against
+3.5 dB at tt), and drain_time_constants misses on the schematic only (-5.57 ps), since the outcs
+pad is sized for the extraction.
+
+At the crossings of the ranges (`make crossings`, outside CI) NF exceeds 4.5 dB at 85 C and
+1.62 V (4.69 dB at ss with low resistors and capacitors, 4.52 dB at ff) and S11 exceeds -8 dB
+at ff with high resistors and capacitors (-7.59 dB at 85 C, -7.98 dB at -40 C). Both stand in
+`signoff/pending`; doc/design-notes.md has every crossing's figures.
 
 ## Layout
 
