@@ -236,6 +236,18 @@ proc cs_stage_draw {cell} {
     set plate_cs [list $px1 $y_gate0 $px2 [expr {$cs_dt + 0.2 + $h_pad}]]
     apply $rect $s m3 {*}$plate_cs
 
+    # met4 over the plate's fed half
+    # Only the fed half: each um of met4 adds gcs capacitance (over the whole plate 10 fF,
+    # 3.5 of them to src), and the far half carries an eighth of the gate current.
+    set m4_x2 [expr {$a_llx + 0.5 * ($b_urx - $a_llx)}]
+    set m4_y1 [expr {[lindex $plate_cs 1] + 1.5}]
+    set m4_y2 [expr {[lindex $plate_cs 3] - 1.5}]
+    apply $rect $s m4 $px1 $m4_y1 $m4_x2 $m4_y2
+    for {set x [expr {$px1 + 1.0}]} {$x < $m4_x2 - 3.0} {set x [expr {$x + 20.0}]} {
+        apply $rect $s via3 $x [expr {$m4_y1 + 0.2}] [expr {$x + 2.0}] [expr {$m4_y2 - 0.2}]
+    }
+    apply $rect $s via3 [expr {$m4_x2 - 2.4}] [expr {$m4_y1 + 0.2}] [expr {$m4_x2 - 0.4}] [expr {$m4_y2 - 0.2}]
+
     # CS dummies tied off
     foreach dx $dummy_x side {l r} {
         apply $rect $s li $dx [expr {$cs_db - 0.44}] [expr {$dx + 1.25}] [expr {$cs_dt + 0.44}]
@@ -402,8 +414,9 @@ proc cs_stage_draw {cell} {
     # Poly: Rfinger/12 a finger, both ends contacted; each end adds its 0.08 um stub and the
     # spread into the first contact row; the contact rows of both straps, then the cuts of every
     # pad in parallel (mcon, via1, via2) and the li between pads.
-    # Metal: each plate as a line fed at its left end under uniform load (R/3); the CS band
-    # (met2 and met3 in parallel) from the left edge to the first CS finger.
+    # Metal: each plate as a line fed at its left end under uniform load (R/3), the CS plate
+    # with met4 beside met3 over its fed part a; the CS band (met2 and met3 in parallel)
+    # from the left edge to the first CS finger.
     set gate [list {w l nf lpc pads rows cuts} {
         lassign $cuts n_mc n_v1 n_v2
         set n_pc [expr {2 * $rows * int(floor(($lpc + 0.17) / 0.34))}]
@@ -421,7 +434,10 @@ proc cs_stage_draw {cell} {
     lassign [apply $gate $w_cs $l_ch [expr {2 * $nf_half}] [expr {$cs_x2 - $cs_x1 - 0.16}] $cs_pads \
         $n_row $cuts_cs] r_cs n_cs
     lassign [apply $gate $w_cc $l_ch $nf_cc [expr {$cc_w - 0.6}] $cc_pads 3 {2 2 0}] r_cc n_cc
-    set p_cs [expr {0.047 * ($b_urx - $a_llx) / ([lindex $plate_cs 3] - [lindex $plate_cs 1]) / 3.0}]
+    set w_m3 [expr {[lindex $plate_cs 3] - [lindex $plate_cs 1]}]
+    set w_m4 [expr {$m4_y2 - $m4_y1}]
+    set rest [expr {(1.0 - ($m4_x2 - $a_llx) / ($b_urx - $a_llx)) ** 3}]
+    set p_cs [expr {0.047 * ($b_urx - $a_llx) * ((1.0 - $rest) / 3.0 / ($w_m3 + $w_m4) + $rest / 3.0 / $w_m3)}]
     set p_cc [expr {0.125 * ([lindex $plate_cc 2] - [lindex $plate_cc 0]) / ($w_cc + 2.14) / 3.0}]
     set r_gcs [expr {$a_llx / (($g1 - $g0) / 0.125 + ($g3 - $g0) / 0.047)}]
     set r_vcas [expr {0.0625 * $c_llx / ($v1 - $v0)}]
@@ -460,9 +476,6 @@ proc cs_stage_draw {cell} {
     puts [format "gate_metal_cascode_ohm = %.3f" $p_cc]
     puts [format "gate_network_cs_ohm = %.3f" [expr {$r_cs + $p_cs}]]
     puts [format "gate_network_cascode_ohm = %.3f" [expr {$r_cc + $p_cc}]]
-    foreach name {x1 y1 x2 y2} value $plate_cs {
-        puts [format "gate_plate_cs_${name}_um = %.3f" $value]
-    }
     puts "gate_contacts_cs = $n_cs"
     puts "gate_contacts_cascode = $n_cc"
     puts [format "gcs_feed_ohm = %.3f" $r_gcs]

@@ -292,33 +292,8 @@ proc core::build {} {
     label_port gcs metal2 [+ $gap_x 0.3] 0 [+ $gap_x 1.5] 1
     set band [wire_ohm metal4 [- $bx2 $bx1] [- $gy2 $gy1]]
     set feed [/ 1.0 [+ [/ 1.0 [figure gcs_feed_ohm]] [/ 1.0 $band]]]
+    set cs_gate [+ [figure gate_network_cs_ohm] $feed]
     puts "gcs_feed_with_met4_ohm = [format %.3f $feed]"
-
-    # met4 over the fed half of the CS gate plate
-    # Each um of met4 here adds gcs capacitance (over the whole plate, 10 fF, 4 of them
-    # to src). The plate is fed at its left end and loaded evenly, so the far half
-    # carries an eighth of the current: with met4 over a part a of the length,
-    # R = Rs L ((1 - (1-a)^3) / 3 (W3 + W4) + (1-a)^3 / 3 W3).
-    set cx1 [+ $xs [figure gate_plate_cs_x1_um]]
-    set cy1 [figure gate_plate_cs_y1_um]
-    set cx2 [+ $xs [figure gate_plate_cs_x2_um]]
-    set cy2 [figure gate_plate_cs_y2_um]
-    set mx2 [min [+ $cx1 [* 0.5 [- $cx2 $cx1]]] [- [lindex [at xsfn out] 0] 3.0]]
-    set my1 [+ $cy1 1.5]
-    set my2 [- $cy2 1.5]
-    rect metal4 $cx1 $my1 $mx2 $my2
-    for {set x [+ $cx1 1.0]} {$x < [- $mx2 3.0]} {set x [+ $x 20.0]} {
-        via $x [+ $my1 0.2] [+ $x 2.0] [- $my2 0.2] metal3 metal4
-    }
-    via [- $mx2 2.4] [+ $my1 0.2] [- $mx2 0.4] [- $my2 0.2] metal3 metal4
-    set part [/ [- $mx2 $cx1] [- $cx2 $cx1]]
-    set rest [** [- 1.0 $part] 3]
-    set w3 [- $cy2 $cy1]
-    set w4 [- $my2 $my1]
-    set plate [* 0.047 [- $cx2 $cx1] [+ [/ [- 1.0 $rest] [* 3.0 [+ $w3 $w4]]] [/ $rest [* 3.0 $w3]]]]
-    set cs_gate [+ [figure gate_resistance_cs_ohm] $plate $feed]
-    puts "gate_plate_cs_with_met4_ohm = [format %.3f $plate]"
-    puts "gate_plate_cs_met4_part = [format %.3f $part]"
 
     # C_C's vbcs and vss, off its top edge and down the gap
     lassign [at xcc vbcs] x1 y1 x2 y2

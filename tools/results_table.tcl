@@ -70,11 +70,14 @@ proc ::results::read_run {dir} {
             if {$name eq ""} { fail "table.md has more measured rows than values.csv" }
             set all [concat [expr {[dict exists $samples $name] ? [dict get $samples $name] : {}}] \
                 [expr {[dict exists $values $name] ? [dict values [dict get $values $name]] : {}}]]
-            if {![number $worst] || ![llength [lmap v $all {expr {abs($v - $worst) <= 1e-3 * abs($worst) + 1e-9 ? 1 : [continue]}}]]} {
+            # table.md rounds its worst: the worst is the value of values.csv it pairs with
+            if {![number $worst]} { fail "unreadable worst in table.md: $line" }
+            set paired [lmap v $all {expr {abs($v - $worst) <= 1e-3 * abs($worst) + 1e-9 ? [list [expr {abs($v - $worst)}] $v] : [continue]}}]
+            if {![llength $paired]} {
                 fail "table.md's row '$about' does not pair with values.csv's $name"
             }
             dict set row name $name
-            dict set row worst $worst
+            dict set row worst [lindex [lsort -real -index 0 $paired] 0 1]
             dict set row where $where
             if {[dict exists $values $name]} { dict set row corners [dict get $values $name] }
             if {[dict exists $samples $name]} { dict set row samples [dict get $samples $name] }

@@ -56,6 +56,13 @@ test unmeasured {an unmeasured row keeps its words and no figure} -body {
     lindex [split [table_of $d $d] \n] 4
 } -match glob -result {| model | at most 0.5 | dB |  | * |  |  | not measured |}
 
+test rounded-worst {the worst is values.csv's own value, the nearest to table.md's rounded one} -body {
+    set rounded [string map {{| 17.3 | dB | ff_hot} {| 17.346 | dB | ff_hot}} $::table]
+    set d1 [run_folder near1 $rounded [string map {"gain,ff_hot,17.3," "gain,ff_hot,17.3461," "gain,tt,18.8," "gain,tt,17.3489,"} $::values]]
+    set d2 [run_folder near2 $rounded [string map {"gain,ff_hot,17.3," "gain,ff_hot,17.3489," "gain,tt,18.8," "gain,tt,17.3461,"} $::values]]
+    list [dict get [lindex [::results::read_run $d1] 0] worst] [dict get [lindex [::results::read_run $d2] 0] worst]
+} -result {17.3461 17.3461}
+
 # bad input
 test missing-file {a run with no values.csv fails} -body {
     set d [run_folder missing $::table $::values]

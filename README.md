@@ -91,7 +91,7 @@ halves, the 25-column array underneath) with R_CS, the outcs pad and the N follo
 enters on the top edge between the P follower and the CG; every other pin is on the bottom edge,
 OUTP and OUTN at its two ends on equal 98.6 um paths.
 
-| figure the layout script prints | value |
+| figure the layout script prints (make layout) | value |
 |---|---|
 | CS gate resistance, poly and contacts | 0.83 ohm |
 | CS gate resistance from C_C | 0.95 ohm |
@@ -102,7 +102,7 @@ OUTP and OUTN at its two ends on equal 98.6 um paths.
 | head contacts: unit (16 um), R_CG and R_SRC (6 um), R_CS (30 um) | 47, 17, 88 |
 | outcg wire | 10 um |
 | outcs wire | 33 um |
-| RFIN strap, pin to C_C | 0.81 ohm |
+| RFIN strap, pin to C_C | 0.76 ohm |
 
 ## Pins
 
@@ -152,7 +152,8 @@ layout/     osabalna_core.tcl (places and wires the parts), cs_stage.tcl, cg_sta
 benches/    plain ngspice decks: ac, noise (+ noise_post.tcl), sparam, p1db, wakeup, power, pd, rdeg,
             core_gain; review decks codesweep, biasdc; fixture.spice (the output load, c_nom)
 trim/       trim.tcl (the search), bench.tcl (its signoff command bench), tests/
-signoff/    osabalna.toml, the locked osabalna.limits.toml, osabalna_core.toml, crossings.toml, pending
+signoff/    osabalna.toml, the locked osabalna.limits.toml, osabalna.design.toml (cells and benches of
+            both osabalna.toml and crossings.toml), osabalna_core.toml, crossings.toml, pending
 doc/        design-notes.md (each failure: cause, fix, run), design_review.rst, osabalna_core.png
 tools/      simtable.tcl (tables of make sim, review, crossings), results_table.tcl, tests/
 tests/      all.tcl (every test file of the project)

@@ -31,7 +31,7 @@ Figures of the current design are in the README, from the signoff run it names.
 - Run: design run, lone resistor, `temp=-10.15` at -40, 27 and 85 C: 8.9486e-10 V/rtHz =
   4kT·50 at 290.0 K each time.
 
-### 3. The followers sat below the load's on-level at ss_cold (second review, case 2)
+### 3. The followers sat below the load's on-level at ss_cold
 - Seen: ac bench, ss_cold, lvt follower W = 80 um with its gate at VDD (1.62 V): outputs at
   0.787 V, the load switches' threshold 0.79 V there, load_vov_mv = -4; the gain figure was
   withheld, as the bench now does.
@@ -49,7 +49,7 @@ Figures of the current design are in the README, from the signoff run it names.
   CS channel 0.56, R_CG 0.30, the two followers 0.33, their sinks 0.14, R_SRC 0.17, the CG's
   residual 0.15 (terms of the noise factor).
 - Cause: at 85 C every device's noise is 1.23 times that of the 290 K source and gm is lower; the
-  followers and sinks took 0.47 against the plan's 0.12, because the gain ahead of them (about
+  followers and sinks took 0.47 against the 0.12 budgeted, because the gain ahead of them (about
   5 at each drain) was set by the CS stage's headroom at 1.62 V.
 - Fix, in three steps: the sinks at L = 2 um (gm/Id about 2.5, from L = 0.5 um); the followers'
   current from 1.2 to 1.6 mA each with four native devices (the current spent there bought more
@@ -65,15 +65,15 @@ Figures of the current design are in the README, from the signoff run it names.
   balanced CS path cancels the CG's noise less well than the CS-heavy balance before it (-0.47 dB
   of imbalance read 4.31 dB). The margin to 4.5 dB is thin ahead of extraction.
 
-### 5. vgcg reached 1.55 V at ss_cold (R6)
+### 5. vgcg reached 1.55 V at ss_cold
 - Seen: with the CG at W = 80 um, 1.5 mA and R_SRC = 400 ohm, vgcg was 1.36 V at tt and 1.55 V at
   ss_cold (res high lifts RFIN to 0.69 V): the replica's feed leg would keep 70 mV.
 - Cause: RFIN's DC level plus the lvt's Vgs with 0.6 V of body bias.
 - Fix: the CG at W = 160 um and 1.25 mA (Vov about 0.08 V) with R_SRC = 350 ohm: RFIN at 0.44 V
-  and vgcg at 1.21 V at ss_cold. R_SRC is under R11's 400 ohm: its noise term is 0.14, not 0.125.
+  and vgcg at 1.21 V at ss_cold. R_SRC is under the 400 ohm budgeted: its noise term is 0.14, not 0.125.
 - Run: design run, ss_cold: v(rfin) = 0.440 V, vgcg = 1.208 V.
 
-### 6. The trim steps were 0.75 dB and the range lopsided (R1)
+### 6. The trim steps were 0.75 dB and the range lopsided
 - Seen: codesweep bench, all corners, with n0 = 5, R_unit = 27.7 ohm, c_nom = 5: the step from
   code 0 to 1 was 0.71 to 0.79 dB, the range +2.5 dB below c_nom and -1.6 dB above.
 - Cause: the CS current follows Rdeg (its gate is held by the replica), so the CS gain moves
@@ -95,7 +95,7 @@ Figures of the current design are in the README, from the signoff run it names.
 - Cause: lvt subthreshold leakage at 85 C, fast corner, 1.98 V across R_CG, the CG and R_SRC.
 - Tried: L = 0.18 um (and its replica): 0.031 uA, but the noise figure at ff_hot rose from 4.31 to
   4.42 dB and the phase moved 2 degrees (the larger drain capacitance).
-- Kept: L = 0.15 um. The stretch row (1 uA) is met at 0.68 uA; the architecture's 0.5 uA budget is
+- Kept: L = 0.15 um. The stretch row (1 uA) is met at 0.68 uA; the 0.5 uA budget is
   not. A power-down switch that lifts the CG's source or cuts R_CG would remove it; not built.
 - Run: `signoff sim signoff/osabalna.toml pd --corner ff_hot`, both lengths.
 
@@ -319,9 +319,10 @@ Figures of the current design are in the README, from the signoff run it names.
 - Seen: `make layout` printed gate gcs ohm=1.010 against the 1 ohm aim: poly and contacts
   0.832 ohm, the met3 gate plate 0.173 ohm (99 x 8.8 um, fed at its left end), the feed 0.005.
 - First try: met4 over the whole plate (0.926 ohm). The extraction gave gcs 10 fF more (3.8 to
-  vss, 3.6 to src, 1.4 to the cascode's source) and S11 at ss_hot went from -8.037 to -8.012 dB;
+  vss, 3.5 to src, 1.4 to the cascode's source, 1.0 to vcas) and S11 at ss_hot went from -8.037 to -8.012 dB;
   NF at ff_hot stayed at 4.386 dB.
-- Fix: met4 over the fed half of the plate only, 1.5 um inside its long edges. The far half
-  carries an eighth of the current, so half the met4 keeps most of the gain: 0.953 ohm.
+- Fix: met4 over the fed half of the plate only, 1.5 um inside its long edges, drawn by the CS
+  stage's own script beside the plate. The far half carries an eighth of the current, so half the
+  met4 keeps most of the gain: 0.950 ohm.
 - Run: `make layout`, then sparam at ss_hot on the extraction, -8.029 dB (-8.037 before), and
   noise at ff_hot, 4.384 dB (4.385 before). The core configuration passed DRC and LVS again.
