@@ -1,9 +1,4 @@
 # osabalna build
-#   make layout     the core's GDS, its extraction and the annotated netlist
-#   make sim        each bench at the typical corner, one table
-#   make check      layout, tests, both sign-off configurations (what CI runs)
-#   make review     the design-review benches at every corner, one table
-#   make crossings  every bench at the crossings of the ranges, once, outside CI
 
 CONFIG  := signoff/osabalna.toml
 CORE    := signoff/osabalna_core.toml

@@ -1,10 +1,4 @@
 # osabalna core layout
-#
-#     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/osabalna_core.tcl
-#
-# Writes build/layout/osabalna_core.gds. Prints the parts' figures, the wiring's
-# figures, and for the extraction's annotation one line a poly head width and one
-# a gate net.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {cs_stage cg_stage follower} {

@@ -1,9 +1,4 @@
 # core layout picture
-#
-#     $PYTHON_EXE layout/plot_core.py build/layout/osabalna_core.gds doc/osabalna_core.png
-#
-# Renders the built GDS with the kit's layer colours and writes a PNG that
-# carries, in a text chunk, the note that it is generated.
 
 import os
 import struct

@@ -1,10 +1,4 @@
 # project tests
-#
-#     tclsh tests/all.tcl
-#
-# Runs every *.test file of trim/tests, layout/tests and tools/tests, each in its own
-# tclsh, then prints one plain line "N passed, N failed" and exits 1 when a test failed,
-# a test file stopped early, or no test ran. tcltest alone exits 0 whatever happened.
 
 package require Tcl 8.6
 package require tcltest 2.5
@@ -42,5 +36,6 @@ if {$total == 0} {
     incr failed
     puts stderr "tests: no test ran"
 }
+# tcltest alone exits 0 whatever happened
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0 ? 1 : 0}]

@@ -1,12 +1,4 @@
 # results table
-#
-#     tclsh tools/results_table.tcl SCHEMATIC_RUN EXTRACTED_RUN
-#
-# Reads two signoff runs' spec/table.md and spec/values.csv (a run folder such as
-# build/signoff/osabalna) and prints the README's table in Markdown: each row's
-# limit, its worst on the schematic, its figure at each corner on the extraction,
-# the range over the mismatch samples, its worst there and signoff's status.
-# Fails on a missing file or a line it cannot read.
 
 namespace eval ::results {
     variable corners {tt ss_hot ss_cold ff_cold ff_hot}

@@ -84,7 +84,8 @@ at ff with high resistors and capacitors (-7.59 dB at 85 C, -7.98 dB at -40 C). 
 
 ![osabalna_core layout](doc/osabalna_core.png)
 
-The picture is drawn from the built GDS by `layout/plot_core.py`. The core measures
+The picture is drawn from the built GDS by `$PYTHON_EXE layout/plot_core.py
+build/layout/osabalna_core.gds doc/osabalna_core.png`, which marks the PNG as generated. The core measures
 588.3 x 187.3 um (0.110 mm²), as `make layout` prints it. From left to right: the P follower, the
 CG stage with R_CG and R_SRC, the ten C_C units, and the CS stage (cascode, CS as two mirrored
 halves, the 25-column array underneath) with R_CS, the outcs pad and the N follower above it. RFIN
