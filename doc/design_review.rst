@@ -3,8 +3,8 @@ osabalna design review
 
 The findings of the plan's two design reviews and the two cases of the second review of the
 first cut, each with the test or run that covers it and its state. "Schematic run" is
-``signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=`` on commit 0aeb95f, and
-"extraction run" is the CI run of commit 0aeb95f on a clean clone (``make check``: the layout
+``signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=`` on commit b5bf8f1, and
+"extraction run" is the CI run of commit b5bf8f1 on a clean clone (``make check``: the layout
 built from source, ``signoff run signoff/osabalna_core.toml`` and ``signoff run
 signoff/osabalna.toml``); "design run" is ``signoff sim`` of one bench, as the design notes say.
 Severity: high where a limit of the specification was at stake, medium where a design target was,

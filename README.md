@@ -32,9 +32,9 @@ from the drawn geometry.
 
 ## Results
 
-Two runs of commit 0aeb95f give the figures below. The extraction run is the CI run on a clean
+Two runs of commit b5bf8f1 give the figures below. The extraction run is the CI run on a clean
 clone (`.ci/run`, which runs `make check`: the layout built from source, then `signoff run
-signoff/osabalna_core.toml` and `signoff run signoff/osabalna.toml`, 25 min 26 s on 8 cores).
+signoff/osabalna_core.toml` and `signoff run signoff/osabalna.toml`, 28 min 9 s on 8 cores).
 The schematic run is `signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=`. The
 corner columns are the extraction run's; the trim rows run 50 mismatch samples at each of the
 five corners. The table is written by `tclsh tools/results_table.tcl SCHEMATIC_RUN
@@ -43,13 +43,13 @@ EXTRACTION_RUN` from the two run folders.
 | row | limit | unit | schematic, worst | tt | ss_hot | ss_cold | ff_cold | ff_hot | samples | extraction, worst | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | gain_915 | at least 11 | dB | 17.93 at ff_hot | 18.78 | 18.88 | 20.12 | 18.61 | 17.34 |  | 17.34 at ff_hot | met on the schematic |
-| nf_915 | at most 4.5 | dB | 4.078 at ff_hot | 3.563 | 4.147 | 2.705 | 2.901 | 4.384 |  | 4.384 at ff_hot | met on the schematic |
-| s11 | at most -8 | dB | -9.114 at ss_hot | -8.511 | -8.029 | -8.45 | -8.841 | -8.504 |  | -8.028 at ss_hot | met on the schematic |
-| imbalance_trimmed | at most 1 | dB | 0.369 at ss_hot sample 37 |  |  |  |  |  | 0.000654 to 0.4168 (250) | 0.4168 at ss_hot sample 43 | met on the schematic |
-| phase | at least 175, at most 185 | deg | 182.9 at ss_cold sample 22 |  |  |  |  |  | 179.2 to 181.9 (250) | 181.8 at ss_cold sample 15 | met on the schematic |
-| imbalance_pretrim | no limit | dB | 0.06857 at tt sample 1 |  |  |  |  |  | 0.001123 to 0.7779 (250) | 0.2419 at tt sample 1 | measured on the schematic (stretch) |
+| nf_915 | at most 4.5 | dB | 4.078 at ff_hot | 3.563 | 4.147 | 2.704 | 2.901 | 4.384 |  | 4.384 at ff_hot | met on the schematic |
+| s11 | at most -8 | dB | -9.114 at ss_hot | -8.51 | -8.028 | -8.449 | -8.841 | -8.503 |  | -8.028 at ss_hot | met on the schematic |
+| imbalance_trimmed | at most 1 | dB | 0.369 at ss_hot sample 37 |  |  |  |  |  | 0.0006917 to 0.4168 (250) | 0.4168 at ss_hot sample 43 | met on the schematic |
+| phase | at least 175, at most 185 | deg | 182.9 at ss_cold sample 22 |  |  |  |  |  | 179.2 to 181.9 (250) | 181.9 at ss_cold sample 15 | met on the schematic |
+| imbalance_pretrim | no limit | dB | 0.06857 at tt sample 1 |  |  |  |  |  | 0.001156 to 0.778 (250) | 0.242 at tt sample 1 | measured on the schematic (stretch) |
 | ip1db | at least -18 | dBm | -11.96 at ss_hot | -8.479 | -10.91 | -9.272 | -7.783 | -10.59 |  | -10.91 at ss_hot | met on the schematic |
-| wakeup | at most 500 | ns | 68.85 at ss_hot | 61.2 | 69.95 | 68.85 | 56.83 | 63.39 |  | 69.94 at ss_hot | met on the schematic |
+| wakeup | at most 500 | ns | 68.85 at ss_hot | 61.2 | 69.95 | 68.85 | 56.83 | 63.39 |  | 69.95 at ss_hot | met on the schematic |
 | power | at most 25 | mW | 24.24 at tt | 24.05 |  |  |  |  |  | 24.05 at tt | met on the schematic |
 | pd_current | at most 1 | uA | 0.08235 at ff_hot |  |  |  |  | 0.08896 |  | 0.08896 at ff_hot | met on the schematic (stretch) |
 | nf_915_typical | at most 3.5 | dB | 3.3 at tt | 3.563 |  |  |  |  |  | 3.563 at tt | missed on the schematic (stretch) |
@@ -58,7 +58,7 @@ EXTRACTION_RUN` from the two run folders.
 | Verilog-A model's gain at 915 MHz against the extracted transistors, magnitude of the difference | at most 0.5 | dB |  |  |  |  |  |  |  |  | not measured |
 | input IP3 at 915 MHz, reported from the Verilog-A model | no limit | dBm |  |  |  |  |  |  |  |  | not measured (stretch) |
 | load_on | at least 100 | mV | 300.3 at ss_cold | 669.2 | 484.5 | 299.4 | 841.5 | 1036 |  | 299.4 at ss_cold | met on the schematic |
-| drain_time_constants | at least -5, at most 5 | ps | -5.569 at tt | -2.371 |  |  |  |  |  | -2.371 at tt | met on the schematic |
+| drain_time_constants | at least -5, at most 5 | ps | -5.569 at tt | -2.368 |  |  |  |  |  | -2.368 at tt | met on the schematic |
 | unit_resistance | at least -2, at most 2 | % | 0.02269 at tt | 0.01585 |  |  |  |  |  | 0.01585 at tt | met |
 
 The core configuration gave SIGNOFF PASS: DRC in Magic and KLayout, LVS, the extraction, and
@@ -92,7 +92,7 @@ halves, the 25-column array underneath) with R_CS, the outcs pad and the N follo
 enters on the top edge between the P follower and the CG; every other pin is on the bottom edge,
 OUTP and OUTN at its two ends on equal 98.6 um paths.
 
-| figure the layout script prints (make layout) | value |
+| figure the layout script prints (make layout, CI run of b5bf8f1) | value |
 |---|---|
 | CS gate resistance, poly and contacts | 0.83 ohm |
 | CS gate resistance from C_C | 0.95 ohm |

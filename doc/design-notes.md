@@ -236,8 +236,8 @@ Figures of the current design are in the README, from the signoff run it names.
   (signoff/crossings.toml): ss with res and cap low at -40 and 85 C, ff with res and cap high at
   -40 and 85 C, ff at 85 C and 1.62 V, ss at -40 C and 1.98 V, each at its nominal sample.
 - Run: `make -k -j4 crossings` on the annotated extraction of the circuit and layout of commit
-  1b594fc (neither changed since); biasdc on the schematic. The trim figures are the search's at
-  the nominal sample, without mismatch.
+  1b594fc, before the CS gate's met4 of entry 31; biasdc on the schematic. The trim figures are
+  the search's at the nominal sample, without mismatch.
 
 | crossing | gain dB | NF dB | S11 dB | IP1dB dBm | t_wake ns | trimmed dB | phase deg | code | I_pd uA |
 |---|---|---|---|---|---|---|---|---|---|
@@ -324,5 +324,7 @@ Figures of the current design are in the README, from the signoff run it names.
 - Fix: met4 over the fed half of the plate only, 1.5 um inside its long edges, drawn by the CS
   stage's own script beside the plate. The far half carries an eighth of the current, so half the
   met4 keeps most of the gain: 0.950 ohm.
-- Run: `make layout`, then sparam at ss_hot on the extraction, -8.029 dB (-8.037 before), and
-  noise at ff_hot, 4.384 dB (4.385 before). The core configuration passed DRC and LVS again.
+- Run: with the met4 at 0.953 ohm, sparam at ss_hot on the extraction gave -8.029 dB (-8.037
+  before) and noise at ff_hot 4.384 dB (4.385 before), design runs. As drawn now (0.950 ohm), the
+  CI run of b5bf8f1: S11 -8.028 dB at ss_hot, NF 4.384 dB at ff_hot; the core configuration passed
+  DRC and LVS.
