@@ -66,6 +66,15 @@ $(addprefix crossing-,$(CROSSBENCH)): crossing-%: $(NETLIST)
 	  if [ -f $$d/run.log ]; then cp $$d/run.log $(SIMLOG)/crossings/$*.$$c.run.log; else cp $$d/command.log $(SIMLOG)/crossings/$*.$$c.run.log || rc=1; fi; \
 	done; exit $$rc
 
+# Verilog-A model, compiled from source
+.PHONY: model
+model: build/model/osabalna.osdi
+
+build/model/osabalna.osdi: model/osabalna.va
+	@mkdir -p build/model
+	@openvaf model/osabalna.va -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	@echo "model: wrote $@"
+
 test:
 	tclsh tests/all.tcl
 
@@ -74,7 +83,7 @@ signoff: $(NETLIST)
 	signoff run $(CONFIG)
 
 # every part runs; the target fails when one failed; the pending list comes last
-check: $(NETLIST)
+check: $(NETLIST) model
 	@rc=0; \
 	tclsh tests/all.tcl || rc=1; \
 	signoff run $(CORE) || rc=1; \
@@ -85,3 +94,25 @@ check: $(NETLIST)
 
 clean:
 	rm -rf build
+
+# datasheet: the figure table from a CI tree's runs, then the plots from the plot decks on the
+# extracted netlist as built, drawn by gnuplot (Debian package gnuplot-nox); minutes, outside CI
+DATASHEET_TREE ?= /tmp/ci/main
+DATASHEET_RUN  ?= CI run of b5bf8f1
+DATASHEET_LOG  := build/datasheet
+DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+.PHONY: datasheet
+datasheet:
+	@test -f $(NETLIST) || { echo "datasheet: no $(NETLIST); make layout builds it"; exit 1; }
+	@mkdir -p $(DATASHEET_LOG)
+	@tclsh tools/figure_table.tcl "$(DATASHEET_RUN)" $(DATASHEET_TREE) doc/datasheet.md
+	@echo "datasheet: plot_p1db and plot_wakeup at tt, side by side"
+	@signoff sim $(CONFIG) plot_p1db --corner tt --samples 0 > $(DATASHEET_LOG)/plot_p1db.log 2>&1 & p1=$$!; \
+	  signoff sim $(CONFIG) plot_wakeup --corner tt --samples 0 > $(DATASHEET_LOG)/plot_wakeup.log 2>&1 & p2=$$!; \
+	  rc=0; wait $$p1 || { cat $(DATASHEET_LOG)/plot_p1db.log; rc=1; }; \
+	  wait $$p2 || { cat $(DATASHEET_LOG)/plot_wakeup.log; rc=1; }; exit $$rc
+	@echo "datasheet: plot_freq at every corner"
+	@signoff sim $(CONFIG) plot_freq --corner $(DATASHEET_CORNERS) --samples 0 -j 2 > $(DATASHEET_LOG)/plot_freq.log 2>&1 || { cat $(DATASHEET_LOG)/plot_freq.log; exit 1; }
+	@echo "datasheet: codesweep at every corner"
+	@signoff sim $(CONFIG) codesweep --corner $(DATASHEET_CORNERS) --samples 0 -j 2 --out $(DATASHEET_LOG)/codesweep > $(DATASHEET_LOG)/codesweep.log 2>&1 || { cat $(DATASHEET_LOG)/codesweep.log; exit 1; }
+	@tclsh tools/plot_datasheet.tcl "$(DATASHEET_RUN)" $(DATASHEET_TREE)/build/signoff/osabalna doc

@@ -1,15 +1,4 @@
-osabalna ac: gain at 915 MHz, each path's gain and phase, the C_C divider, output DC and load margin
-* Specification Part 2: gain = 20 log10(|v(OUTP) - v(OUTN)| / |v(RFIN)|) at 915 MHz, source 50 ohm
-* at 290 K through a 100 pF DC block, 0.5 pF pad, each output loaded by the mixer's switch pair,
-* IREF 50 uA from VDD, EN high, TRIM at c_nom.
-* Prints: gain_915_db; gain_cg_db and gain_cs_db (each output over RFIN), phase_deg, imbalance_db
-* (signed), k_div = |v(gcs)/v(rfin)| (R2), vout_p_dc, vout_n_dc (R5),
-* load_vov_mv (the smaller of the two outputs' margins over the load switches' threshold) and
-* load_vov_p_mv, load_vov_n_mv; tau_cg_ps and tau_cs_ps, each drain's time constant read from its
-* phase lag at 915 MHz (CG drain against RFIN, CS drain against the inverted CS gate), and their
-* difference tau_diff_ps (R9: equal time constants within 5 ps).
-* The load must be biased on (Part 2, "output load"): when either margin is under 100 mV the bench
-* prints no gain figure, so the gain row fails at that corner (second review, case 2).
+osabalna ac
 
 * --- Include
 .include spice/osabalna.spice
@@ -25,8 +14,7 @@ VT1 trim1 0 {trim1_v}
 VT2 trim2 0 {trim2_v}
 VT3 trim3 0 {trim3_v}
 VS s 0 dc 0 ac 1
-* RS at 290 K: ngspice 45 reads a resistor's instance temp as an offset from TNOM (27 C), so
-* temp=-10.15 puts it at 16.85 C (290 K); the noise bench measures and checks that.
+* source at 290 K: ngspice takes a resistor's temp as an offset from TNOM
 RS s a 50 temp=-10.15
 CDC a rfin 100p
 CPAD rfin 0 0.5p
@@ -38,6 +26,8 @@ XLN outn mixer_load
 
 * --- Control
 .control
+
+* output DC and the load's margin over its threshold
 op
 let vop = v(outp)
 let von = v(outn)
@@ -53,6 +43,8 @@ echo "load_vov_p_mv = $&vovp"
 echo "load_vov_n_mv = $&vovn"
 echo "load_vov_mv = $&vovmin"
 set vovmin = "$&vovmin"
+
+* paths at 915 MHz
 ac lin 1 915e6 915e6
 let hp = v(outp)/v(rfin)
 let hn = v(outn)/v(rfin)
@@ -63,6 +55,8 @@ let imb = gcg - gcs
 let ph = 180/pi*(ph(hp) - ph(hn))
 let phw = ph - 360*floor(ph/360)
 let kd = mag(v(xdut.gcs))/mag(v(rfin))
+
+* drains' time constants from their phase lags
 let w915 = 2*pi*915e6
 let tcg = 1e12*tan(-ph(v(xdut.xcore.outcg)/v(rfin)))/w915
 let tcs = 1e12*tan(-ph(-v(xdut.xcore.outcs)/v(xdut.gcs)))/w915
@@ -75,6 +69,8 @@ echo "k_div = $&kd"
 echo "tau_cg_ps = $&tcg"
 echo "tau_cs_ps = $&tcs"
 echo "tau_diff_ps = $&tdf"
+
+* gain, only with the load biased on
 if $vovmin < 100
   echo "ERROR: an output sits less than 100 mV over the load switches' threshold: no gain figure"
 else

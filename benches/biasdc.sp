@@ -1,22 +1,4 @@
-osabalna biasdc: DC check of the bias distribution at 1.62 V and 1.98 V (design review R4, R6, R7)
-* No row of the specification reads this bench: it prints the figures of the design review's
-* findings R4 and R6 (doc/design_review.rst). Fixture as the ac bench: source 50 ohm through the 100 pF DC
-* block, 0.5 pF pad, each output loaded by the mixer's switch pair, IREF 50 uA from its own supply
-* at VDD, EN high, TRIM at c_nom. Operating points at VDD = 1.62 V and at 1.98 V (the reference
-* supply follows), at the corner's process, temperature and resistor corner.
-* Prints, for each supply (suffix _lo at 1.62 V, _hi at 1.98 V):
-*   cs_ratio = I(M_CS) / (40·I(CS replica)) (R4: 1 +- 5 %), i_cs_ma, i_cg_ma and
-*   cg_ratio = I(M_CG) / (8·I(CG replica));
-*   vgcg_v (R6: at most 1.3 V at ss_cold), vcs_drain_v (the CS drain under its cascode),
-*   vgsf_drop_v = VDD - vgsf, vbsf_v;
-*   each bias leg's current: i_ref_ua (PMOS reference), i_vbpc_ua (cascode bias), i_vgsf_ua,
-*   i_cgrep_ua, i_csrep_ua, i_vcas_ua, i_vbsf_ua, and i_bias_ua = their sum from VDD;
-*   margin_<device>_mv = |Vds| - Vdsat of every mirror device, every cascode (bias and core), the CS
-*   and the replicas; margin_cascode_min_mv = the least of the cascodes' (R6: >= 50 mV at ss_cold).
-* Then dep_<leg>_pct = 100·(I at 1.98 V / I at 1.62 V - 1) for each leg, for I_CS and for I_CG
-* (every bias current within +-5 % from 1.62 to 1.98 V).
-* Each operating point is checked (every leg within 30 % of its design current, the PMOS gates
-* between 0.2 V and VDD - 0.2 V): on a failure the bench prints an ERROR and no figures.
+osabalna biasdc
 
 * --- Include
 .include spice/osabalna.spice

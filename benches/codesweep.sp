@@ -1,16 +1,4 @@
-osabalna codesweep: imbalance and phase at 915 MHz at each of the 16 trim codes
-* Design review R1: the trim range about c_nom, its largest step and its monotonicity, at each
-* corner. Fixture as the ac bench (Specification Part 2): source 50 ohm at 290 K through a 100 pF
-* DC block, 0.5 pF pad, each output loaded by the mixer's switch pair, IREF 50 uA from VDD, EN high.
-* TRIM3..0 are driven by alter in a loop, code = 8·TRIM3 + 4·TRIM2 + 2·TRIM1 + TRIM0, each code
-* with its own operating point (checked: RFIN and both outputs must sit between 0.2 V and VDD)
-* and its own AC run at 915 MHz. c_nom is read from the .param c_nom of fixture.spice.
-* Imbalance = 20 log10(|v(OUTP)|/|v(OUTN)|), signed; phase = arg(v(OUTP)/v(OUTN)) in 0..360 deg.
-* A higher code lowers Rdeg and raises OUTN, so the imbalance must fall at every step.
-* Prints: imbalance_code<N>_db and phase_code<N>_deg for N = 0..15; c_nom, imbalance_cnom_db;
-* range_low_db = imbalance(0) - imbalance(c_nom) and range_high_db = imbalance(15) - imbalance(c_nom);
-* max_step_db (largest |difference| between adjacent codes); monotonic (1 when |v(OUTN)| rises and
-* the imbalance falls at every step, else 0).
+osabalna codesweep
 
 * --- Include
 .include spice/osabalna.spice
@@ -30,7 +18,7 @@ VT1 trim1 0 0
 VT2 trim2 0 0
 VT3 trim3 0 0
 VS s 0 dc 0 ac 1
-* RS at 290 K: ngspice 45 reads a resistor's instance temp as an offset from TNOM (27 C).
+* source at 290 K: ngspice takes a resistor's temp as an offset from TNOM
 RS s a 50 temp=-10.15
 CDC a rfin 100p
 CPAD rfin 0 0.5p

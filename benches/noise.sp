@@ -1,12 +1,4 @@
-osabalna noise: noise figure at 915 MHz and its largest contributors
-* Specification Part 2: IEEE noise figure, source resistor at 290 K (instance temperature
-* 16.85 C; the deck checks the simulated temperature from the resistor's own noise), NF = 10 log10 of the total input-referred noise over the source resistor's own, from
-* .noise at 915 MHz on v(OUTP,OUTN). Same fixture as the ac bench; TRIM at c_nom.
-* Prints: nf_915_db and noise_factor (F), and writes every generator's output noise to
-* noise_terms.txt in the run's folder; then benches/noise_post.tcl ranks every device's share of
-* the output noise, each as its term in the noise factor (F - 1 = sum of the terms), and prints
-* the eight largest as contrib_<rank>_f with the device's name beside it (R11: the budget's terms
-* are checked against it).
+osabalna noise
 
 * --- Include
 .include spice/osabalna.spice
@@ -22,8 +14,7 @@ VT1 trim1 0 {trim1_v}
 VT2 trim2 0 {trim2_v}
 VT3 trim3 0 {trim3_v}
 VS s 0 dc 0 ac 1
-* RS at 290 K: ngspice 45 reads a resistor's instance temp as an offset from TNOM (27 C), so
-* temp=-10.15 puts it at 16.85 C (290 K); the noise bench measures and checks that.
+* source at 290 K: ngspice takes a resistor's temp as an offset from TNOM
 RS s a 50 temp=-10.15
 CDC a rfin 100p
 CPAD rfin 0 0.5p
@@ -35,6 +26,8 @@ XLN outn mixer_load
 
 * --- Control
 .control
+
+* noise at 915 MHz
 noise v(outp,outn) VS lin 1 915e6 915e6 1
 setplot noise1
 * the source resistor's own noise, 4kT0·Rs at 290 K, referred to VS as inoise is
@@ -49,7 +42,8 @@ else
   echo "noise_factor = $&f"
   echo "nf_915_db = $&nf"
 end
-* every generator's output noise, for benches/noise_post.tcl (in the run's own folder)
+
+* every generator, for the ranking in this run's folder
 print all > noise_terms.txt
 .endc
 .end

@@ -1,10 +1,6 @@
-# noise_post.tcl: ranks the noise bench's contributors (run after benches/noise.sp by signoff).
-# Reads noise_terms.txt in $SIGNOFF_DIR (the deck's `print all` of the noise1 plot at 915 MHz) and
-# the deck's noise_factor line from run.log there, sums each device's generators, and prints each device's term in the noise factor, (its output noise over
-# the source resistor's)^2, the eight largest as contrib_<rank>_f with the device beside it, and
-# contrib_sum_f, the sum of all the terms (it must equal noise_factor - 1).
-# Exits non-zero when the log is missing or holds no contributor.
+# noise contributor ranking
 
+# each device's term in the noise factor, (its output noise over the source's)^2
 set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [lindex $argv 0]}]
 if {$dir eq ""} { puts stderr "noise_post: no SIGNOFF_DIR and no folder given"; exit 2 }
 set log [file join $dir run.log]

@@ -1,18 +1,4 @@
-osabalna pd: supply current in power-down, and each bias leg's current there (design review R7)
-* Specification Part 2, "power-down current": the mean supply current with EN low, from a transient
-* at least 5 us after EN fell. Fixture as the ac bench (source 50 ohm through the 100 pF DC block,
-* 0.5 pF pad, each output loaded by the mixer's switch pair, TRIM at c_nom); no RF input; IREF stays
-* on, from its own supply, and is not part of the supply current.
-* The transient starts active (EN high), EN falls at tf = 200 ns (1 ns edge), and the mean is taken
-* over tf + 5 us to tf + 6 us. The power-down state is checked there (vgcg, vbcs, vcas, vbsf under
-* 20 mV, the PMOS mirror gates within 20 mV of VDD, ena under 20 mV) and the current must be
-* settled (the two halves of the window within 2 % or 2 nA): else an ERROR and no figure.
-* Leg probes (R7): the product cells hold no sources, so each leg's probe is the drain current of
-* its own series device as ngspice saves it: the EN switch of each leg on the IREF diode's gate and
-* the source device of each PMOS leg. Each is the mean over the same window, in nA. The core's own
-* devices are not probed: its extraction renumbers them.
-* Prints: i_pd_ua; i_ref_ua (the reference supply's own current, not counted); i_leg_<name>_na for
-* the legs above.
+osabalna pd
 
 * --- Include
 .include spice/osabalna.spice
@@ -46,10 +32,12 @@ save vdd#branch vrefs#branch v(xdut.vgcg) v(xdut.vbcs) v(xdut.vcas) v(xdut.vbsf)
 save @m.xdut.xbias.xsn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsn2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsn3.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xbias.xmp0.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp5.msky130_fd_pr__pfet_01v8[id]
+
+* EN falls at 200 ns; window 5.2 to 6.2 us
 tran 10n 6.2u 0 10n
-* window tf + 5 us to tf + 6 us. A source's branch current rings from one time point to the next
-* under trapezoidal integration, so means are taken from the running integral over the simulator's
-* own points (integ), never from resampled values.
+
+* means from running integrals
+* A source's branch current rings from point to point: it is integrated, never resampled.
 let nt = length(time)
 if time[nt - 1] lt 6.19u
   echo "ERROR: the transient stopped short: no power-down current"

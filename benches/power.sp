@@ -1,18 +1,4 @@
-osabalna power: active power, reference current included
-* Specification Part 2, "active power": VDD x (mean supply current + reference current), from a
-* transient after wake-up, no RF input. Fixture as the ac bench (source 50 ohm through the 100 pF
-* DC block, 0.5 pF pad, each output loaded by the mixer's switch pair, TRIM at c_nom), the source
-* at 0 V; IREF 50 uA from its own supply at VDD.
-* The transient starts in power-down (EN low), EN rises at 100 ns (1 ns edge), and the means are
-* taken from 2.1 us to 3.1 us, 2 us after the edge: the wake-up takes under 0.3 us, and the
-* followers' gates (R_G·C_F about 120 ns) have settled by then. The reference current is the mean
-* current of the reference's own supply over the same window. Means come from the running integral
-* over the simulator's own points (a source's branch current rings from point to point under
-* trapezoidal integration). The window must be settled (its two halves within 0.2 %) and the
-* circuit awake (ena within 20 mV of VDD, vgcg over 0.5 V): else an ERROR and no figure.
-* Prints: p_active_mw; i_vdd_ma (mean supply current), i_ref_ua (mean reference current);
-* i_bias_ua, the bias block's own current from VDD (the PMOS legs' source devices, the vbpc and
-* vgsf legs; lna_pd draws only leakage), and i_core_ma = i_vdd_ma - i_bias_ua.
+osabalna power
 
 * --- Include
 .include spice/osabalna.spice
@@ -46,6 +32,9 @@ save vdd#branch vrefs#branch v(xdut.ena) v(xdut.vgcg)
 save @m.xdut.xbias.xmp0.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp5.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_01v8[id]
+
+* EN rises at 100 ns; window 2.1 to 3.1 us
+* The followers' gates settle with R_G·C_F, about 120 ns, well inside the 2 us wait.
 tran 1n 3.1u 0 2n
 let nt = length(time)
 if time[nt - 1] lt 3.09u
@@ -56,14 +45,18 @@ let i0 = floor(nt - mean(time ge 2.1u)*nt + 0.5)
 let im = floor(nt - mean(time ge 2.6u)*nt + 0.5)
 let i1 = nt - 1
 let dt = time[i1] - time[i0]
+
+* means from running integrals
+* A source's branch current rings from point to point: it is integrated, never resampled.
 let sv = integ(-vdd#branch)
 let ia = (sv[im] - sv[i0])/(time[im] - time[i0])
 let ib = (sv[i1] - sv[im])/(time[i1] - time[im])
 let ivdd = (sv[i1] - sv[i0])/dt
 let sr = integ(-vrefs#branch)
 let iref = (sr[i1] - sr[i0])/dt
-* the bias block's own supply current: the PMOS legs' source devices (ngspice gives a pfet's
-* drain current positive from source to drain), the vbpc leg and the vgsf leg (their NMOS copies)
+
+* bias block's own supply current
+* ngspice gives a pfet's drain current positive from source to drain
 let ib_p = @m.xdut.xbias.xmp0.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
 let ib_p = ib_p + @m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmp5.msky130_fd_pr__pfet_01v8[id]
 let ib_n = @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_01v8[id]

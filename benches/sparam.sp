@@ -1,9 +1,4 @@
-osabalna sparam: input reflection from 400 MHz to 1 GHz
-* Specification Part 2: S11 is the reflection at the 50 ohm source port, looking into the 100 pF
-* DC block, the 0.5 pF pad and RFIN; the worst value over 121 points from 400 MHz to 1 GHz.
-* With an ideal source of 1 V behind 50 ohm, S11 = 2·v(a) - 1 at the port node a.
-* Prints: s11_max_db (worst), s11_915_db, and rin_915_ohm, cin_915_pf (RFIN's admittance as
-* R parallel C at 915 MHz, pad included) for the RFIN capacitance budget (R3).
+osabalna sparam
 
 * --- Include
 .include spice/osabalna.spice
@@ -19,8 +14,7 @@ VT1 trim1 0 {trim1_v}
 VT2 trim2 0 {trim2_v}
 VT3 trim3 0 {trim3_v}
 VS s 0 dc 0 ac 1
-* RS at 290 K: ngspice 45 reads a resistor's instance temp as an offset from TNOM (27 C), so
-* temp=-10.15 puts it at 16.85 C (290 K); the noise bench measures and checks that.
+* source at 290 K: ngspice takes a resistor's temp as an offset from TNOM
 RS s a 50 temp=-10.15
 CDC a rfin 100p
 CPAD rfin 0 0.5p
@@ -32,11 +26,16 @@ XLN outn mixer_load
 
 * --- Control
 .control
+
+* S11 from 400 MHz to 1 GHz
+* with 1 V behind 50 ohm, S11 = 2·v(a) - 1 at the port
 ac lin 121 400e6 1e9
 let s11 = 2*v(a) - 1
 let s11db = db(s11)
 let worst = vecmax(s11db)
 meas ac s11_915 find s11db at=915e6
+
+* RFIN as R parallel C at 915 MHz, pad included
 let yin = -i(VS)/v(rfin)
 let gin = real(yin)
 let bin = imag(yin)
@@ -44,6 +43,8 @@ meas ac g915 find gin at=915e6
 meas ac b915 find bin at=915e6
 let rin = 1/g915
 let cin = 1e12*b915/(2*pi*915e6)
+
+* figures
 if length(s11db) < 61
   echo "ERROR: fewer than 61 points in the S11 sweep"
 else

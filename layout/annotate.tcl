@@ -1,14 +1,7 @@
 # heads and gates on the extraction
-#
-#     tclsh layout/annotate.tcl EXTRACTED LAYOUT_REPORT OUTPUT
-#
-# Magic extracts res_generic_po with w and l only, and the MOS model has no gate
-# resistance. This adds, from what the layout script printed of its own drawing,
-#     head w=W contacts=N    r = 2 x 152 ohm / N on every res_generic_po of width W
-#     gate NET ohm=R         R in series between NET and the gates of every MOS on NET
-#     strap NET gate=G ohm=R R in series between NET and the MOS terminals on NET of
-#                            every MOS whose gate is G (a shared source strap)
-# and writes a netlist that the benches simulate. It fails on any line it cannot read.
+
+# Magic extracts res_generic_po with w and l only, and the MOS model has no gate resistance:
+# heads, gate and strap resistances come back from the layout script's own report.
 
 namespace eval ::annotate {
     variable contact_ohm 152.0

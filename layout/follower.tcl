@@ -1,8 +1,7 @@
 # Source follower cell
 
-# Draws the AC-coupled follower of one output (C_F, R_G, four native followers, the sink) as
-# cell $cell in the current Magic session and prints its figures. Coordinates are in microns,
-# origin at the lower-left corner of the cell; every port is met2 on the cell's edge.
+# C_F, R_G, four native followers and the sink; microns from the lower-left corner
+# every port is met2 on the cell's edge
 proc follower_draw {cell} {
     set saveunits [units]
     set savesnap [snap]

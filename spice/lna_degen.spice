@@ -1,19 +1,16 @@
-* lna_degen: 4-bit binary degeneration array in the CS source (the trim).
-* Rdeg(code) = R_unit/(n0 + code): n0 = 8 base units on EN, then 1, 2, 4, 8 units on TRIM0..3.
-* Each unit is its own res_generic_po (body plus contacts through the model's r, R10) in series
-* with its own nfet_01v8 switch to VSS, so the switch resistance is counted in every code and
-* every unit draws its own mismatch.
-* c_nom = 4: the nominal code, at which the typical corner balances by design; the pre-trim
-* figure is taken there.
-* R_unit about 33 ohm at tt (resistor 25.5 ohm, switch 7.6 ohm): Rdeg(c_nom) = 2.75 ohm,
-* gm·Rdeg about 0.25 at c_nom. The CS current follows Rdeg (its gate is held by the replica), so
-* the CS path moves by about 1.65 times the Gm change: over the corners code 0 sits +1.2 to
-* +1.5 dB and code 15 -1.4 to -1.75 dB of imbalance from c_nom, in steps of at most 0.47 dB
-* (largest at code 0; R1; codesweep bench).
+* degeneration array
 .subckt lna_degen src vss en trim0 trim1 trim2 trim3
-* Unit resistor: W = 16 um so that 47 contacts a head make 2 x 152/47 = 6.5 ohm, under a fifth
-* of the unit (R10); body 19 ohm. Unit switch: W = 100 um in 10 fingers, 7.6 ohm at 1.8 V on its
-* gate (a quarter of the unit: its spread over corners is part of the pre-trim spread).
+
+* Rdeg(code) = R_unit/(n0 + code), n0 = 8 base units on EN
+* c_nom = 4: the typical corner balances at this code by design
+
+* unit: 33 ohm at tt, gm·Rdeg about 0.25 at c_nom
+* resistor W = 16 um: 47 contacts a head keep the heads at 6.5 ohm, a fifth of the unit
+* r = 2 x 152 ohm over 47 head contacts; body 19 ohm
+* switch 100 um in 10 fingers: 7.6 ohm on 1.8 V, a quarter of the unit
+* every unit its own resistor and switch, each with its own mismatch draw
+* code 0 sits 1.2 to 1.5 dB of imbalance above c_nom, code 15 1.4 to 1.75 dB below
+
 * base: 8 units on EN
 XR_en_0 src n_en_0 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
 XS_en_0 n_en_0 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
@@ -31,14 +28,17 @@ XR_en_6 src n_en_6 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
 XS_en_6 n_en_6 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_en_7 src n_en_7 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
 XS_en_7 n_en_7 en vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
+
 * bit 0: 1 unit on TRIM0
 XR_trim0_0 src n_trim0_0 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
 XS_trim0_0 n_trim0_0 trim0 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
+
 * bit 1: 2 units on TRIM1
 XR_trim1_0 src n_trim1_0 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
 XS_trim1_0 n_trim1_0 trim1 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_trim1_1 src n_trim1_1 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
 XS_trim1_1 n_trim1_1 trim1 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
+
 * bit 2: 4 units on TRIM2
 XR_trim2_0 src n_trim2_0 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
 XS_trim2_0 n_trim2_0 trim2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
@@ -48,6 +48,7 @@ XR_trim2_2 src n_trim2_2 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
 XS_trim2_2 n_trim2_2 trim2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
 XR_trim2_3 src n_trim2_3 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
 XS_trim2_3 n_trim2_3 trim2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3
+
 * bit 3: 8 units on TRIM3
 XR_trim3_0 src n_trim3_0 sky130_fd_pr__res_generic_po W=16 L=6.29 r=6.47
 XS_trim3_0 n_trim3_0 trim3 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=19.4 as=16.5 pd=123.88 ps=103.3

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package require tcltest 2.5
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set folders {trim/tests layout/tests tools/tests}
+set folders {trim/tests layout/tests tools/tests benches/tests model/tests}
 
 # counts of each folder, kept before runAllTests resets them
 proc ::tcltest::cleanupTestsHook {} {

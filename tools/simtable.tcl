@@ -1,9 +1,7 @@
-# simtable.tcl: the tables of `make sim` and `make review`. Reads the logs of `signoff sim`, one a
-# bench and corner (named BENCH.log or BENCH.CORNER.log), and prints each figure the bench
-# printed, with its corner, then each row's verdict line. signoff's own line shortens a long list
-# ("and 8 more"): where the Makefile kept the bench's own log beside it (BENCH[.CORNER].run.log),
-# the figures are read from that, as the bench printed them ("name = value").
-# A log with no figure line fails the table (exit 1): a bench that printed nothing never passes.
+# simulation table
+
+# signoff's own line shortens a long list ("and 8 more"): the bench's own log beside it, where the
+# Makefile kept one, gives every figure. A log with no figure fails the table.
 set rc 0
 puts [format "%-10s %-8s %-30s %s" bench corner figure value]
 puts [string repeat - 64]

@@ -1,38 +1,8 @@
-# trim/bench.tcl: the trim bench, a signoff command bench (rows imbalance_trimmed, phase,
-# imbalance_pretrim).
-#
-#     tclsh trim/bench.tcl        (from the project root, with signoff's SIGNOFF_* environment)
-#
-# A die is trimmed once, at the tester's condition, and keeps its code. So, for one corner and
-# one mismatch sample:
-#   1. tester run: the corner's models and the sample's mismatch (signoff's header and netlist),
-#      at 1.8 V and 27 C. The search of trim/trim.tcl reads both output amplitudes at 915 MHz at
-#      each code it asks for (at most 5 readings) and settles on a code; the code is frozen.
-#   2. corner run: the same header and netlist at the corner's own supply and temperature
-#      (SIGNOFF_VDD, SIGNOFF_TEMP). One reading at c_nom gives the pre-trim imbalance, one at the
-#      frozen code gives the trimmed imbalance and the phase (one reading when the two codes are
-#      the same).
-# Each run is one ngspice process in pipe mode, driven reading by reading from here: the trim
-# pins are set with alter, then an operating point (which checks the pins, the supply and the
-# temperature the simulator used) and one AC point at 915 MHz. Both runs hold the same netlist;
-# their device parameters (threshold shifts, resistances, capacitances) are compared, so the
-# mismatch draw is shown to be the same in both.
-#
-# Bench conventions (specification, Part 2): ideal VDD, VSS = 0; RF source ideal, 50 ohm at
-# 16.85 C (290 K), 100 pF DC block, 0.5 pF pad on RFIN; IREF 50 uA from a separate supply at VDD;
-# EN and TRIM3..0 at 0 V or VDD; each output loaded by mixer_load (benches/fixture.spice).
-# imbalance = 20 log10(|v(OUTP)|/|v(OUTN)|); phase = arg(v(OUTP)/v(OUTN)) wrapped into 0..360 deg.
-#
-# Prints, as "name = value":
-#   imbalance_db, pretrim_imbalance_db    magnitudes, at the corner's condition (judged rows)
-#   phase_deg                             at the frozen code, at the corner's condition
-#   imbalance_signed_db, pretrim_imbalance_signed_db   the same imbalances with their sign
-#   tester_imbalance_db                   signed, at the frozen code at the tester's condition
-#   code, c_nom, readings (search readings), out_of_range (0/1)
-# Writes in $SIGNOFF_DIR: trim.log (every reading with its condition), trim_tester.sp and
-# trim_corner.sp (the decks), their ngspice transcripts (*.out, *.err) and device parameters
-# (*.params). Exits 1, with the reason on its last line, when a simulation fails, a value is
-# missing or does not parse, or a check does not hold.
+# trim bench
+
+# A die is trimmed once, at the tester's condition, and keeps its code: the search runs at 1.8 V
+# and 27 C on the corner's models and the sample's mismatch, then the corner's own supply and
+# temperature read the pre-trim and trimmed imbalance and the phase.
 
 package require Tcl 8.6
 
@@ -62,7 +32,7 @@ proc ::bench::note {msg} {
     }
 }
 
-# A number as the environment gives it: a plain decimal.
+# a plain decimal from the environment
 proc ::bench::env_number {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "environment variable $name is not set"
@@ -92,8 +62,7 @@ proc ::bench::read_text {path} {
     return $t
 }
 
-# c_nom as lna_degen states it. The shared fixture repeats it as .param c_nom for the other
-# benches; when it does, the two must agree.
+# c_nom as lna_degen states it, checked against the fixture
 proc ::bench::c_nom {} {
     variable root
     set degen [file join $root spice lna_degen.spice]
@@ -106,11 +75,9 @@ proc ::bench::c_nom {} {
     return $c
 }
 
-# --- The deck -----------------------------------------------------------------------------
-
-# One deck per condition. The two decks differ only in the supply value and the temperature,
-# both set after the header so that they override its own; the netlist, and so the mismatch
-# draw, is the same text in both.
+# one deck a condition
+# Supply and temperature are set after the header to override its own; the netlist, and so the
+# mismatch draw, is the same text in both decks.
 proc ::bench::write_deck {name vdd temp} {
     variable root
     set path [file join $::env(SIGNOFF_DIR) trim_$name.sp]
@@ -161,12 +128,9 @@ proc ::bench::write_deck {name vdd temp} {
     return $path
 }
 
-# --- ngspice through its pipe --------------------------------------------------------------
-
-# Start ngspice on a deck; returns a handle (a dict). Its output goes to NAME.out, its errors
-# to NAME.err, both in $SIGNOFF_DIR.
+# ngspice through its pipe
 # It reads signoff's start-up file, as the deck benches do: without it (ngspice -n) the kit's
-# models read differently (ngbehavior) and the CS path came out 0.3 to 0.4 dB apart.
+# models read differently and the CS path came out 0.3 to 0.4 dB apart.
 proc ::bench::ng_start {name deck} {
     set dir $::env(SIGNOFF_DIR)
     set out [file join $dir trim_$name.out]
@@ -184,8 +148,7 @@ proc ::bench::ng_start {name deck} {
     return $h
 }
 
-# Send one command; returns its output lines (prompts left out). Fails when ngspice ends, or
-# when its output or its error stream reports an error.
+# one command, its output lines
 proc ::bench::ng_cmd {hvar cmd} {
     upvar 1 $hvar h
     set ch [dict get $h chan]
@@ -223,8 +186,8 @@ proc ::bench::ng_cmd {hvar cmd} {
     return $lines
 }
 
-# What ngspice wrote to its error stream since the last look, if any of it is an error.
-# ngspice writes that stream unbuffered, so by the time the end mark is read it is complete.
+# errors on ngspice's error stream since the last look
+# ngspice writes that stream unbuffered, so it is complete once the end mark is read.
 proc ::bench::ng_errors {hvar} {
     upvar 1 $hvar h
     set f [open [dict get $h errfile] r]
@@ -235,7 +198,7 @@ proc ::bench::ng_errors {hvar} {
     return [bad_lines [split $text \n]]
 }
 
-# The lines of ngspice's output that void a run, each once, joined; "" when there are none.
+# output lines that void a run
 proc ::bench::bad_lines {lines} {
     variable fatal_re
     set bad {}
@@ -262,8 +225,7 @@ proc ::bench::ng_stop {hvar} {
     }
 }
 
-# Values of "print NAME ..." for real or complex vectors: a dict NAME -> {re im}. Every name
-# must come back once, as numbers.
+# printed vectors as NAME -> {re im}, each exactly once
 proc ::bench::ng_print {hvar names} {
     upvar 1 $hvar h
     set num {[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?}
@@ -288,7 +250,7 @@ proc ::bench::ng_print {hvar names} {
     return $vals
 }
 
-# The temperature of the last analysis, from ngspice's "Doing analysis at TEMP = ..." line.
+# temperature of the last analysis
 proc ::bench::analysis_temp {lines what} {
     set t {}
     foreach line $lines {
@@ -300,11 +262,7 @@ proc ::bench::analysis_temp {lines what} {
     return $t
 }
 
-# --- One reading ---------------------------------------------------------------------------
-
-# Set the trim pins to CODE at the run's supply, check the operating point's condition, take
-# one AC point at 915 MHz. Returns a dict: record (the tester record), phase_deg, and the
-# checked condition.
+# one reading: trim pins, checked operating point, AC at 915 MHz
 proc ::bench::measure {hvar vdd temp code purpose} {
     upvar 1 $hvar h
     variable freq
@@ -368,7 +326,7 @@ proc ::bench::measure {hvar vdd temp code purpose} {
     return [dict create record $record phase_deg $ph]
 }
 
-# The reader the search calls: one reading at the tester's condition, as a tester record.
+# the search's reader at the tester's condition
 proc ::bench::tester_reader {hvar code} {
     upvar #0 $hvar h
     variable tester_vdd
@@ -376,8 +334,8 @@ proc ::bench::tester_reader {hvar code} {
     dict get [measure h $tester_vdd $tester_temp $code "search"] record
 }
 
-# The device parameters that carry the mismatch draw, as ngspice shows them; written to
-# NAME.params. Instance parameters only: none depends on the supply or the temperature.
+# device parameters that carry the mismatch draw
+# instance parameters only: none depends on the supply or the temperature
 proc ::bench::params {hvar} {
     upvar 1 $hvar h
     set text {}
@@ -391,7 +349,7 @@ proc ::bench::params {hvar} {
     return $text
 }
 
-# --- The bench -----------------------------------------------------------------------------
+# bench
 
 proc ::bench::main {} {
     variable root
@@ -426,7 +384,7 @@ proc ::bench::main {} {
     set cnom [c_nom]
     note "c_nom = $cnom (spice/lna_degen.spice)"
 
-    # 1. The search, at the tester's condition.
+    # search at the tester's condition
     note "tester condition: VDD $tester_vdd V, $tester_temp C, with the corner's models and the sample's mismatch"
     set deck [write_deck tester $tester_vdd $tester_temp]
     set ::bench::tester_h [ng_start tester $deck]
@@ -442,7 +400,7 @@ proc ::bench::main {} {
     note [format "search: code %d frozen, %s, residual %+.4f dB at the tester's condition, %d readings" \
         $code [dict get $r status] [dict get $r residual] [dict get $r readings]]
 
-    # 2. Pre-trim and trimmed figures at the corner's own condition.
+    # pre-trim and trimmed figures at the corner
     note "corner condition: VDD $vdd V, $temp C"
     set deck [write_deck corner $vdd $temp]
     set h [ng_start corner $deck]
@@ -458,7 +416,7 @@ proc ::bench::main {} {
     ng_stop h
     set fin_rec [::osabalna::trim::parse_record [dict get $fin record] $code]
 
-    # The mismatch draw: the same device parameters in both runs.
+    # same mismatch draw in both runs
     if {$p_tester ne $p_corner} {
         fail "the device parameters differ between the tester and corner runs: the mismatch draw is not the same (see trim_tester.params and trim_corner.params)"
     }

@@ -1,34 +1,9 @@
-# trim.tcl: the production trim search of osabalna (architecture, section 5 "Trim").
-#
-# A tester reads the two single-ended output amplitudes at 915 MHz at a given trim code and
-# hands back one record per reading:
-#
-#     code C outp A outn B
-#
-# C is the code read (an integer 0..15), A and B are |v(OUTP)| and |v(OUTN)| in volts, both
-# positive. The imbalance of a reading is 20*log10(A/B) in dB.
-#
-# A higher code lowers Rdeg and raises the CS path's gain, which drives OUTN: the imbalance falls
-# as the code rises. A positive imbalance (OUTP larger) therefore asks for a higher code.
-#
-# The search is successive approximation over the four bits, MSB first. Each decision reads the
-# trial code; a positive imbalance keeps the bit. After the four decisions the final code is read
-# too if it was not among the trials (that happens only when the search ends at code 0, the one
-# code no trial holds), so at most five readings are taken. The result is the code
-# with the least |imbalance| among those read. When the imbalance keeps its sign to the end of the
-# range (code 15 with OUTP still larger, or code 0 with OUTN still larger) the end code is returned
-# and flagged out of range, with the residual imbalance there.
-#
-# The same procedure serves the unit tests (readings from a fixture table) and the trim bench
-# (readings from ngspice runs): the reader is a command prefix that gets the code and returns a
-# record. A record that does not parse is an error that quotes the record; never a zero.
-#
-# Plain Tcl 8.6, no other package.
+# trim search
 
 package require Tcl 8.6
 
 namespace eval ::osabalna::trim {
-    namespace export parse_record format_record imbalance_db search read_c_nom read_fixture_c_nom
+    namespace export parse_record format_record imbalance_db search read_c_nom read_fixture_c_nom read_records replay
     variable codes 16    ;# 4-bit code, 0..15
     variable bits 4
     # A plain decimal number: digits with an optional point and exponent. Tcl's own
@@ -43,10 +18,8 @@ proc ::osabalna::trim::Bad {record why} {
         "trim: bad tester record \"$record\": $why"
 }
 
-# parse_record record ?expected_code?
-#   Parse one tester record. Returns a dict {code C outp A outn B}. When expected_code is given,
-#   the record must be a reading of that code. Any deviation from the form is an error naming
-#   the record.
+# one tester record, "code C outp A outn B", amplitudes in volts
+# returns a dict; anything off the form is an error quoting the record
 proc ::osabalna::trim::parse_record {record {expected_code {}}} {
     variable codes
     variable number_re
@@ -91,27 +64,22 @@ proc ::osabalna::trim::parse_record {record {expected_code {}}} {
     return [dict create code $code outp [dict get $amp outp] outn [dict get $amp outn]]
 }
 
-# format_record code outp outn
-#   The record a tester prints for one reading; the inverse of parse_record (nine digits).
+# the record a tester prints for one reading
 proc ::osabalna::trim::format_record {code outp outn} {
     return [format "code %d outp %.9g outn %.9g" $code $outp $outn]
 }
 
-# imbalance_db outp outn: 20*log10(outp/outn), in dB.
+# imbalance in dB
 proc ::osabalna::trim::imbalance_db {outp outn} {
     return [expr {20.0 * log10(double($outp) / double($outn))}]
 }
 
-# search reader
-#   reader: a command prefix; {*}$reader C returns the tester record of a reading at code C.
-#   Returns a dict:
-#     code          the chosen code (the least |imbalance| read, or the end code when out of range)
-#     imbalance_db  the signed imbalance at that code, dB
-#     readings      how many readings were taken (at most 5)
-#     out_of_range  1 when the imbalance kept its sign to the end of the range, else 0
-#     residual      the signed imbalance left at the returned code, dB
-#     trace         the readings in order, a list of {code imbalance_db}
-#     status        "in range" or "out of range"
+# successive approximation over the four bits, MSB first
+# {*}$reader C returns the record of a reading at code C; at most five readings
+# returns code, imbalance_db, readings, out_of_range, residual, trace and status
+# The final code is read once more only when the search ends at code 0, the one code no trial
+# holds. An imbalance that keeps its sign to the end of the range returns that end code, flagged
+# out of range with its residual.
 proc ::osabalna::trim::search {reader} {
     variable bits
     variable codes
@@ -161,7 +129,7 @@ proc ::osabalna::trim::search {reader} {
         status [expr {$oor ? "out of range" : "in range"}]]
 }
 
-# One reading: ask the reader for code C, parse the record, return its imbalance.
+# one reading's imbalance
 proc ::osabalna::trim::Read {reader code} {
     if {[catch {{*}$reader $code} record opts]} {
         dict set opts -errorinfo "[dict get $opts -errorinfo]\n    (trim: reading code $code)"
@@ -171,11 +139,7 @@ proc ::osabalna::trim::Read {reader code} {
     return [imbalance_db [dict get $r outp] [dict get $r outn]]
 }
 
-# read_c_nom path
-#   The nominal code c_nom as the degeneration array's file states it, on a comment line
-#   "* c_nom = N ..." (N an integer 0..15, then the end of the line, a space or one of : , ;).
-#   A missing file, no such line, a line that does not parse, or two lines that disagree is an
-#   error naming the file and the line.
+# c_nom as the array's file states it, "* c_nom = N"
 proc ::osabalna::trim::read_c_nom {path} {
     variable codes
     if {![file isfile $path] || [catch {open $path r} f]} {
@@ -210,9 +174,7 @@ proc ::osabalna::trim::read_c_nom {path} {
     return $c
 }
 
-# read_fixture_c_nom path
-#   The ".param c_nom = N" of the benches' shared fixture, or "" when it sets none. A line that
-#   sets it to anything but an integer 0..15, or two that disagree, is an error.
+# the fixture's ".param c_nom = N", or "" when it sets none
 proc ::osabalna::trim::read_fixture_c_nom {path} {
     variable codes
     if {![file isfile $path] || [catch {open $path r} f]} {
@@ -238,6 +200,54 @@ proc ::osabalna::trim::read_fixture_c_nom {path} {
         set c [scan $v %d]
     }
     return $c
+}
+
+# a tester run kept in a file: a header of lines that begin with "#", then one record a line
+# returns a dict code -> record; every line after the header must parse, each code once
+proc ::osabalna::trim::read_records {path} {
+    if {![file isfile $path] || [catch {open $path r} f]} {
+        return -code error -errorcode {OSABALNA TRIM FILE} "trim: cannot read records: \"$path\" is not a readable file"
+    }
+    set text [read $f]
+    close $f
+    set lines [split $text \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    set records [dict create]
+    set first [dict create]
+    set header 1
+    set n 0
+    foreach line $lines {
+        incr n
+        if {$header && [string index $line 0] eq "#"} {
+            continue
+        }
+        set header 0
+        if {[catch {parse_record $line} r]} {
+            return -code error -errorcode [list OSABALNA TRIM FILE $path $n] \
+                "trim: $path line $n: [regsub {^trim: } $r {}]"
+        }
+        set code [dict get $r code]
+        if {[dict exists $records $code]} {
+            return -code error -errorcode [list OSABALNA TRIM FILE $path $n] \
+                "trim: $path line $n: code $code was read on line [dict get $first $code] already"
+        }
+        dict set records $code [string trim $line]
+        dict set first $code $n
+    }
+    if {[dict size $records] == 0} {
+        return -code error -errorcode {OSABALNA TRIM FILE} "trim: $path holds no record"
+    }
+    return $records
+}
+
+# a reader for search over a run from read_records
+proc ::osabalna::trim::replay {records code} {
+    if {![dict exists $records $code]} {
+        return -code error -errorcode {OSABALNA TRIM FILE} "the run holds no reading of code $code"
+    }
+    return [dict get $records $code]
 }
 
 package provide osabalna::trim 1.0

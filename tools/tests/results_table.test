@@ -86,7 +86,7 @@ test different-runs {two runs with different rows fail} -body {
     table_of $d1 $d2
 } -returnCodes error -match glob -result {the two runs' rows differ*}
 
-foreach name {one two missing up known down garbled known2 unpaired known3} {
+foreach name {one two missing up known down garbled known2 unpaired known3 near1 near2} {
     file delete -force [file join [temporaryDirectory] $name]
 }
 cleanupTests

@@ -1,6 +1,4 @@
-# bench.test: the trim bench (trim/bench.tcl) refuses to run without signoff's environment, and
-# says why on its last line, with exit status 1. These cases stop before any ngspice run; the
-# bench's simulations are checked by signoff itself (signoff sim signoff/osabalna.toml trim).
+# trim bench tests
 
 package require Tcl 8.6
 package require tcltest 2.5

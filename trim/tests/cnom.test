@@ -1,6 +1,4 @@
-# cnom.test: reading the nominal code c_nom (trim/trim.tcl), and the project's two statements of
-# it: the comment "* c_nom = N" in spice/lna_degen.spice (the source) and ".param c_nom = N" in
-# benches/fixture.spice (what the other benches drive). The two must agree.
+# nominal code tests
 
 package require Tcl 8.6
 package require tcltest 2.5

@@ -1,5 +1,4 @@
-# parse.test: the tester record parser and the imbalance formula (trim/trim.tcl).
-# Every malformed record is an error whose message quotes the record; none reads as a zero.
+# tester record parser tests
 
 package require Tcl 8.6
 package require tcltest 2.5

@@ -123,7 +123,7 @@ OUTP and OUTN at its two ends on equal 98.6 um paths.
 ## Commands
 
 - `make check` is the project's test command, and `.ci/run` installs what it needs and runs it.
-  It builds the layout, runs the tests (`tclsh tests/all.tcl`), then both sign-off
+  It builds the layout and the model, runs the tests (`tclsh tests/all.tcl`), then both sign-off
   configurations (`signoff run signoff/osabalna_core.toml`, `signoff run signoff/osabalna.toml`),
   and prints `signoff/pending`. It fails when any part fails.
 - `make layout` draws the core (`layout/osabalna_core.tcl` in Magic), extracts it
@@ -132,17 +132,26 @@ OUTP and OUTN at its two ends on equal 98.6 um paths.
 - `make sim` runs each bench at the typical corner and prints one table.
 - `make review` runs the design-review benches (codesweep, rdeg, biasdc) at every corner.
 - `make crossings` runs the benches at the crossings of the ranges, once, outside CI.
+- `make model` compiles the Verilog-A model (`model/osabalna.va`) with OpenVAF into
+  `build/model/osabalna.osdi`; `make check` builds it first, and the model bench runs it.
+- `make datasheet` fills the figure table of `doc/datasheet.md` from a CI run's folders and
+  redraws its plots (gnuplot, Debian package gnuplot-nox), outside CI.
 - `signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=` judges every row on the
   core's schematic instead of its extraction.
 
 ## Sign-off
 
-The project needs `signoff` (on this machine's image, `/usr/local/bin/signoff`). It judges the
+The project needs `signoff` (on this machine's image, `/usr/local/bin/signoff`), and OpenVAF for
+the model. It judges the
 benches against the locked limits of the specification (`signoff/osabalna.limits.toml`, an equal
 copy of the lock), over the five corners and the 50 fixed-seed mismatch samples at each, and it
 runs DRC (Magic and KLayout), LVS (netgen) and the extraction of the drawn core. The last line of
 `signoff run` is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list, `signoff/pending`, which CI prints with the reason of each item.
+Four planted faults, patches under `tests/cases/faults/` that signoff applies to a copy, show that
+the checks catch a slip: a CG replica wired to VSS (row s11), an enable inverter in lna_pd on the
+wrong line (row pd_current_corners), a trim switch gate drawn on the wrong bus (LVS of the core),
+and the top's trim3 tied to VDD, which only the model's comparison sees (row model_gain).
 
 ## Layout of the project
 
@@ -151,15 +160,21 @@ spice/      one block a file: lna_cg, lna_cs, lna_degen, lna_bias, lna_sf, lna_p
 layout/     osabalna_core.tcl (places and wires the parts), cs_stage.tcl, cg_stage.tcl, follower.tcl,
             annotate.tcl (heads, gates and strap on the extraction), plot_core.py, tests/
 benches/    plain ngspice decks: ac, noise (+ noise_post.tcl), sparam, p1db, wakeup, power, pd, rdeg,
-            core_gain; review decks codesweep, biasdc; fixture.spice (the output load, c_nom)
-trim/       trim.tcl (the search), bench.tcl (its signoff command bench), tests/
+            core_gain; review decks codesweep, biasdc; datasheet decks plot_*; fixture.spice (the
+            output load, c_nom); wakeup_measure.inc, p1db_search.inc (measures the tests share); tests/
+trim/       trim.tcl (the search), bench.tcl (its signoff command bench), tester_record.tcl, tests/
+model/      osabalna.va (the Verilog-A model), fit.tcl, carve.tcl (block decks from the core), bench.tcl
+            (its signoff command bench), tests/
 signoff/    osabalna.toml, the locked osabalna.limits.toml, osabalna.design.toml (cells and benches of
             both osabalna.toml and crossings.toml), osabalna_core.toml, crossings.toml, pending
-doc/        design-notes.md (each failure: cause, fix, run), design_review.rst, osabalna_core.png
-tools/      simtable.tcl (tables of make sim, review, crossings), results_table.tcl, tests/
-tests/      all.tcl (every test file of the project)
+doc/        datasheet.md and its plots, design-notes.md (each failure: cause, fix, run),
+            design_review.rst, osabalna_core.png
+tools/      simtable.tcl (tables of make sim, review, crossings), results_table.tcl, figure_table.tcl,
+            plot_datasheet.tcl, runs.tcl, tests/
+tests/      all.tcl (every test file of the project); cases/ (fault patches, tester records, the
+            measures' synthetic decks, a noise ranking case)
 .ci/run     installs, then make check
 ```
 
-Not built yet (each stands in `signoff/pending`): the Verilog-A model, the datasheet and the
-planted faults.
+The datasheet, `doc/datasheet.md`, gives every figure with its source and run, the pins, the area,
+the trim procedure and the model.

@@ -328,3 +328,57 @@ Figures of the current design are in the README, from the signoff run it names.
   before) and noise at ff_hot 4.384 dB (4.385 before), design runs. As drawn now (0.950 ohm), the
   CI run of b5bf8f1: S11 -8.028 dB at ss_hot, NF 4.384 dB at ff_hot; the core configuration passed
   DRC and LVS.
+
+### 32. Three bias attempts on the noise figure at the hot, low-supply crossings and at tt
+- Seen: on the extraction NF is 4.69 dB at ss, 85 C, 1.62 V with res and cap low and 4.52 dB at
+  ff, 85 C, 1.62 V (limit 4.5 dB), and 3.56 dB at tt against the 3.5 dB stretch. The noise
+  ranking at ss_low_hot: CS channel 0.57, R_CG and R_SRC together 0.45, CG channel 0.26, the two
+  followers 0.17 and 0.12, their sinks 0.11. Against ff_hot, every term grows a little: the gain
+  ahead of the followers is lower at 1.62 V and with low resistors, and the CG's noise cancels less.
+- Attempt 1, CS current up 5 % (its replica leg 64 to 67 fingers): 4.66 and 4.49 dB at the two
+  crossings, 3.54 dB at tt, 24.71 mW at tt. Not kept: one crossing met by 0.01 dB, the other two
+  misses stay, for 0.66 mW of the 0.95 mW of power margin.
+- Attempt 2, CG current up 10 % (its replica leg 50 to 55 fingers): 4.66 and 4.49 dB, 3.54 dB at
+  tt, but S11 at ss_hot went to -7.96 dB: the CG's larger gate area raised the input capacitance
+  (2.43 to 2.49 pF at 915 MHz) more than its gm lowered Rin. Not kept.
+- Attempt 3, vcas raised (its high_po resistor 17.5 um long, then 21, 25, 32 and 40 um): NF falls
+  at every corner as the CS gets more Vds (tt 3.54, 3.52, 3.50, 3.47 dB; ss_low_hot 4.64, 4.61,
+  4.57, 4.55 dB), but the cascode runs out of headroom. At 25 um the least cascode margin over
+  Vdsat is -23 mV at ss_hot and 25 mV at ss_cold, 1.62 V (1 mV and 141 mV as drawn), under the
+  50 mV the bias plan holds at ss_cold; at 32 um S11 at ss_hot is -8.010 dB and at 40 um -7.99
+  dB. Not kept. The two combined (32 um and CS +5 %) gave 3.47 dB at tt and 4.53 dB at ss_low_hot
+  with S11 at ss_hot at -7.997 dB.
+- Result: the misses stay open. Within every margin the best is attempt 1, 4.66 dB at ss_low_hot
+  and 3.54 dB at tt. With the cascode under its margin (vcas at 25 um) it is 4.61 and 3.52 dB, and
+  only with S11 failing does it reach 4.53 and 3.47 dB. What is left is power: the CS and the
+  followers carry the noise, and 24.05 of the 25 mW are spent.
+- Runs: `signoff sim signoff/crossings.toml noise --corner C` and `signoff sim
+  signoff/osabalna.toml noise|sparam|power --corner C` on the annotated extraction of ab29214 with
+  each change in lna_bias, the cascode margins from `biasdc --schematic` at ss_hot and ss_cold.
+
+### 33. Three bias attempts on S11 at the fast-transistor, high-resistor crossings
+- Seen: S11 -7.58 dB at ff, 85 C, 1.98 V with res and cap high, -7.97 dB at -40 C; at 915 MHz
+  Rin is 60.6 ohm and the input 2.56 pF. The worst point is at 1 GHz, where the capacitance
+  dominates; Rin is set less by the CG's gm than by R_CG over the CG's output resistance.
+- Attempt 1, CG current up 10 %: -7.55 dB (Rin 59.3 ohm, 2.61 pF); worse.
+- Attempt 2, CS current up 5 %: -7.58 dB; no change.
+- Attempt 3, vcas up or down (high_po 21 um and 14 um long): -7.59 and -7.57 dB; no lever.
+- Result: the miss stays open at -7.58 dB. A fix needs the input capacitance down or the CG's
+  output resistance up (a longer CG), both changes of the drawn core, which were not made.
+- Runs: as entry 32, `signoff sim signoff/crossings.toml sparam --corner ff_high_hot`.
+
+### 34. The swept noise of the datasheet's frequency plot lost the source's own term
+- Seen: in a swept `.noise` ngspice kept no per-device vectors, so the 290 K check on the source
+  resistor failed ("onoise_rs not available").
+- Cause: the sweep had no points-per-summary argument.
+- Fix: `1` as that argument. Run: plot_freq at tt gave nf_915_db 3.5625, equal to the noise row.
+
+### 35. The wake-up and P1dB measures now live in files of their own
+- Seen: the wake-up bench's cycle-by-cycle amplitude and the P1dB search had no test of their
+  own; a slip in either would move a judged row unseen.
+- Fix: benches/wakeup_measure.inc and benches/p1db_search.inc hold them, included by the benches
+  and by synthetic decks in tests/cases/measure (a tone whose envelope steps at known cycles, a
+  cubic whose 1 dB point is known). A cubic written with `^` read wrong: ngspice's B source takes
+  x^3 of a negative x as |x|^3, so the test decks multiply.
+- Run: `tclsh benches/tests/measure.test`, 13 cases; with the drift correction taken out of the
+  wake-up measure the drift case fails. The wakeup bench at tt gave 61.2 ns, as before the move.
