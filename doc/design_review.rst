@@ -3,8 +3,8 @@ osabalna design review
 
 The findings of the plan's two design reviews and the two cases of the second review of the
 first cut, each with the test or run that covers it and its state. "Schematic run" is
-``signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=`` on commit b5bf8f1, and
-"extraction run" is the CI run of commit b5bf8f1 on a clean clone (``make check``: the layout
+``signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=`` on commit cd078aa, and
+"extraction run" is the CI run of commit cd078aa on a clean clone (``make check``: the layout
 built from source, ``signoff run signoff/osabalna_core.toml`` and ``signoff run
 signoff/osabalna.toml``); "design run" is ``signoff sim`` of one bench, as the design notes say.
 Severity: high where a limit of the specification was at stake, medium where a design target was,
@@ -55,19 +55,21 @@ low where only a figure's truth was.
      - vgcg 1.37 V left 0.25 V for two PMOS
      - medium
      - lvt CG at low Vov, R_SRC 350 ohm
-     - ``benches/biasdc.sp`` at ss_cold
+     - ``benches/biasdc.sp`` at ss_cold; planted fault cg_replica_source (row s11)
      - vgcg 1.23 V at ss_cold (design run, schematic); the CG current still moves 5 to 10 % with VDD
    * - R7. Power-down left the mirror leg conducting
      - 25 to 100 uA at ff_hot
      - high
      - an EN switch in every leg on the IREF diode's gate
-     - ``benches/pd.sp`` (row pd_current)
-     - 0.089 uA at ff_hot (extraction run)
+     - ``benches/pd.sp`` (row pd_current, and pd_current_corners at every corner); planted fault
+       fsp_pulldown_enable
+     - 0.089 uA at ff_hot, under 0.013 uA at the other corners; the planted fault gave 5.97 to 18.2 uA and was caught (extraction run)
    * - R8. Fast-start ended before RFIN settled
      - a 0.2 to 0.3 V kick on the CS gate
      - high
      - fast-start timed by an IREF current into a MIM
-     - ``benches/wakeup.sp`` (rows wakeup, function_tt, function)
+     - ``benches/wakeup.sp`` (rows wakeup, function_tt, function); its measure's tests in
+       ``benches/tests/measure.test``
      - t_wake 69.9 ns at worst, ss_hot; function 17.3 dB at worst (extraction run)
    * - R9. Equal drain capacitance contradicted the phase condition
      - 200 fF on each drain gave 169 deg
@@ -85,13 +87,15 @@ low where only a figure's truth was.
      - NF near 3.4 dB at tt against the 3.5 dB stretch
      - medium
      - budget restated; the noise bench ranks every device group
-     - ``benches/noise.sp`` with ``benches/noise_post.tcl``
+     - ``benches/noise.sp`` with ``benches/noise_post.tcl``; the ranking's tests in
+       ``benches/tests/noise_post.test``
      - the ranking adds up on the extraction (extraction run, noise bench's own check)
    * - R12. Three core devices not drawable as drawn in the schematic
      - MIM over 30 um, high_po at 1 um
      - high
      - C_C 10 units and C_F 2 units of at most 27.5 um; R_B and R_G as res_high_po_0p69
-     - LVS in ``signoff/osabalna_core.toml``
+     - LVS in ``signoff/osabalna_core.toml``; planted fault trim0_gate_on_trim1 (a trim switch
+       gate on the wrong bus)
      - LVS clean (core configuration, CI run)
    * - R13. Capacitance-only extraction drops the poly heads
      - an extracted unit 20 % low
@@ -132,9 +136,12 @@ low where only a figure's truth was.
    * - R19. The model's comparison could not fail
      - a fit from the whole circuit's outputs
      - high
-     - not built yet: the model waits for its own round
-     - row model_gain (pending: verilog_a_model)
-     - not measured
+     - every gain parameter from block decks on the carved core with their own bias (input port,
+       each drain with a fixed stand-in load, the followers from a resistor, the CS against code,
+       the drains waking); compression fitted over seven powers, IIP3 read from a two-tone run
+     - row model_gain at every corner; planted fault trim3_tied_high (the top's trim3 on VDD,
+       seen only by the whole macro); ``model/tests``
+     - gain error 0.0104 dB at worst, ss_hot, against 0.5 dB; the planted fault gave 0.57 to 0.70 dB at the five corners and was caught (extraction run)
    * - R20. Noise margin at ff_hot smaller than extraction costs
      - NF 4.41 dB at ff_hot on the schematic
      - high

@@ -211,7 +211,7 @@ proc ::figures::model_fit {found name} {
     set keys {}
     dict for {c figs} $found {
         foreach k [dict keys $figs] {
-            if {[regexp {_(model|transistor)_} $k]} continue
+            if {[regexp {_(model|transistor)_} $k] || [string match run_* $k]} continue
             if {$k ni $keys} { lappend keys $k }
         }
     }
@@ -230,12 +230,21 @@ proc ::figures::model_limits {found name} {
     set figs [dict get $found tt]
     set out [list "| figure at tt | model | transistors | difference |" "|---|---|---|---|"]
     foreach k [lsort [dict keys $figs]] {
-        if {![regexp {^(.*)_model_(.*)$} $k -> head tail]} continue
+        # run_*: the bench's own run times
+        if {[string match run_* $k] || ![regexp {^(.*)_model_(.*)$} $k -> head tail]} continue
+        # the transistors' partner, exact or with one qualifier (a stand-in such as _300ns_)
         set t ${head}_transistor_$tail
-        if {![dict exists $figs $t]} { ::results::fail "the model bench prints $k without $t" }
+        set label ${head}_$tail
+        if {![dict exists $figs $t]} {
+            set near [lsearch -all -inline -regexp [dict keys $figs] "^[string map {. \\.} $head]_transistor_\[a-z0-9\]+_[string map {. \\.} $tail]\$"]
+            if {[llength $near] != 1} { ::results::fail "the model bench prints $k without $t" }
+            set t [lindex $near 0]
+            regexp {_transistor_([a-z0-9]+)_} $t -> qualifier
+            set label "$label (transistors: $qualifier)"
+        }
         set m [dict get $figs $k]
         set x [dict get $figs $t]
-        lappend out "| ${head}_$tail | [::results::fmt $m] | [::results::fmt $x] | [::results::fmt [expr {$m - $x}]] |"
+        lappend out "| $label | [::results::fmt $m] | [::results::fmt $x] | [::results::fmt [expr {$m - $x}]] |"
     }
     if {[llength $out] == 2} { ::results::fail "the model bench at tt prints no model and transistor pair" }
     return [join $out \n]

@@ -248,7 +248,7 @@ test model-absent {a run without a model bench leaves a marked place} -body {
 } -match glob -result {{Not measured yet: the test run has no model bench.*} {Not measured yet: the test run has no model bench at tt.*}}
 
 test model-known {parameters by corner, and the model beside the transistors at tt} -body {
-    set t [tree model build/signoff/osabalna/spec/model/tt/command.log "r_in_ohm = 51.2\nnf_model_db = 3.6\nnf_transistor_db = 3.5\niip3_dbm = 2.5" \
+    set t [tree model build/signoff/osabalna/spec/model/tt/command.log "r_in_ohm = 51.2\nnf_model_db = 3.6\nnf_transistor_db = 3.5\niip3_dbm = 2.5\nrun_model_ac_s = 0.4" \
         build/signoff/osabalna/spec/model/ff_hot/command.log "r_in_ohm = 48\niip3_dbm = 1.5"]
     set found [::figures::model_figures [file join $t build/signoff/osabalna] x]
     list [::figures::model_fit $found x] [::figures::model_limits $found x]
@@ -259,6 +259,16 @@ test model-unpaired {a model figure without its transistor figure fails} -body {
     set t [tree model2 build/signoff/osabalna/spec/model/tt/command.log "nf_model_db = 3.6"]
     ::figures::model_limits [::figures::model_figures [file join $t build/signoff/osabalna] x] x
 } -returnCodes error -result {the model bench prints nf_model_db without nf_transistor_db}
+
+test model-qualified {a transistor figure with one qualifier pairs with the model's} -body {
+    set t [tree model4 build/signoff/osabalna/spec/model/tt/command.log "t_wake_model_ns = 65.5\nt_wake_transistor_300ns_ns = 61.2"]
+    ::figures::model_limits [::figures::model_figures [file join $t build/signoff/osabalna] x] x
+} -result "| figure at tt | model | transistors | difference |\n|---|---|---|---|\n| t_wake_ns (transistors: 300ns) | 65.5 | 61.2 | 4.3 |"
+
+test model-two-qualified {two qualified transistor figures for one model figure fail} -body {
+    set t [tree model5 build/signoff/osabalna/spec/model/tt/command.log "t_wake_model_ns = 65.5\nt_wake_transistor_300ns_ns = 61.2\nt_wake_transistor_1us_ns = 61.0"]
+    ::figures::model_limits [::figures::model_figures [file join $t build/signoff/osabalna] x] x
+} -returnCodes error -result {the model bench prints t_wake_model_ns without t_wake_transistor_ns}
 
 test model-garbled {a model figure that is no number fails} -body {
     set t [tree model3 build/signoff/osabalna/spec/model/tt/command.log "r_in_ohm = fast"]

@@ -32,13 +32,13 @@ from the drawn geometry.
 
 ## Results
 
-Two runs of commit b5bf8f1 give the figures below. The extraction run is the CI run on a clean
-clone (`.ci/run`, which runs `make check`: the layout built from source, then `signoff run
-signoff/osabalna_core.toml` and `signoff run signoff/osabalna.toml`, 28 min 9 s on 8 cores).
-The schematic run is `signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=`. The
-corner columns are the extraction run's; the trim rows run 50 mismatch samples at each of the
-five corners. The table is written by `tclsh tools/results_table.tcl SCHEMATIC_RUN
-EXTRACTION_RUN` from the two run folders.
+Two runs of commit cd078aa give the figures below. The extraction run is the CI run on a clean
+clone (`.ci/run`, which runs `make check`: the layout and the model built from source, the tests,
+then `signoff run signoff/osabalna_core.toml` and `signoff run signoff/osabalna.toml`, 32 min 2 s
+on 8 cores, beside the schematic run). The schematic run is `signoff run signoff/osabalna.toml -D
+core_layout= -D core_netlist=`. The corner columns are the extraction run's; the trim rows run 50
+mismatch samples at each of the five corners. The table is written by `tclsh
+tools/results_table.tcl SCHEMATIC_RUN EXTRACTION_RUN` from the two run folders.
 
 | row | limit | unit | schematic, worst | tt | ss_hot | ss_cold | ff_cold | ff_hot | samples | extraction, worst | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -55,30 +55,38 @@ EXTRACTION_RUN` from the two run folders.
 | nf_915_typical | at most 3.5 | dB | 3.3 at tt | 3.563 |  |  |  |  |  | 3.563 at tt | missed on the schematic (stretch) |
 | function_tt | at least 11 | dB | 19.45 at tt | 18.78 |  |  |  |  |  | 18.78 at tt | met on the schematic |
 | function | at least 11 | dB | 17.92 at ff_hot | 18.78 | 18.88 | 20.12 | 18.6 | 17.34 |  | 17.34 at ff_hot | met on the schematic |
-| Verilog-A model's gain at 915 MHz against the extracted transistors, magnitude of the difference | at most 0.5 | dB |  |  |  |  |  |  |  |  | not measured |
-| input IP3 at 915 MHz, reported from the Verilog-A model | no limit | dBm |  |  |  |  |  |  |  |  | not measured (stretch) |
+| model_gain | at most 0.5 | dB | 0.0017 at ff_hot | 0.0076 | 0.0104 | 0.0048 | 0.0049 | 0.009 |  | 0.0104 at ss_hot | met on the schematic |
+| model_iip3 | no limit | dBm | 11.71 at tt | 10.08 | 2.107 | 4.518 | 8.136 | 1.294 |  | 10.08 at tt | measured on the schematic (stretch) |
 | load_on | at least 100 | mV | 300.3 at ss_cold | 669.2 | 484.5 | 299.4 | 841.5 | 1036 |  | 299.4 at ss_cold | met on the schematic |
 | drain_time_constants | at least -5, at most 5 | ps | -5.569 at tt | -2.368 |  |  |  |  |  | -2.368 at tt | met on the schematic |
 | unit_resistance | at least -2, at most 2 | % | 0.02269 at tt | 0.01585 |  |  |  |  |  | 0.01585 at tt | met |
+| pd_current_corners | at most 1 | uA | 0.08235 at ff_hot | 0.006143 | 0.0124 | 0.001614 | 0.002658 | 0.08896 |  | 0.08896 at ff_hot | met on the schematic |
 
-The core configuration gave SIGNOFF PASS: DRC in Magic and KLayout, LVS, the extraction, and
-the core's gain at 915 MHz at tt, 18.78 dB, which its values.csv marks as judged on the layout.
-The whole macro's run ended SIGNOFF OPEN, with only model_gain failing; it is pending until the
-model is built.
+Both configurations of the extraction run gave SIGNOFF PASS. The core's covers DRC in Magic and
+KLayout, LVS, the extraction, the core's gain at 915 MHz at tt (18.78 dB, which its values.csv
+marks as judged on the layout) and the planted layout fault. The whole macro's covers every row,
+the model's included, and the three planted circuit faults. The one stretch row missed is
+nf_915_typical, 3.56 dB against 3.5 dB at tt. The schematic run fails only drain_time_constants
+(-5.57 ps), since the outcs pad is sized for the extraction.
+
+The Verilog-A model agrees with the extracted transistors within 0.0104 dB at 915 MHz at every
+corner (row model_gain, limit 0.5 dB), with each gain parameter fitted from one block alone. Its
+IIP3 runs from 1.3 dBm at ff_hot to 10.1 dBm at tt (row model_iip3). At tt, its NF equals the
+transistors' (3.56 dB), its P1dB is -8.12 dBm against -8.15 dBm from the model bench's stepped
+transient, its S11 -8.45 dB against -8.51 dB, and its t_wake 65.6 ns against 61.2 ns.
+doc/datasheet.md has every parameter at every corner.
 
 In the extraction run, signoff's status reads "on the schematic" and the netlist column of its
 values.csv reads "schematic" for every row whose bench holds the whole macro. Its report names
 lna_bias and lna_pd, which are schematics by design, as the cells simulated without a layout, and
-each deck's cells.spice holds the core as its annotated extraction ("osabalna_core, extracted by
-the project"). The rdeg bench holds the core alone, and its row reads "configured". This stands in
-`signoff/pending`. nf_915_typical, a stretch row, misses on the extraction (3.56 dB against
-3.5 dB at tt), and drain_time_constants misses on the schematic only (-5.57 ps), since the outcs
-pad is sized for the extraction.
+each deck's cells.spice holds the core as its annotated extraction. The rdeg row, on the core
+alone, reads "configured". This stands in `signoff/pending`.
 
 At the crossings of the ranges (`make crossings`, outside CI) NF exceeds 4.5 dB at 85 C and
 1.62 V (4.69 dB at ss with low resistors and capacitors, 4.52 dB at ff) and S11 exceeds -8 dB
-at ff with high resistors and capacitors (-7.59 dB at 85 C, -7.98 dB at -40 C). Both stand in
-`signoff/pending`; doc/design-notes.md has every crossing's figures.
+at ff with high resistors and capacitors (-7.58 dB at 85 C, -7.97 dB at -40 C). Three bias
+attempts on each are recorded in doc/design-notes.md (entries 32 and 33); none was kept, and both
+stand in `signoff/pending` with their best figures.
 
 ## Layout
 
@@ -92,7 +100,7 @@ halves, the 25-column array underneath) with R_CS, the outcs pad and the N follo
 enters on the top edge between the P follower and the CG; every other pin is on the bottom edge,
 OUTP and OUTN at its two ends on equal 98.6 um paths.
 
-| figure the layout script prints (make layout, CI run of b5bf8f1) | value |
+| figure the layout script prints (make layout, CI run of cd078aa) | value |
 |---|---|
 | CS gate resistance, poly and contacts | 0.83 ohm |
 | CS gate resistance from C_C | 0.95 ohm |

@@ -382,3 +382,33 @@ Figures of the current design are in the README, from the signoff run it names.
   x^3 of a negative x as |x|^3, so the test decks multiply.
 - Run: `tclsh benches/tests/measure.test`, 13 cases; with the drift correction taken out of the
   wake-up measure the drift case fails. The wakeup bench at tt gave 61.2 ns, as before the move.
+
+### 36. The model's block decks
+- Seen: the CG drain gave no gain and the op failed ("singular matrix: check node outcs").
+  Cause: outcg and outcs are internal to the carved core, so a deck's nets of those names were new
+  nodes. Fix: the carved core brings both drains and the followers' cut inputs out as ports.
+- Seen: the blocks composed to 18.741 dB against the macro's 18.782 dB at tt. Cause: both
+  followers driven in phase put a common-mode signal on the shared vbsf and vgsf, which cancels in
+  the macro. Fix: the followers and the output test currents are driven in antiphase; composed
+  18.781 dB, gain error 0.0076 dB at tt.
+- Seen: IIP3 moved 6.4 dB between -30 and -24 dBm a tone. Cause: the fitted limiter's third- and
+  fifth-order terms cancel at those powers, and 60 ns of settling leaked the start into the bins.
+  Fix: 150 ns of settling and a ladder down to -55 dBm, read where two neighbours agree within
+  0.3 dB; 10.08 dBm at tt in the CI run of cd078aa.
+- Seen: the compression fit took 60 s. Cause: Nelder-Mead crawled along a narrow valley. Fix:
+  Levenberg-Marquardt from nine starts, 0.4 s.
+- Seen: the stepped-power transient drifted 0.15 dB over 36 cycles at -6 dBm. Cause: the mean
+  levels of RFIN and the CS gate move over tens of ns. Fix: the high steps settle longer. Its P1dB
+  still reads -8.15 dBm against the p1db bench's -8.48 dBm at tt.
+- Seen: the first tt run of the bench took 179 s. Fix: 16 samples a cycle, a 230 ns bias window,
+  a 300 ns wake-up stand-in, shorter steps; 57 to 76 s a corner in the CI run of cd078aa.
+
+### 37. A stretch row does not catch a planted fault
+- Seen: a fault with fails = "spec:pd_current" gave "the check judged nothing".
+- Cause: signoff does not judge stretch rows.
+- Fix: the binding row pd_current_corners, the same 1 uA at every corner; the clean design gives
+  0.089 uA at worst, the fault 5.97 to 18.2 uA (CI run of cd078aa).
+- Also seen: `signoff run signoff/osabalna.toml --only faults` runs the whole spec on a clean copy
+  first and ran out of signoff's 60 minutes; the full run reuses its own spec results (faults
+  150 s in the CI run of cd078aa). Patches carry one line of context on device lines, so comment
+  edits beside them do not break them.
