@@ -62,6 +62,7 @@ namespace eval ::bench {
 source [file join $::bench::root model fit.tcl]
 source [file join $::bench::root model carve.tcl]
 source [file join $::bench::root trim trim.tcl]
+source [file join $::bench::root tools bench_env.tcl]
 
 proc ::bench::fail {msg} {
     return -code error -errorcode {OSABALNA MODEL BENCH} $msg
@@ -71,28 +72,6 @@ proc ::bench::say {msg} {
     variable began
     puts [format "model bench: %5.1f s: %s" [expr {([clock milliseconds] - $began)/1000.0}] $msg]
     flush stdout
-}
-
-proc ::bench::env_number {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    set v $::env($name)
-    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $v]} {
-        fail "environment variable $name = \"$v\" is not a number"
-    }
-    return $v
-}
-
-proc ::bench::env_file {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    set f [file normalize $::env($name)]
-    if {![file isfile $f] || ![file readable $f]} {
-        fail "$name names \"$::env($name)\", which is not a readable file"
-    }
-    return $f
 }
 
 proc ::bench::write {name text} {
@@ -396,9 +375,8 @@ let amp_ac = mag(v(outcg) - v(outcs))*[peak $tone_dbm]
 print amp_ac" wake_bias]"
 }
 
-# the whole macro: gain, noise, S11
-proc ::bench::deck_macro {tt} {
-    variable root
+# gain, noise and, at tt, S11: the same measure for the macro and the model
+proc ::bench::comparison {name tt} {
     variable freq
     set s11 ""
     if {$tt} {
@@ -407,8 +385,27 @@ proc ::bench::deck_macro {tt} {
 * S11 from 400 MHz to 1 GHz
 ac lin 121 400e6 1e9
 let s11db = db(2*v(a) - 1)
-wrdata macro_s11.txt s11db"
+wrdata ${name}_s11.txt s11db"
     }
+    return "
+* gain at 915 MHz
+ac lin 1 $freq $freq
+let gain_db = db(mag(v(outp) - v(outn))/mag(v(rfin)))
+print gain_db
+
+* noise factor at 915 MHz, and the source's temperature from its own share
+noise v(outp,outn) VS lin 1 $freq $freq 1
+setplot noise1
+let ns = sqrt(4*1.380649e-23*290*50)
+let noise_factor = (inoise_spectrum/ns)^2
+let t_source_k = 290*(onoise_rs/onoise_spectrum)^2*noise_factor
+print noise_factor t_source_k$s11"
+}
+
+# the whole macro: gain, noise, S11
+proc ::bench::deck_macro {tt} {
+    variable root
+    variable freq
     write macro.sp "osabalna model bench: macro
 [includes 1]
 .include \"[file join $root spice osabalna.spice]\"
@@ -421,19 +418,7 @@ wrdata macro_s11.txt s11db"
 [macro_dut]
 [loads]
 
-[control "
-* gain at 915 MHz
-ac lin 1 $freq $freq
-let gain_db = db(mag(v(outp) - v(outn))/mag(v(rfin)))
-print gain_db
-
-* noise factor at 915 MHz, and the source's temperature from its own share
-noise v(outp,outn) VS lin 1 $freq $freq 1
-setplot noise1
-let ns = sqrt(4*1.380649e-23*290*50)
-let noise_factor = (inoise_spectrum/ns)^2
-let t_source_k = 290*(onoise_rs/onoise_spectrum)^2*noise_factor
-print noise_factor t_source_k$s11" macro]"
+[control [comparison macro $tt] macro]"
 }
 
 # a tone whose amplitude steps through the powers: {pwl windows stop}
@@ -544,15 +529,6 @@ wrdata $name.txt d" $name]"
 
 proc ::bench::deck_model_ac {tt} {
     variable freq
-    set s11 ""
-    if {$tt} {
-        set s11 "
-
-* S11 from 400 MHz to 1 GHz
-ac lin 121 400e6 1e9
-let s11db = db(2*v(a) - 1)
-wrdata model_s11.txt s11db"
-    }
     write model_ac.sp "[model_head {osabalna model bench: model_ac}]
 
 [supplies {VEN en 0 {vdd}}]
@@ -569,19 +545,7 @@ op
 let vout_p_dc = v(outp)
 let vout_n_dc = v(outn)
 print vout_p_dc vout_n_dc
-
-* gain at 915 MHz
-ac lin 1 $freq $freq
-let gain_db = db(mag(v(outp) - v(outn))/mag(v(rfin)))
-print gain_db
-
-* noise factor at 915 MHz
-noise v(outp,outn) VS lin 1 $freq $freq 1
-setplot noise1
-let ns = sqrt(4*1.380649e-23*290*50)
-let noise_factor = (inoise_spectrum/ns)^2
-let t_source_k = 290*(onoise_rs/onoise_spectrum)^2*noise_factor
-print noise_factor t_source_k$s11" model_ac]"
+[comparison model $tt]" model_ac]"
 }
 
 # two tones, one transient a power

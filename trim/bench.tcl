@@ -19,6 +19,7 @@ namespace eval ::bench {
     variable fatal_re {(?i)\merror\M|abort|fatal|not available|no such|unknown|cannot|can't|could not|singular|not found|not parsed|transient op started}
 }
 source [file join $::bench::root trim trim.tcl]
+source [file join $::bench::root tools bench_env.tcl]
 
 proc ::bench::fail {msg} {
     return -code error -errorcode {OSABALNA TRIM BENCH} $msg
@@ -30,29 +31,6 @@ proc ::bench::note {msg} {
         puts $log $msg
         flush $log
     }
-}
-
-# a plain decimal from the environment
-proc ::bench::env_number {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    set v $::env($name)
-    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $v]} {
-        fail "environment variable $name = \"$v\" is not a number"
-    }
-    return $v
-}
-
-proc ::bench::env_file {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    set f [file normalize $::env($name)]
-    if {![file isfile $f] || ![file readable $f]} {
-        fail "$name names \"$::env($name)\", which is not a readable file"
-    }
-    return $f
 }
 
 proc ::bench::read_text {path} {
