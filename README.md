@@ -178,7 +178,7 @@ signoff/    osabalna.toml, the locked osabalna.limits.toml, osabalna.design.toml
 doc/        datasheet.md and its plots, design-notes.md (each failure: cause, fix, run),
             design_review.rst, osabalna_core.png
 tools/      simtable.tcl (tables of make sim, review, crossings), results_table.tcl, figure_table.tcl,
-            plot_datasheet.tcl, runs.tcl, tests/
+            plot_datasheet.tcl, runs.tcl, bench_env.tcl (the command benches' environment), tests/
 tests/      all.tcl (every test file of the project); cases/ (fault patches, tester records, the
             measures' synthetic decks, a noise ranking case)
 .ci/run     installs, then make check
