@@ -97,12 +97,15 @@ clean:
 
 # datasheet: the figure table from a CI tree's runs, then the plots from the plot decks on the
 # extracted netlist as built, drawn by gnuplot (Debian package gnuplot-nox); minutes, outside CI
-DATASHEET_TREE ?= /tmp/ci/main
-DATASHEET_RUN  ?= CI run of b5bf8f1
+# the CI run's project folder and its name, given on the command line:
+# make datasheet DATASHEET_TREE=FOLDER DATASHEET_RUN="CI run of COMMIT"
+DATASHEET_TREE ?=
+DATASHEET_RUN  ?=
 DATASHEET_LOG  := build/datasheet
 DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 .PHONY: datasheet
 datasheet:
+	@test -n "$(DATASHEET_TREE)" -a -n "$(DATASHEET_RUN)" || { echo "datasheet: give DATASHEET_TREE=FOLDER and DATASHEET_RUN=\"CI run of COMMIT\""; exit 1; }
 	@test -f $(NETLIST) || { echo "datasheet: no $(NETLIST); make layout builds it"; exit 1; }
 	@mkdir -p $(DATASHEET_LOG)
 	@tclsh tools/figure_table.tcl "$(DATASHEET_RUN)" $(DATASHEET_TREE) doc/datasheet.md

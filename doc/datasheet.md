@@ -89,7 +89,7 @@ values file labels every row on the whole macro "schematic" even where the core 
 extraction.
 
 <!-- figure-table begin -->
-Generated from the CI run of cd078aa by `tclsh tools/figure_table.tcl "CI run of cd078aa" /tmp/ci/main doc/datasheet.md`; do not edit by hand.
+Generated from the CI run of cd078aa by `tclsh tools/figure_table.tcl "CI run of cd078aa" TREE doc/datasheet.md`, TREE being that run's project folder; do not edit by hand.
 
 | row | figure | limit | unit | tt | worst | where | source | run | status |
 |---|---|---|---|---|---|---|---|---|---|
