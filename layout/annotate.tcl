@@ -2,9 +2,10 @@
 
 # Magic extracts res_generic_po with w and l only, and the MOS model has no gate resistance:
 # heads, gate and strap resistances come back from the layout script's own report.
+# A head is written as the kit's contact resistance over its contacts, so it follows the
+# resistor corner; a number would stand still.
 
 namespace eval ::annotate {
-    variable contact_ohm 152.0
     variable number_re {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable mos_re {^sky130_fd_pr__[np]fet_}
 }
@@ -70,7 +71,6 @@ proc ::annotate::param {words key} {
 
 # the annotated netlist as text
 proc ::annotate::annotate {netlist heads gates {straps {}}} {
-    variable contact_ohm
     variable number_re
     variable mos_re
 
@@ -130,8 +130,7 @@ proc ::annotate::annotate {netlist heads gates {straps {}}} {
             if {![regexp $number_re $w]} { fail "no width on: $line" }
             set key [format %.3f $w]
             if {![dict exists $heads $key]} { fail "no head count for w=$w: $line" }
-            set r [expr {2.0*$contact_ohm/[dict get $heads $key]}]
-            lappend out [format "%s r=%.4g" $line $r]
+            lappend out "$line r=\{2*sw_rcp1/[dict get $heads $key]\}"
             incr nheads
             continue
         }

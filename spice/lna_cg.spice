@@ -8,13 +8,13 @@
 XMCG outcg vgcg rfin vss sky130_fd_pr__nfet_01v8_lvt W=160 L=0.15 nf=32
 + ad=26.4 as=27.85 pd=170.56 ps=181.14
 
-* R_CG: 468 ohm, noise term about Rs/R_CG = 0.11
-* 0.59 V at 1.25 mA; the CG's Vds is not critical
+* R_CG: 414 ohm at tt, noise term about Rs/R_CG = 0.12
+* 0.52 V at 1.25 mA (0.61 V with res high); the CG's Vds is not critical
 * same resistor type as R_CS, so the balance holds over corners
-* r = 2 x 152 ohm over the head contacts
-XRCG vdd outcg sky130_fd_pr__res_generic_po W=6 L=49 r=17.9
+* heads: 2 x sw_rcp1 over 17 contacts a head
+XRCG vdd outcg sky130_fd_pr__res_generic_po W=6 L=49 r={2*sw_rcp1/17}
 
 * R_SRC: DC return, 350 ohm
 * 400 ohm would lift vgcg past the feed leg's headroom at ss_cold
-XRSRC rfin vss sky130_fd_pr__res_generic_po W=6 L=41.3 r=17.9
+XRSRC rfin vss sky130_fd_pr__res_generic_po W=6 L=41.3 r={2*sw_rcp1/17}
 .ends lna_cg

@@ -29,16 +29,28 @@ proc annotated {netlist report} {
     return [lindex [::annotate::annotate $netlist $heads $gates $straps] 0]
 }
 
+# a head's resistance at a given contact resistance, from the written expression
+proc head_ohm {text device sw_rcp1} {
+    if {![regexp -line "^$device .* r=\\{2\\*sw_rcp1/(\\d+)\\}\$" $text -> n]} {
+        error "no head expression on $device"
+    }
+    return [expr {2.0 * $sw_rcp1 / $n}]
+}
+
 # known answers
-test head-unit {a 16 um unit with 47 contacts a head gets 2 x 152 / 47 ohm} -body {
-    regexp -line {^X2 .* r=(\S+)$} [annotated $netlist $report] -> r
-    expr {abs($r - 6.468) < 0.01}
+test head-unit {a 16 um unit with 47 contacts a head gets 2 x 145 / 47 ohm at tt} -body {
+    expr {abs([head_ohm [annotated $netlist $report] X2 145.0] - 6.170) < 0.01}
 } -result 1
 
-test head-narrow {a 6 um resistor with 17 contacts a head gets 17.88 ohm} -body {
-    regexp -line {^X3 .* r=(\S+)$} [annotated $netlist $report] -> r
-    expr {abs($r - 17.88) < 0.01}
+test head-narrow {a 6 um resistor with 17 contacts a head gets 26.94 ohm with res high} -body {
+    expr {abs([head_ohm [annotated $netlist $report] X3 229.0] - 26.94) < 0.01}
 } -result 1
+
+test head-expression {the head is the kit's expression, never a number} -body {
+    set text [annotated $netlist $report]
+    list [regexp -line {^X2 src n1 sky130_fd_pr__res_generic_po w=16 l=6.29 r=\{2\*sw_rcp1/47\}$} $text] \
+        [regexp -line {r=[0-9]} $text]
+} -result {1 0}
 
 test gate-moved {the CS finger's gate moves behind its gate resistor} -body {
     set text [annotated $netlist $report]
