@@ -8,6 +8,10 @@
 namespace eval ::annotate {
     variable number_re {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable mos_re {^sky130_fd_pr__[np]fet_}
+    variable mim_model sky130_fd_pr__cap_mim_m3_1
+    # met4 over met3 in aF/um^2, the tech file's defaultoverlap of the ngspice style, which
+    # Magic also counts inside a MIM whose model holds that capacitance already
+    variable mim_overlap_af 84.03
 }
 
 proc ::annotate::fail {msg} {
@@ -28,6 +32,8 @@ proc ::annotate::parse_report {text} {
     set heads [dict create]
     set gates [dict create]
     set straps [dict create]
+    set ports [dict create]
+    set series [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[string match "head *" $line]} {
@@ -47,6 +53,20 @@ proc ::annotate::parse_report {text} {
             }
             if {[dict exists $gates $net]} { fail "two gate lines for $net" }
             dict set gates $net $r
+        } elseif {[string match "port *" $line]} {
+            if {![regexp {^port (\S+) ohm=(\S+)$} $line -> net r]
+                || ![regexp $number_re $r] || $r <= 0} {
+                fail "unreadable port line: $line"
+            }
+            if {[dict exists $ports $net]} { fail "two port lines for $net" }
+            dict set ports $net $r
+        } elseif {[string match "series *" $line]} {
+            if {![regexp {^series (\S+) (\w+) (to|gate)=(\S+) ohm=(\S+)$} $line -> net tag kind what r]
+                || ![regexp $number_re $r] || $r <= 0} {
+                fail "unreadable series line: $line"
+            }
+            if {[dict exists $series $net:$tag]} { fail "two series lines for $net $tag" }
+            dict set series $net:$tag [list $net $tag $kind [split $what ,] $r]
         } elseif {[string match "strap *" $line]} {
             if {![regexp {^strap (\S+) gate=(\S+) ohm=(\S+)$} $line -> net gate r]
                 || ![regexp $number_re $r] || $r <= 0} {
@@ -58,7 +78,7 @@ proc ::annotate::parse_report {text} {
     }
     if {[dict size $heads] == 0} { fail "the layout report has no head line" }
     if {[dict size $gates] == 0} { fail "the layout report has no gate line" }
-    return [list $heads $gates $straps]
+    return [list $heads $gates $straps $ports $series]
 }
 
 # the value of key=VALUE on a device line
@@ -70,9 +90,11 @@ proc ::annotate::param {words key} {
 }
 
 # the annotated netlist as text
-proc ::annotate::annotate {netlist heads gates {straps {}}} {
+proc ::annotate::annotate {netlist heads gates {straps {}} {ports {}} {series {}}} {
     variable number_re
     variable mos_re
+    variable mim_model
+    variable mim_overlap_af
 
     # continuation lines joined
     set lines {}
@@ -87,6 +109,9 @@ proc ::annotate::annotate {netlist heads gates {straps {}}} {
     set out {}
     set used [dict create]
     set strapped [dict create]
+    set moved [dict create]
+    set ported [dict create]
+    set mim_area [dict create]
     set nheads 0
     set nsub 0
     foreach line $lines {
@@ -107,6 +132,14 @@ proc ::annotate::annotate {netlist heads gates {straps {}}} {
                     lappend out "Rstrap_$net ${net}_strap $net $r"
                 }
             }
+            dict for {net r} $ports {
+                lappend out "Rport_$net $net ${net}_in $r"
+            }
+            dict for {key piece} $series {
+                lassign $piece net tag kind what r
+                set from [expr {[dict exists $ports $net] ? "${net}_in" : $net}]
+                lappend out "Rseries_${net}_$tag $from ${net}_$tag $r"
+            }
         }
         if {![string match x* $first]} {
             lappend out $line
@@ -114,7 +147,6 @@ proc ::annotate::annotate {netlist heads gates {straps {}}} {
         }
 
         # devices by model: the first word without '='
-        set model ""
         set nodes {}
         foreach w [lrange $words 1 end] {
             if {[string first = $w] >= 0} break
@@ -122,6 +154,46 @@ proc ::annotate::annotate {netlist heads gates {straps {}}} {
         }
         set model [lindex $nodes end]
         set nodes [lrange $nodes 0 end-1]
+        set mos [expr {[regexp $mos_re $model] && [llength $nodes] == 4}]
+
+        # series pieces: a two-terminal device between two nets, or a MOS by its gate
+        dict for {key piece} $series {
+            lassign $piece net tag kind what r
+            if {$kind eq "to" && [llength $nodes] == 2 && [lsort $nodes] eq [lsort [list $net $what]]} {
+                set k [expr {[lindex $nodes 0] eq $net ? 1 : 2}]
+                lset words $k ${net}_$tag
+                dict incr moved $key
+            } elseif {$kind eq "gate" && $mos && [lindex $nodes 1] in $what} {
+                foreach k {1 3} {
+                    if {[lindex $words $k] eq $net} {
+                        lset words $k ${net}_$tag
+                        dict incr moved $key
+                    }
+                }
+            }
+        }
+
+        # port straps: every device terminal left on the port's net moves inside it
+        for {set k 1} {$k <= [llength $nodes]} {incr k} {
+            if {[dict exists $ports [lindex $words $k]]} {
+                dict incr ported [lindex $words $k]
+                lset words $k [lindex $words $k]_in
+            }
+        }
+
+        # MIM areas by their plate nets, as extracted
+        if {$model eq $mim_model} {
+            set w [param $words w]
+            set l [param $words l]
+            if {[llength $nodes] != 2 || ![regexp $number_re $w] || ![regexp $number_re $l]} {
+                fail "unreadable MIM: $line"
+            }
+            set m [param $words m]
+            if {$m eq ""} { set m 1 }
+            set pair [lsort $nodes]
+            set area [expr {[dict exists $mim_area $pair] ? [dict get $mim_area $pair] : 0.0}]
+            dict set mim_area $pair [expr {$area + $w * $l * $m}]
+        }
 
         # poly heads
         if {$model eq "sky130_fd_pr__res_generic_po"} {
@@ -130,13 +202,13 @@ proc ::annotate::annotate {netlist heads gates {straps {}}} {
             if {![regexp $number_re $w]} { fail "no width on: $line" }
             set key [format %.3f $w]
             if {![dict exists $heads $key]} { fail "no head count for w=$w: $line" }
-            lappend out "$line r=\{2*sw_rcp1/[dict get $heads $key]\}"
+            lappend out "[join $words " "] r=\{2*sw_rcp1/[dict get $heads $key]\}"
             incr nheads
             continue
         }
 
         # source strap, then gate resistance
-        if {[regexp $mos_re $model] && [llength $nodes] == 4} {
+        if {$mos} {
             set gate [lindex $nodes 1]
             if {[dict exists $straps $gate]} {
                 lassign [dict get $straps $gate] net r
@@ -151,10 +223,8 @@ proc ::annotate::annotate {netlist heads gates {straps {}}} {
                 dict incr used $gate
                 lset words 2 ${gate}_gate
             }
-            lappend out [join $words " "]
-            continue
         }
-        lappend out $line
+        lappend out [join $words " "]
     }
 
     # every input used
@@ -168,16 +238,60 @@ proc ::annotate::annotate {netlist heads gates {straps {}}} {
             fail "no MOS with gate $gate has a terminal on [lindex $strap 0]"
         }
     }
-    return [list [join $out \n] $nheads $used $strapped]
+    dict for {net r} $ports {
+        if {![dict exists $ported $net]} { fail "no device terminal on port net $net" }
+    }
+    dict for {key piece} $series {
+        if {![dict exists $moved $key]} {
+            lassign $piece net tag kind what
+            fail "no device for the series piece $net $tag ($kind=[join $what ,])"
+        }
+    }
+
+    # MIM overlap out of the lumped capacitance between each MIM's plates
+    set out [take_out_overlap $out $mim_area]
+    return [list [join $out \n] $nheads $used $strapped $moved $ported $mim_area]
+}
+
+# Magic's lumped capacitance between two MIM plate nets, less the overlap it counted
+proc ::annotate::take_out_overlap {lines mim_area} {
+    variable number_re
+    variable mim_overlap_af
+    set found [dict create]
+    set out {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase c* [lindex $words 0]] && [llength $words] == 4
+            && [dict exists $mim_area [lsort [lrange $words 1 2]]]} {
+            set pair [lsort [lrange $words 1 2]]
+            set c [lindex $words 3]
+            if {![regexp $number_re $c]} { fail "unreadable capacitance: $line" }
+            if {[dict exists $found $pair]} { fail "two lumped capacitors between [join $pair { and }]" }
+            set left [expr {$c - $mim_overlap_af * 1e-18 * [dict get $mim_area $pair]}]
+            if {$left <= 0} { fail "the MIM overlap exceeds the capacitance on: $line" }
+            dict set found $pair $c
+            lset words 3 [format %.6g $left]
+            set line "[join $words " "]"
+        }
+        lappend out $line
+    }
+    dict for {pair area} $mim_area {
+        if {![dict exists $found $pair]} {
+            fail "no lumped capacitor between [join $pair { and }] to take the MIM overlap from"
+        }
+    }
+    return $out
 }
 
 proc ::annotate::main {argv} {
+    variable mim_overlap_af
     if {[llength $argv] != 3} { fail "usage: tclsh layout/annotate.tcl EXTRACTED LAYOUT_REPORT OUTPUT" }
     lassign $argv netlist_path report_path output_path
     puts "annotate: reading $report_path"
-    lassign [parse_report [read_file $report_path]] heads gates straps
+    lassign [parse_report [read_file $report_path]] heads gates straps ports series
     puts "annotate: reading $netlist_path"
-    lassign [annotate [read_file $netlist_path] $heads $gates $straps] text nheads used strapped
+    lassign [annotate [read_file $netlist_path] $heads $gates $straps $ports $series] \
+        text nheads used strapped moved ported mim_area
     puts "annotate: $nheads poly heads set"
     dict for {net n} $used {
         puts "annotate: gate resistance [dict get $gates $net] ohm on $net, $n fingers"
@@ -185,6 +299,17 @@ proc ::annotate::main {argv} {
     dict for {gate n} $strapped {
         lassign [dict get $straps $gate] net r
         puts "annotate: strap of $r ohm on $net for $n terminals of the MOS on $gate"
+    }
+    dict for {net n} $ported {
+        puts "annotate: port strap of [dict get $ports $net] ohm on $net for $n terminals"
+    }
+    dict for {key n} $moved {
+        lassign [dict get $series $key] net tag kind what r
+        puts "annotate: series $r ohm on $net for $n terminals ($kind=[join $what ,])"
+    }
+    dict for {pair area} $mim_area {
+        puts [format "annotate: MIM overlap of %.1f fF out between %s" \
+            [expr {$mim_overlap_af * 1e-3 * $area}] [join $pair " and "]]
     }
     set fh [open $output_path w]
     puts $fh "* generated by layout/annotate.tcl from $netlist_path and $report_path"

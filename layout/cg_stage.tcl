@@ -57,12 +57,6 @@ proc cg_stage::via1_area {x1 y1 x2 y2} {
     rectangle via1 $x1 $y1 $x2 $y2
 }
 
-proc cg_stage::via2_area {x1 y1 x2 y2} {
-    rectangle metal2 [- $x1 0.04] [- $y1 0.04] [+ $x2 0.04] [+ $y2 0.04]
-    rectangle metal3 [- $x1 0.04] [- $y1 0.04] [+ $x2 0.04] [+ $y2 0.04]
-    rectangle via2 $x1 $y1 $x2 $y2
-}
-
 # Substrate ring on vss: p+ tap, contacts, li and met1 inside the given box
 # The p+ implant reaches 0.125 past the tap, so the tap keeps 0.13 off the box edge.
 proc cg_stage::substrate_ring {x1 y1 x2 y2} {
@@ -345,16 +339,14 @@ proc cg_stage::coupling {cell} {
     port_rectangle vss metal2 $ring_x 0 $vss_x2 1.0
     rectangle via1 [+ $ring_x 0.17] 0.3 [- $vss_x2 0.1] 0.56
 
-    # gcs: top head to the right edge and, past the ring, to the plates between the rows
+    # gcs: top head to the right edge
+    # The plates reach the CS gate in met3 drawn by the core over this edge; the head's
+    # met2 meets that band through the core's via array, so no cut sits in the RF path.
     set head_y1 [- $rb_top 2.0]
     set head_y2 [- $rb_top 0.05]
     via1_area [- $center 0.15] [+ $head_y1 0.2] [+ $center 0.15] [- $head_y2 0.2]
     set gcs_x [+ $array_width 0.2]
-    set gap_y [+ $plate_bottom $plate_height 0.6]
     rectangle metal2 $gcs_x $head_y1 $width $head_y2
-    rectangle metal2 $gcs_x [- $gap_y 0.4] [+ $gcs_x 1.0] $head_y2
-    rectangle metal2 [- $array_width 1.6] [- $gap_y 0.4] [+ $gcs_x 1.0] [+ $gap_y 0.4]
-    via2_area [- $array_width 1.4] [- $gap_y 0.3] [- $array_width 0.6] [+ $gap_y 0.3]
     port_rectangle gcs metal2 [- $width 1.0] $head_y1 $width $head_y2
 
     set height [+ $ay $array_height]
@@ -368,6 +360,10 @@ proc cg_stage::coupling {cell} {
     puts "c_c_pf = [format %.3f [/ [* $columns $rows $unit_ff] 1000.0]]"
     puts "r_b_kohm = [format %.2f [/ $rb_ohm 1000.0]]"
     puts "rfin_port_layer = metal4"
+    puts "plate_sheet_x2_um = [format %.3f $array_width]"
+    puts "plate_sheet_y1_um = [format %.3f $plate_bottom]"
+    puts "plate_sheet_y2_um = [format %.3f [+ $plate_bottom [* $rows $pitch_y] -1.2]]"
+    puts "plate_sheet_length_um = [format %.3f $array_width]"
 }
 
 # Load resistor: R_CS between the vdd rail on top and a wide outcs port at the bottom

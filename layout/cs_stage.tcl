@@ -486,6 +486,9 @@ proc cs_stage_draw {cell} {
     puts [format "src_strap_ohm_min = %.3f" $r_min]
     puts [format "vss_strap_ohm_max = %.3f" $r_vss]
     puts "head_contacts_unit = $head"
+    puts [format "gcs_band_y1_um = %.3f" $g0]
+    puts [format "gcs_band_y2_um = %.3f" $g3]
+    puts [format "gate_plate_x1_um = %.3f" $px1]
     puts "unit_count = [expr {$ncol - 2}]"
     puts "cs_fingers = [expr {2 * $nf_half}] x $w_cs um"
     puts "cascode_fingers = $nf_cc x $w_cc um"

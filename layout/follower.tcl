@@ -34,8 +34,9 @@ proc follower_draw {cell} {
     box values 0 0 0 0
     select clear
 
-    # Cell height, set by C_F
-    set height 30.0
+    # Cell height: C_F's 30 um and its feed's via stack above it
+    set cap_height 30.0
+    set height 31.6
 
     # Followers, rings overlapped
     # The shared ring strip is 0.39 um wide (pitch 7.76, not 7.66): the native implant stops
@@ -46,7 +47,7 @@ proc follower_draw {cell} {
     set follower_nf 8
     set follower_x0 0.6
     set follower_pitch 7.76
-    set yf [expr {$height - 0.5 - 5.965}]
+    set yf [expr {$cap_height - 0.5 - 5.965}]
     for {set i 0} {$i < 4} {incr i} {
         set xc [expr {$follower_x0 + 3.83 + $follower_pitch * $i}]
         lappend follower_xc $xc
@@ -192,13 +193,16 @@ proc follower_draw {cell} {
     apply $rect via2 [expr {$cap_x0 + 0.5}] 15.2 [expr {$cap_x0 + 1.3}] [expr {$cap_top - 0.4}]
 
     # Top plate to in: met4 stub, met3 island, met2 port on the right edge
-    # The island keeps 1.2 um from the bottom plate and 1.34 um from the capacitor layer.
-    set xi [expr {$cap_x1 + 25.74}]
-    apply $rect metal4 $xi [expr {$cap_top - 1.0}] [expr {$xi + 0.65}] 29.95
-    apply $rect metal3 $xi [expr {$cap_top + 1.25}] [expr {$xi + 1.6}] 29.95
-    apply $rect via3 [expr {$xi + 0.05}] [expr {$cap_top + 1.3}] [expr {$xi + 0.6}] 29.9
-    apply $rect via2 [expr {$xi + 1.0}] [expr {$cap_top + 1.3}] [expr {$xi + 1.55}] 29.9
-    apply $rect metal2 [expr {$xi + 0.95}] $cap_top $width $height
+    # The island keeps 1.25 um from the bottom plate and the capacitor layer; via2 and via3
+    # are stacked on it in arrays of 4 x 4 cuts.
+    set xi [expr {$cap_x1 + 25.54}]
+    set iy0 [expr {$cap_top + 1.25}]
+    set iy1 [expr {$iy0 + 1.8}]
+    apply $rect metal4 $xi [expr {$cap_top - 1.0}] [expr {$xi + 1.8}] $iy1
+    apply $rect metal3 $xi $iy0 [expr {$xi + 1.8}] $iy1
+    apply $rect via3 [expr {$xi + 0.1}] [expr {$iy0 + 0.1}] [expr {$xi + 1.7}] [expr {$iy1 - 0.1}]
+    apply $rect via2 [expr {$xi + 0.1}] [expr {$iy0 + 0.1}] [expr {$xi + 1.7}] [expr {$iy1 - 0.1}]
+    apply $rect metal2 $xi $cap_top $width $height
 
     # Ports and the gate label
     apply $pin vdd metal2 0.45 [expr {$height - 1.0}] $band_x1 $height
@@ -222,8 +226,21 @@ proc follower_draw {cell} {
     set r_finger [expr {$rsq * $follower_w / (12.0 * $follower_l) + ($rcon + $r_head) / 2.0}]
     set r_gate [expr {$r_finger / (4 * $follower_nf)}]
 
+    # C_F feed: the port's met2 to the via stack, 16 cuts each of via2 and via3, the met4
+    # stub, then the top plates: the near one fed at its edge (R/3), the far one across the
+    # near one and the join; two units in parallel take a quarter of their sum.
+    set cuts [expr {int(floor((1.6 - 0.08 + 0.2) / 0.4)) ** 2}]
+    set cuts3 [expr {int(floor((1.6 - 0.12 + 0.2) / 0.4)) ** 2}]
+    if {$cuts < 9 || $cuts3 < 9} { error "follower_draw: C_F feed under 3 x 3 cuts" }
+    set r_met2 [expr {0.125 * ($width - $xi - 0.9) / ($height - $cap_top)}]
+    set r_cuts [expr {3.41 / $cuts + 3.41 / $cuts3}]
+    set r_stub [expr {0.047 * ($iy1 - $cap_top + 1.0) / 1.8}]
+    set r_near [expr {0.047 / 3.0}]
+    set r_far [expr {0.047 + 0.047 * 2.0 / 10.0 + 0.047 / 3.0}]
+    set r_feed [expr {$r_met2 + $r_cuts + $r_stub + ($r_near + $r_far) / 4.0}]
+
     # Figures
-    set in_wire [expr {(29.95 - ($cap_top - 1.0)) + ($width - $xi - 0.95)}]
+    set in_wire [expr {($iy1 - ($cap_top - 1.0)) + ($width - $xi - 0.9)}]
     puts "follower_width_um = [format %.2f $width]"
     puts "follower_height_um = [format %.2f $height]"
     puts "follower_area_um2 = [format %.1f [expr {$width * $height}]]"
@@ -233,6 +250,8 @@ proc follower_draw {cell} {
     puts "rg_length_um = [expr {$res_l * $res_n}]"
     puts "cf_units = 2"
     puts "in_wire_um = [format %.2f $in_wire]"
+    puts "cf_feed_cuts = $cuts"
+    puts "cf_feed_ohm = [format %.3f $r_feed]"
 
     select clear
     box values 0 0 0 0

@@ -9,7 +9,7 @@ namespace eval core {
     namespace path {::tcl::mathop ::tcl::mathfunc}
     variable figures [dict create]
     variable sheet [dict create metal2 0.125 metal3 0.047 metal4 0.047]
-    variable poly_contact 152.0
+    variable cut_ohm 3.41
 }
 
 # drawing in um
@@ -29,6 +29,24 @@ proc core::via {x1 y1 x2 y2 lower upper} {
     rect $lower [- $x1 0.1] [- $y1 0.1] [+ $x2 0.1] [+ $y2 0.1]
     rect $upper [- $x1 0.1] [- $y1 0.1] [+ $x2 0.1] [+ $y2 0.1]
     rect $cut $x1 $y1 $x2 $y2
+}
+
+# cuts along one side of a via area, as Magic's GDS output squares it
+# border, size and spacing of via2 and via3 from the kit's cifoutput rules
+proc core::cuts {cut length} {
+    lassign [dict get {via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2}} $cut] border size space
+    return [int [floor [/ [+ $length [* -2 $border] $space 0.0001] [+ $size $space]]]]
+}
+
+# a via array on an RF net: at least 3 x 3 cuts; returns its resistance
+proc core::rf_via {x1 y1 x2 y2 lower upper} {
+    variable cut_ohm
+    set cut [dict get {metal2:metal3 via2 metal3:metal4 via3} $lower:$upper]
+    set nx [cuts $cut [- $x2 $x1]]
+    set ny [cuts $cut [- $y2 $y1]]
+    if {$nx < 3 || $ny < 3} { error "core: an RF via array of $nx x $ny cuts at $x1 $y1" }
+    via $x1 $y1 $x2 $y2 $lower $upper
+    return [/ $cut_ohm [* $nx $ny]]
 }
 
 proc core::label_port {name layer x1 y1 x2 y2} {
@@ -216,18 +234,29 @@ proc core::build {} {
     }
     rect metal4 $rx1 $band_y1 [+ $xg $wg] $band_y2
     foreach x [list [- $rx2 2.8] [+ $xg $wg 0.2]] {
-        via $x [+ $band_y1 0.2] [+ $x 1.6] [- $band_y2 0.2] metal3 metal4
+        rf_via $x [+ $band_y1 0.2] [+ $x 1.6] [- $band_y2 0.2] metal3 metal4
     }
     lassign [at xcc rfin] cx1 cy1 cx2 cy2
-    rect metal4 [+ $xg $wg] $band_y1 [+ $xc $wc -12] [+ $yg 7.0]
+    set bar_y2 [+ $yg 7.0]
+    rect metal4 [+ $xg $wg] $band_y1 [+ $xc $wc -12] $bar_y2
     lassign [at xcg rfin] x1 y1 x2 y2
     rect metal2 [- $rx2 3.0] $y1 $x2 $y2
-    via [- $rx2 2.8] [+ $y1 0.2] [- $rx2 0.2] [- $y2 0.2] metal2 metal3
-    via [- $rx2 2.8] [+ $y1 0.2] [- $rx2 0.2] [- $y2 0.2] metal3 metal4
+    set tap [+ [rf_via [- $rx2 2.8] [+ $y1 0.2] [- $rx2 0.2] [- $y2 0.2] metal2 metal3] \
+        [rf_via [- $rx2 2.8] [+ $y1 0.2] [- $rx2 0.2] [- $y2 0.2] metal3 metal4]]
     label_port rfin metal4 $rx1 [- $top 1] $rx2 $top
-    set rfin_ohm [+ [wire_ohm metal4 [- $top $band_y1] [- $rx2 $rx1]] \
-        [/ [wire_ohm metal4 [- $xc $rx2] [- $band_y2 $band_y1]] 2.0]]
-    puts "rfin_strap_ohm = [format %.3f $rfin_ohm]"
+
+    # rfin pieces
+    # From the pin down the riser to the CG's source tap; from there along the band (met3
+    # and met4 over the CG) to C_C's top-plate bar, which the wide met4 feeds from its left
+    # end under uniform load (R/3).
+    set rfin_port [wire_ohm metal4 [- $top $band_y1] [- $rx2 $rx1]]
+    set rfin_band [+ [/ [wire_ohm metal4 [- [+ $xg $wg] $rx2] [- $band_y2 $band_y1]] 2.0] \
+        [wire_ohm metal4 [- $xc [+ $xg $wg]] [- $bar_y2 $band_y1]]]
+    set rfin_bar [/ [wire_ohm metal4 [figure plate_sheet_length_um] [- $bar_y2 $band_y1]] 3.0]
+    set rfin_cc [+ $rfin_band $rfin_bar]
+    puts "rfin_strap_ohm = [format %.3f $rfin_port]"
+    puts "rfin_cg_tap_ohm = [format %.3f $tap]"
+    puts "rfin_to_cc_ohm = [format %.3f $rfin_cc]"
 
     # outcg: the CG's drain straight across to the P follower's input
     lassign [at xsfp in] ix1 iy1 ix2 iy2
@@ -266,28 +295,53 @@ proc core::build {} {
     rect metal3 [+ $px 0.5] [+ $py $pad_side] [+ $px $pad_side] $vdd_y1
     puts "outcs_pad_um = $pad_side x $pad_side"
 
-    # gcs: C_C's bottom plates across the gap onto the CS stage's gate band,
-    # with met4 over the band (x 0 to 91 of the cell, bare field) beside its met3
+    # gcs: C_C's bottom-plate sheet on in met3 over R_B and the gap onto the CS stage's
+    # gate band, met4 over it from the MIM array's edge to the CS gate plate's own met4;
+    # no cut lies between the plates and the gate
     set gap_x [+ $xc $wc]
-    lassign [at xcc gcs] x1 y1 x2 y2
-    rect metal2 [- $x2 1.0] $y1 [+ $gap_x 1.5] $y2
-    lassign [at xcs gcs] bx1 by1 bx2 by2
-    set gy1 [+ $by1 0.2]
-    set gy2 [- $by2 0.2]
-    rect metal2 [+ $gap_x 0.3] $gy1 [+ $gap_x 1.5] $gy2
-    rect metal2 [+ $gap_x 0.3] 0 [+ $gap_x 1.5] $gy2
-    via [+ $gap_x 0.4] [+ $gy1 0.1] [+ $gap_x 1.4] [- $gy2 0.1] metal2 metal3
-    rect metal3 [+ $gap_x 0.3] $gy1 [+ $bx1 2.0] $gy2
-    foreach x [list [+ $gap_x 0.4] [+ $bx1 0.5]] {
-        via $x [+ $gy1 0.1] [+ $x 1.0] [- $gy2 0.1] metal3 metal4
+    set gb1 [figure gcs_band_y1_um]
+    set gb2 [figure gcs_band_y2_um]
+    set sheet_x2 [+ $xc [figure plate_sheet_x2_um]]
+    set sheet_y1 [- [+ $yc $hc] [figure plate_sheet_y2_um]]
+    set sheet_y2 [- [+ $yc $hc] [figure plate_sheet_y1_um]]
+    if {$gb1 < $sheet_y1 || $gb2 > $sheet_y2} { error "core: the CS gate band leaves C_C's plate sheet" }
+    set plate_x1 [+ $xs [figure gate_plate_x1_um]]
+    rect metal3 [- $sheet_x2 1.0] $gb1 [+ $xs 2.0] $gb2
+    set m4_x1 [+ $sheet_x2 0.6]
+    set m4_y1 [+ $gb1 0.2]
+    set m4_y2 [- $gb2 0.2]
+    rect metal4 $m4_x1 $m4_y1 [+ $plate_x1 2.0] $m4_y2
+    foreach x [list [+ $m4_x1 0.3] [- $xs 3.0] [+ $xs 4.0] [- $plate_x1 2.0]] {
+        rf_via $x [+ $m4_y1 0.3] [+ $x 1.6] [- $m4_y2 0.3] metal3 metal4
     }
-    rect metal4 [+ $gap_x 0.3] $gy1 [- $bx2 0.2] $gy2
-    via [+ $bx1 2.5] [+ $gy1 0.1] [- $bx2 0.5] [- $gy2 0.1] metal3 metal4
-    label_port gcs metal2 [+ $gap_x 0.3] 0 [+ $gap_x 1.5] 1
-    set band [wire_ohm metal4 [- $bx2 $bx1] [- $gy2 $gy1]]
-    set feed [/ 1.0 [+ [/ 1.0 [figure gcs_feed_ohm]] [/ 1.0 $band]]]
-    set cs_gate [+ [figure gate_network_cs_ohm] $feed]
+
+    # R_B's head onto the band
+    lassign [at xcc gcs] x1 y1 x2 y2
+    if {$y1 < $gb1 || $y2 > $gb2} { error "core: R_B's head leaves the CS gate band" }
+    rf_via [- $x2 3.0] [+ $y1 0.1] [- $x2 0.3] [- $y2 0.1] metal2 metal3
+
+    # gcs port: a met2 riser from the bottom edge
+    rect metal2 [+ $gap_x 0.3] 0 [+ $gap_x 1.9] [+ $gb1 2.0]
+    rf_via [+ $gap_x 0.4] [+ $gb1 0.3] [+ $gap_x 1.8] [+ $gb1 1.9] metal2 metal3
+    label_port gcs metal2 [+ $gap_x 0.3] 0 [+ $gap_x 1.9] 1
+
+    # gate figure from C_C's plates
+    # The sheet as a line fed at its right end under uniform load (R/3) and its squeeze into
+    # the band; the band met3 and met4 in parallel across the gap; inside the CS stage its own
+    # feed beside the met4; then the stage's plate, contacts and poly.
+    set sheet_h [- $sheet_y2 $sheet_y1]
+    set sheet [+ [/ [wire_ohm metal3 [figure plate_sheet_length_um] $sheet_h] 3.0] \
+        [* [/ 0.047 3.14159] [log [/ $sheet_h [- $gb2 $gb1]]]]]
+    set band_length [- $xs $sheet_x2]
+    set band [/ 1.0 [+ [/ 1.0 [wire_ohm metal3 $band_length [- $gb2 $gb1]]] \
+        [/ 1.0 [wire_ohm metal4 $band_length [- $m4_y2 $m4_y1]]]]]
+    set inner [wire_ohm metal4 [figure gate_plate_x1_um] [- $m4_y2 $m4_y1]]
+    set feed [/ 1.0 [+ [/ 1.0 [figure gcs_feed_ohm]] [/ 1.0 $inner]]]
+    set cs_gate [+ [figure gate_network_cs_ohm] $feed $band $sheet]
+    puts "gcs_sheet_ohm = [format %.3f $sheet]"
+    puts "gcs_band_ohm = [format %.3f $band]"
     puts "gcs_feed_with_met4_ohm = [format %.3f $feed]"
+    puts "gcs_network_ohm = [format %.3f [figure gate_network_cs_ohm]]"
 
     # C_C's vbcs and vss, off its top edge and down the gap
     lassign [at xcc vbcs] x1 y1 x2 y2
@@ -384,6 +438,10 @@ proc core::build {} {
     }
     puts "head w=30 contacts=[figure head_contacts_rcs]"
     puts "gate gcs ohm=[format %.3f $cs_gate]"
+    puts "port rfin ohm=[format %.3f $rfin_port]"
+    puts "series rfin cc to=gcs ohm=[format %.3f $rfin_cc]"
+    puts "series outcg cf to=xsfp_g ohm=[figure cf_feed_ohm]"
+    puts "series outcs cf to=xsfn_g ohm=[figure cf_feed_ohm]"
     # the src strap's share common to every unit: the nearest unit's path
     puts "strap src gate=gcs ohm=[figure src_strap_ohm_min]"
     puts "gate vgcg ohm=[format %.3f $cg_gate]"

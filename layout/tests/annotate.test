@@ -25,8 +25,8 @@ C0 gcs vss 1e-15
 }
 
 proc annotated {netlist report} {
-    lassign [::annotate::parse_report $report] heads gates straps
-    return [lindex [::annotate::annotate $netlist $heads $gates $straps] 0]
+    lassign [::annotate::parse_report $report] heads gates straps ports series
+    return [lindex [::annotate::annotate $netlist $heads $gates $straps $ports $series] 0]
 }
 
 # a head's resistance at a given contact resistance, from the written expression
