@@ -9,6 +9,9 @@ namespace eval ::annotate {
     variable number_re {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable mos_re {^sky130_fd_pr__[np]fet_}
     variable mim_model sky130_fd_pr__cap_mim_m3_1
+    # every series piece of the RF nets and of the supply's mA paths
+    variable required_ports {rfin}
+    variable required_series {rfin:cc outcg:cf outcs:cf vdd:rcg vdd:rcs vss:array}
     # met4 over met3 in aF/um^2, the tech file's defaultoverlap of the ngspice style, which
     # Magic also counts inside a MIM whose model holds that capacitance already
     variable mim_overlap_af 84.03
@@ -29,6 +32,8 @@ proc ::annotate::read_file {path} {
 # head and gate lines of the layout report
 proc ::annotate::parse_report {text} {
     variable number_re
+    variable required_ports
+    variable required_series
     set heads [dict create]
     set gates [dict create]
     set straps [dict create]
@@ -61,12 +66,17 @@ proc ::annotate::parse_report {text} {
             if {[dict exists $ports $net]} { fail "two port lines for $net" }
             dict set ports $net $r
         } elseif {[string match "series *" $line]} {
-            if {![regexp {^series (\S+) (\w+) (to|gate)=(\S+) ohm=(\S+)$} $line -> net tag kind what r]
-                || ![regexp $number_re $r] || $r <= 0} {
+            set model ""
+            if {[regexp {^series (\S+) (\w+) to=(\S+) model=(\S+) ohm=(\S+)$} $line -> net tag what model r]} {
+                set kind to
+            } elseif {[regexp {^series (\S+) (\w+) gate=(\S+) ohm=(\S+)$} $line -> net tag what r]} {
+                set kind gate
+            } else {
                 fail "unreadable series line: $line"
             }
+            if {![regexp $number_re $r] || $r <= 0} { fail "unreadable series line: $line" }
             if {[dict exists $series $net:$tag]} { fail "two series lines for $net $tag" }
-            dict set series $net:$tag [list $net $tag $kind [split $what ,] $r]
+            dict set series $net:$tag [list $net $tag $kind [split $what ,] $r $model]
         } elseif {[string match "strap *" $line]} {
             if {![regexp {^strap (\S+) gate=(\S+) ohm=(\S+)$} $line -> net gate r]
                 || ![regexp $number_re $r] || $r <= 0} {
@@ -77,6 +87,12 @@ proc ::annotate::parse_report {text} {
         }
     }
     if {[dict size $heads] == 0} { fail "the layout report has no head line" }
+    foreach net $required_ports {
+        if {![dict exists $ports $net]} { fail "the layout report has no port line for $net" }
+    }
+    foreach key $required_series {
+        if {![dict exists $series $key]} { fail "the layout report has no series line for [split $key :]" }
+    }
     if {[dict size $gates] == 0} { fail "the layout report has no gate line" }
     return [list $heads $gates $straps $ports $series]
 }
@@ -158,8 +174,9 @@ proc ::annotate::annotate {netlist heads gates {straps {}} {ports {}} {series {}
 
         # series pieces: a two-terminal device between two nets, or a MOS by its gate
         dict for {key piece} $series {
-            lassign $piece net tag kind what r
-            if {$kind eq "to" && [llength $nodes] == 2 && [lsort $nodes] eq [lsort [list $net $what]]} {
+            lassign $piece net tag kind what r piece_model
+            if {$kind eq "to" && $model eq $piece_model && [llength $nodes] == 2
+                    && [lsort $nodes] eq [lsort [list $net $what]]} {
                 set k [expr {[lindex $nodes 0] eq $net ? 1 : 2}]
                 lset words $k ${net}_$tag
                 dict incr moved $key

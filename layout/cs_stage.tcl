@@ -452,15 +452,12 @@ proc cs_stage_draw {cell} {
     set r_common [expr {$r_riser + $r_down + 4.5 / $n_head}]
     set r_max 0.0
     set r_min 1e9
-    set d_vss 0.0
     for {set k 1} {$k < $ncol - 1} {incr k} {
         set cx [expr {$xa + $pitch * ($k + 0.5)}]
         set r [expr {$r_common + abs($cx - 4.22 - $x0) / $g_band}]
         set r_max [expr {max($r_max, $r)}]
         set r_min [expr {min($r_min, $r)}]
-        set d_vss [expr {max($d_vss, abs($cx - $x0))}]
     }
-    set r_vss [expr {0.0625 * $d_vss / $h_vss}]
 
     # head contacts: one row of cuts along the 16 um head, as the generator draws it
     set head [expr {int(floor((16.0 - 0.16 + 0.17) / 0.34))}]
@@ -484,11 +481,14 @@ proc cs_stage_draw {cell} {
     puts [format "vcas_feed_ohm = %.3f" $r_vcas]
     puts [format "src_strap_ohm_max = %.3f" $r_max]
     puts [format "src_strap_ohm_min = %.3f" $r_min]
-    puts [format "vss_strap_ohm_max = %.3f" $r_vss]
     puts "head_contacts_unit = $head"
     puts [format "gcs_band_y1_um = %.3f" $g0]
     puts [format "gcs_band_y2_um = %.3f" $g3]
     puts [format "gate_plate_x1_um = %.3f" $px1]
+    puts [format "array_x1_um = %.3f" [expr {$xa + $pitch}]]
+    puts [format "array_x2_um = %.3f" [expr {$xr - $pitch}]]
+    puts [format "array_centre_x_um = %.3f" $x0]
+    puts [format "vss_strap_height_um = %.3f" $h_vss]
     puts "unit_count = [expr {$ncol - 2}]"
     puts "cs_fingers = [expr {2 * $nf_half}] x $w_cs um"
     puts "cascode_fingers = $nf_cc x $w_cc um"

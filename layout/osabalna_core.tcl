@@ -38,6 +38,12 @@ proc core::cuts {cut length} {
     return [int [floor [/ [+ $length [* -2 $border] $space 0.0001] [+ $size $space]]]]
 }
 
+# a via area's resistance, its cuts in parallel
+proc core::via_ohm {cut x1 y1 x2 y2} {
+    variable cut_ohm
+    return [/ $cut_ohm [* [cuts $cut [- $x2 $x1]] [cuts $cut [- $y2 $y1]]]]
+}
+
 # a via array on an RF net: at least 3 x 3 cuts; returns its resistance
 proc core::rf_via {x1 y1 x2 y2 lower upper} {
     variable cut_ohm
@@ -203,23 +209,40 @@ proc core::build {} {
     puts "core_height_um = [format %.2f $top]"
     puts "core_area_um2 = [format %.0f [* $width $top]]"
 
-    # vdd strap along the top
+    # vdd strap along the top, the whole strap the pin
     set pad_side 6.0
     rect metal3 0 $vdd_y1 $width $top
     lassign [at xcg vdd] x1 y1 x2 y2
+    set rcg_tap [via_ohm via2 [+ $x1 0.5] [+ $y1 0.3] [- $x2 0.5] [- $y2 0.3]]
     via [+ $x1 0.5] [+ $y1 0.3] [- $x2 0.5] [- $y2 0.3] metal2 metal3
     foreach part {xsfp xsfn xrcs} {
         lassign [at $part vdd] x1 y1 x2 y2
         via [+ $x1 0.3] [+ $y1 0.2] [- $x2 0.3] [- $y2 0.2] metal2 metal3
         rect metal3 $x1 $y1 $x2 $top
     }
-    label_port vdd metal3 0 $vdd_y1 10 $top
+    lassign [at xrcs vdd] x1 y1 x2 y2
+    set rcs_tap [+ [via_ohm via2 [+ $x1 0.3] [+ $y1 0.2] [- $x2 0.3] [- $y2 0.2]] \
+        [wire_ohm metal3 [- $vdd_y1 $y2] [- $x2 $x1]]]
+    label_port vdd metal3 0 $vdd_y1 $width $top
 
-    # vss band along the bottom
+    # vss band along the bottom, the whole band the pin
+    # The array's switch strap joins it through one via field under the whole row of units,
+    # so that each unit returns straight down; fed at the centre alone, the strap's own
+    # 0.12 ohm lay in series with every code's Rdeg.
     rect metal3 0 0 $width 8
-    lassign [at xcs vss] x1 y1 x2 y2
-    via [+ $x1 1.0] 0.5 [- $x2 1.0] 7.5 metal2 metal3
-    label_port vss metal3 [- $x2 10] 0 $x2 8
+    set fx1 [+ $xs [figure array_x1_um]]
+    set fx2 [+ $xs [figure array_x2_um]]
+    set field_ohm [via_ohm via2 $fx1 0.5 $fx2 7.5]
+    via $fx1 0.5 $fx2 7.5 metal2 metal3
+    label_port vss metal3 0 0 $width 8
+
+    # the array's return: the field's cuts, and the strap (met1 and met2) from the units'
+    # columns down across half its height
+    set h [figure vss_strap_height_um]
+    set array_return [+ $field_ohm [/ [* 0.0625 [/ $h 2.0]] [- $fx2 $fx1]]]
+    puts "vdd_tap_rcg_ohm = [format %.3f $rcg_tap]"
+    puts "vdd_tap_rcs_ohm = [format %.3f $rcs_tap]"
+    puts "vss_array_return_ohm = [format %.3f $array_return]"
 
     # rfin: the pin on the top edge, a met4 riser between the P follower and the CG,
     # and a band over the CG's source bus onto C_C's top plate bar
@@ -439,9 +462,12 @@ proc core::build {} {
     puts "head w=30 contacts=[figure head_contacts_rcs]"
     puts "gate gcs ohm=[format %.3f $cs_gate]"
     puts "port rfin ohm=[format %.3f $rfin_port]"
-    puts "series rfin cc to=gcs ohm=[format %.3f $rfin_cc]"
-    puts "series outcg cf to=xsfp_g ohm=[figure cf_feed_ohm]"
-    puts "series outcs cf to=xsfn_g ohm=[figure cf_feed_ohm]"
+    puts "series rfin cc to=gcs model=sky130_fd_pr__cap_mim_m3_1 ohm=[format %.3f $rfin_cc]"
+    puts "series outcg cf to=xsfp_g model=sky130_fd_pr__cap_mim_m3_1 ohm=[figure cf_feed_ohm]"
+    puts "series outcs cf to=xsfn_g model=sky130_fd_pr__cap_mim_m3_1 ohm=[figure cf_feed_ohm]"
+    puts "series vdd rcg to=outcg model=sky130_fd_pr__res_generic_po ohm=[format %.4f $rcg_tap]"
+    puts "series vdd rcs to=outcs model=sky130_fd_pr__res_generic_po ohm=[format %.4f $rcs_tap]"
+    puts "series vss array gate=en,trim0,trim1,trim2,trim3 ohm=[format %.4f $array_return]"
     # the src strap's share common to every unit: the nearest unit's path
     puts "strap src gate=gcs ohm=[figure src_strap_ohm_min]"
     puts "gate vgcg ohm=[format %.3f $cg_gate]"

@@ -7,20 +7,42 @@ set report {
 unit_count = 23
 head w=16 contacts=47
 head w=6 contacts=17
+head w=30 contacts=88
 gate gcs ohm=0.61
 gate vgcg ohm=4.2
 strap src gate=gcs ohm=0.165
+port rfin ohm=0.45
+series rfin cc to=gcs model=sky130_fd_pr__cap_mim_m3_1 ohm=0.75
+series outcg cf to=g1 model=sky130_fd_pr__cap_mim_m3_1 ohm=0.66
+series outcs cf to=g2 model=sky130_fd_pr__cap_mim_m3_1 ohm=0.57
+series vdd rcg to=outcg model=sky130_fd_pr__res_generic_po ohm=0.012
+series vdd rcs to=outcs model=sky130_fd_pr__res_generic_po ohm=0.047
+series vss array gate=en,trim0,trim1,trim2,trim3 ohm=0.127
 }
 
 set netlist {* core, extracted by Magic
-.subckt core gcs vgcg src vss rfin outcg
+.subckt core gcs vgcg src vss rfin outcg outcs vdd en trim0
 X0 outcg vgcg rfin vss sky130_fd_pr__nfet_01v8_lvt ad=0.8 pd=5 as=0.8 ps=5 w=5 l=0.15
 X1 d gcs src vss sky130_fd_pr__nfet_01v8 ad=0.8 pd=5 as=0.8 ps=5 w=4 l=0.15
 X5 src gcs d vss sky130_fd_pr__nfet_01v8 ad=0.8 pd=5 as=0.8 ps=5 w=4 l=0.15
 X2 src n1 sky130_fd_pr__res_generic_po w=16 l=6.29
 X3 vss rfin sky130_fd_pr__res_generic_po w=6 l=41.3
 X4 d vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X6 rfin gcs sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X7 gcs rfin sky130_fd_pr__cap_mim_m3_1 l=5 w=10
+X8 outcg g1 sky130_fd_pr__cap_mim_m3_1 l=20 w=20 m=2
+X9 outcs g2 sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X10 outcs vdd sky130_fd_pr__cap_mim_m3_1 l=6 w=6
+X11 vdd outcs sky130_fd_pr__res_generic_po w=30 l=56
+X12 vdd outcg sky130_fd_pr__res_generic_po w=6 l=49
+X13 n1 en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
+X14 vss trim0 n2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
+X15 n3 vgcg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
 C0 gcs vss 1e-15
+Cw1 gcs rfin 2e-14
+Cw2 g1 outcg 1e-13
+Cw3 outcs g2 9e-15
+Cw4 vdd outcs 4e-15
 .ends
 }
 
@@ -76,6 +98,57 @@ test gate-before-ends {the gate resistors stand inside the subcircuit} -body {
     expr {[string first Rgate_vgcg $text] < [string first .ends $text]}
 } -result 1
 
+test port-rfin {the CG source and R_SRC move inside the RFIN strap} -body {
+    set text [annotated $netlist $report]
+    list [regexp -line {^X0 outcg vgcg_gate rfin_in vss } $text] [regexp -line {^X3 vss rfin_in } $text] \
+        [regexp -line {^Rport_rfin rfin rfin_in 0.45$} $text]
+} -result {1 1 1}
+
+test series-coupling {C_C's top plates sit behind the band from the RFIN strap, either order} -body {
+    set text [annotated $netlist $report]
+    list [regexp -line {^X6 rfin_cc gcs } $text] [regexp -line {^X7 gcs rfin_cc } $text] \
+        [regexp -line {^Rseries_rfin_cc rfin_in rfin_cc 0.75$} $text]
+} -result {1 1 1}
+
+test series-feeds {each C_F sits behind its own feed from its drain} -body {
+    set text [annotated $netlist $report]
+    list [regexp -line {^X8 outcg_cf g1 } $text] [regexp -line {^X9 outcs_cf g2 } $text] \
+        [regexp -line {^Rseries_outcg_cf outcg outcg_cf 0.66$} $text] \
+        [regexp -line {^Rseries_outcs_cf outcs outcs_cf 0.57$} $text]
+} -result {1 1 1 1}
+
+test series-taps {the load resistors' vdd heads sit behind their taps, the pad does not} -body {
+    set text [annotated $netlist $report]
+    list [regexp -line {^X11 vdd_rcs outcs } $text] [regexp -line {^X12 vdd_rcg outcg } $text] \
+        [regexp -line {^X10 outcs vdd } $text] [regexp -line {^Rseries_vdd_rcs vdd vdd_rcs 0.047$} $text]
+} -result {1 1 1 1}
+
+test series-return {the array's switches return through the via field, both orientations} -body {
+    set text [annotated $netlist $report]
+    list [regexp -line {^X13 n1 en vss_array vss } $text] [regexp -line {^X14 vss_array trim0 n2 vss } $text] \
+        [regexp -line {^X15 n3 vgcg_gate vss vss } $text] [regexp -line {^Rseries_vss_array vss vss_array 0.127$} $text]
+} -result {1 1 1 1}
+
+# a lumped capacitance of the annotated netlist, in fF
+proc cap_ff {text name} {
+    if {![regexp -line "^$name \\S+ \\S+ (\\S+)\$" $text -> c]} { error "no capacitor $name" }
+    return [expr {$c * 1e15}]
+}
+
+test overlap-coupling {150 um2 of MIM take 12.60 fF out of 20 fF, the plates in either order} -body {
+    expr {abs([cap_ff [annotated $netlist $report] Cw1] - 7.3955) < 0.001}
+} -result 1
+
+test overlap-multiplier {two 20 um units by m=2 take 67.22 fF out of 100 fF} -body {
+    expr {abs([cap_ff [annotated $netlist $report] Cw2] - 32.776) < 0.001}
+} -result 1
+
+test overlap-each-pair {each MIM's overlap leaves its own pair: 0.597 and 0.975 fF} -body {
+    set text [annotated $netlist $report]
+    list [expr {abs([cap_ff $text Cw3] - 0.597) < 0.001}] [expr {abs([cap_ff $text Cw4] - 0.975) < 0.001}] \
+        [expr {abs([cap_ff $text C0] - 1.0) < 1e-6}]
+} -result {1 1 1}
+
 # bad input
 test missing-head {a resistor width with no head count fails} -body {
     annotated $netlist [string map {{head w=6 contacts=17} {}} $report]
@@ -108,5 +181,45 @@ test unused-strap {a strap whose devices have no terminal on the net fails} -bod
 test no-report {an empty report fails} -body {
     annotated $netlist ""
 } -returnCodes error -match glob -result {the layout report has no head line}
+
+test missing-port {a report without the RFIN strap fails} -body {
+    annotated $netlist [string map {{port rfin ohm=0.45} {}} $report]
+} -returnCodes error -match glob -result {the layout report has no port line for rfin}
+
+test missing-series {a report without the array's return fails} -body {
+    annotated $netlist [string map {{series vss array} {# vss array}} $report]
+} -returnCodes error -match glob -result {the layout report has no series line for vss array}
+
+test garbled-series {a series line with a garbled value fails} -body {
+    annotated $netlist [string map {ohm=0.66 ohm=0.6.6} $report]
+} -returnCodes error -match glob -result {unreadable series line*}
+
+test garbled-series-model {a series line to a net without its model fails} -body {
+    annotated $netlist [string map {{to=g2 model=sky130_fd_pr__cap_mim_m3_1} to=g2} $report]
+} -returnCodes error -match glob -result {unreadable series line*}
+
+test garbled-port {a port line without a value fails} -body {
+    annotated $netlist [string map {{port rfin ohm=0.45} {port rfin ohm=}} $report]
+} -returnCodes error -match glob -result {unreadable port line*}
+
+test series-no-device {a series piece that no device has fails} -body {
+    annotated $netlist [string map {to=g2 to=g3} $report]
+} -returnCodes error -match glob -result {no device for the series piece outcs cf*}
+
+test overlap-no-capacitor {a MIM whose plates have no lumped capacitor fails} -body {
+    annotated [string map {{Cw3 outcs g2 9e-15} {}} $netlist] $report
+} -returnCodes error -match glob -result {no lumped capacitor between g2 and outcs*}
+
+test overlap-too-large {an overlap larger than the lumped capacitor fails} -body {
+    annotated [string map {{Cw3 outcs g2 9e-15} {Cw3 outcs g2 8e-15}} $netlist] $report
+} -returnCodes error -match glob -result {the MIM overlap exceeds the capacitance*}
+
+test overlap-garbled {a garbled lumped capacitance fails} -body {
+    annotated [string map {{Cw3 outcs g2 9e-15} {Cw3 outcs g2 9f}} $netlist] $report
+} -returnCodes error -match glob -result {unreadable capacitance*}
+
+test overlap-twice {two lumped capacitors between one MIM's plates fail} -body {
+    annotated [string map {{Cw3 outcs g2 9e-15} "Cw3 outcs g2 9e-15\nCw5 g2 outcs 1e-15"} $netlist] $report
+} -returnCodes error -match glob -result {two lumped capacitors between*}
 
 cleanupTests
