@@ -11,7 +11,7 @@ namespace eval ::annotate {
     variable mim_model sky130_fd_pr__cap_mim_m3_1
     # every series piece of the RF nets and of the supply's mA paths
     variable required_ports {rfin}
-    variable required_series {rfin:cc outcg:cf outcs:cf vdd:rcg vdd:rcs vss:array}
+    variable required_series {rfin:cg rfin:rsrc rfin:cc outcg:cf outcs:cf vdd:rcg vdd:rcs vss:array}
     # met4 over met3 in aF/um^2, the tech file's defaultoverlap of the ngspice style, which
     # Magic also counts inside a MIM whose model holds that capacitance already
     variable mim_overlap_af 84.03
@@ -256,7 +256,11 @@ proc ::annotate::annotate {netlist heads gates {straps {}} {ports {}} {series {}
         }
     }
     dict for {net r} $ports {
-        if {![dict exists $ported $net]} { fail "no device terminal on port net $net" }
+        set behind [dict exists $ported $net]
+        dict for {key n} $moved {
+            if {[lindex [dict get $series $key] 0] eq $net} { set behind 1 }
+        }
+        if {!$behind} { fail "no device terminal on port net $net" }
     }
     dict for {key piece} $series {
         if {![dict exists $moved $key]} {
@@ -317,8 +321,9 @@ proc ::annotate::main {argv} {
         lassign [dict get $straps $gate] net r
         puts "annotate: strap of $r ohm on $net for $n terminals of the MOS on $gate"
     }
-    dict for {net n} $ported {
-        puts "annotate: port strap of [dict get $ports $net] ohm on $net for $n terminals"
+    dict for {net r} $ports {
+        set n [expr {[dict exists $ported $net] ? [dict get $ported $net] : 0}]
+        puts "annotate: port strap of $r ohm on $net, $n terminals on it and its series pieces behind it"
     }
     dict for {key n} $moved {
         lassign [dict get $series $key] net tag kind what r

@@ -210,7 +210,7 @@ proc core::build {} {
     puts "core_area_um2 = [format %.0f [* $width $top]]"
 
     # vdd strap along the top, the whole strap the pin
-    set pad_side 6.0
+    set pad_side 5.3
     rect metal3 0 $vdd_y1 $width $top
     lassign [at xcg vdd] x1 y1 x2 y2
     set rcg_tap [via_ohm via2 [+ $x1 0.5] [+ $y1 0.3] [- $x2 0.5] [- $y2 0.3]]
@@ -462,6 +462,8 @@ proc core::build {} {
     puts "head w=30 contacts=[figure head_contacts_rcs]"
     puts "gate gcs ohm=[format %.3f $cs_gate]"
     puts "port rfin ohm=[format %.3f $rfin_port]"
+    puts "series rfin cg gate=vgcg ohm=[format %.3f $tap]"
+    puts "series rfin rsrc to=vss model=sky130_fd_pr__res_generic_po ohm=[format %.3f $tap]"
     puts "series rfin cc to=gcs model=sky130_fd_pr__cap_mim_m3_1 ohm=[format %.3f $rfin_cc]"
     puts "series outcg cf to=xsfp_g model=sky130_fd_pr__cap_mim_m3_1 ohm=[figure cf_feed_ohm]"
     puts "series outcs cf to=xsfn_g model=sky130_fd_pr__cap_mim_m3_1 ohm=[figure cf_feed_ohm]"

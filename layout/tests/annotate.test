@@ -12,6 +12,8 @@ gate gcs ohm=0.61
 gate vgcg ohm=4.2
 strap src gate=gcs ohm=0.165
 port rfin ohm=0.45
+series rfin cg gate=vgcg ohm=0.23
+series rfin rsrc to=vss model=sky130_fd_pr__res_generic_po ohm=0.22
 series rfin cc to=gcs model=sky130_fd_pr__cap_mim_m3_1 ohm=0.75
 series outcg cf to=g1 model=sky130_fd_pr__cap_mim_m3_1 ohm=0.66
 series outcs cf to=g2 model=sky130_fd_pr__cap_mim_m3_1 ohm=0.57
@@ -98,11 +100,13 @@ test gate-before-ends {the gate resistors stand inside the subcircuit} -body {
     expr {[string first Rgate_vgcg $text] < [string first .ends $text]}
 } -result 1
 
-test port-rfin {the CG source and R_SRC move inside the RFIN strap} -body {
+test port-rfin {the CG source and R_SRC sit behind the RFIN strap and the CG's tap} -body {
     set text [annotated $netlist $report]
-    list [regexp -line {^X0 outcg vgcg_gate rfin_in vss } $text] [regexp -line {^X3 vss rfin_in } $text] \
-        [regexp -line {^Rport_rfin rfin rfin_in 0.45$} $text]
-} -result {1 1 1}
+    list [regexp -line {^X0 outcg vgcg_gate rfin_cg vss } $text] [regexp -line {^X3 vss rfin_rsrc } $text] \
+        [regexp -line {^Rport_rfin rfin rfin_in 0.45$} $text] \
+        [regexp -line {^Rseries_rfin_cg rfin_in rfin_cg 0.23$} $text] \
+        [regexp -line {^Rseries_rfin_rsrc rfin_in rfin_rsrc 0.22$} $text]
+} -result {1 1 1 1 1}
 
 test series-coupling {C_C's top plates sit behind the band from the RFIN strap, either order} -body {
     set text [annotated $netlist $report]
@@ -201,6 +205,10 @@ test garbled-series-model {a series line to a net without its model fails} -body
 test garbled-port {a port line without a value fails} -body {
     annotated $netlist [string map {{port rfin ohm=0.45} {port rfin ohm=}} $report]
 } -returnCodes error -match glob -result {unreadable port line*}
+
+test port-no-device {a port strap with nothing behind it fails} -body {
+    annotated $netlist "$report\nport outp ohm=0.2\n"
+} -returnCodes error -match glob -result {no device terminal on port net outp}
 
 test series-no-device {a series piece that no device has fails} -body {
     annotated $netlist [string map {to=g2 to=g3} $report]
