@@ -11,14 +11,15 @@ the two outputs' amplitudes; a production tester finds it with the Tcl search in
 
 The core (CG, CS, degeneration array and followers) is drawn by a Magic script from the kit's
 device generators; the bias and power-down blocks are schematics. Every row is judged on the
-core's extraction, with the poly heads, the RF gates' resistance and the CS source strap added
-from the drawn geometry.
+core's extraction, with the poly heads, the RF gates' resistance, every series piece of the RF
+nets and the supply's taps added from the drawn geometry, and the capacitance that Magic counts
+twice inside each MIM taken out.
 
 ## Block diagram
 
 ```
             VDD ──────────┬──────────────────────────────┬──────────────────────────
-                        R_CG 412                       R_CS 93 ─ 80 fF pad   vgsf (VDD - 0.4 V)
+                        R_CG 414                       R_CS 93 ─ 60 fF pad   vgsf (VDD - 0.4 V)
                           │ outcg ── C_F ──┬─ SF_P ──► OUTP │ outcs ── C_F ──┬─ SF_N ──► OUTN
             vgcg ──┤ M_CG (lvt, 1.25 mA)  R_G      vcas ──┤ M_CC            R_G
                           │              native             │              native
@@ -94,24 +95,40 @@ stand in `signoff/pending` with their best figures.
 
 The picture is drawn from the built GDS by `$PYTHON_EXE layout/plot_core.py
 build/layout/osabalna_core.gds doc/osabalna_core.png`, which marks the PNG as generated. The core measures
-588.3 x 187.3 um (0.110 mm²), as `make layout` prints it. From left to right: the P follower, the
+588.3 x 188.1 um (0.111 mm²), as `make layout` prints it. From left to right: the P follower, the
 CG stage with R_CG and R_SRC, the ten C_C units, and the CS stage (cascode, CS as two mirrored
 halves, the 25-column array underneath) with R_CS, the outcs pad and the N follower above it. RFIN
-enters on the top edge between the P follower and the CG; every other pin is on the bottom edge,
-OUTP and OUTN at its two ends on equal 98.6 um paths.
+enters on the top edge between the P follower and the CG; VDD and VSS are the whole top strap and
+the whole bottom band; every other pin is on the bottom edge, OUTP and OUTN at its two ends on
+equal 98.6 um paths. C_C's bottom plates reach the CS gate plate in met3 with met4 over it, with
+no cut in the path, and every layer change of rfin, gcs and the C_F feeds is an array of at least
+3 x 3 cuts.
 
-| figure the layout script prints (make layout, CI run of cd078aa) | value |
+| figure the layout script prints (make layout, commit 6097222) | value |
 |---|---|
 | CS gate resistance, poly and contacts | 0.83 ohm |
-| CS gate resistance from C_C | 0.95 ohm |
+| CS gate resistance from C_C's plates | 1.24 ohm |
 | CG gate resistance, with its feed | 8.0 ohm |
 | cascode gate resistance | 3.8 ohm |
 | follower gate resistance, each | 5.2 ohm |
 | src strap to each unit | 0.15 to 0.38 ohm |
 | head contacts: unit (16 um), R_CG and R_SRC (6 um), R_CS (30 um) | 47, 17, 88 |
 | outcg wire | 10 um |
-| outcs wire | 33 um |
-| RFIN strap, pin to C_C | 0.76 ohm |
+| outcs wire | 35 um |
+| RFIN strap, pin to the CG's tap | 0.45 ohm |
+| RFIN, CG's tap to the CG and R_SRC | 0.23 ohm |
+| RFIN, CG's tap to C_C's top plates | 0.76 ohm |
+| C_F feed, drain to C_F, each follower | 0.66 ohm |
+| VDD tap of R_CG, of R_CS | 0.012, 0.047 ohm |
+| array's return to VSS | 0.002 ohm |
+
+Each head is written r={2*sw_rcp1/N} for N contacts a head, so it follows the kit's contact
+resistance over the resistor corners. layout/annotate.tcl puts each series piece where it lies:
+the RFIN strap between the rfin port and the devices on it, C_C's band behind its top plates,
+each C_F feed between its drain and its C_F, the taps between the supply and the load resistors,
+the array's return between its switches and VSS. From each lumped capacitance between a MIM's
+two plates it takes 84.03 aF/um² of the MIM's area, the met4-over-met3 overlap of the kit's
+extraction rules, which the MIM's own model already holds.
 
 ## Pins
 
@@ -166,7 +183,7 @@ and the top's trim3 tied to VDD, which only the model's comparison sees (row mod
 ```
 spice/      one block a file: lna_cg, lna_cs, lna_degen, lna_bias, lna_sf, lna_pd, osabalna_core, osabalna
 layout/     osabalna_core.tcl (places and wires the parts), cs_stage.tcl, cg_stage.tcl, follower.tcl,
-            annotate.tcl (heads, gates and strap on the extraction), plot_core.py, tests/
+            annotate.tcl (heads, gates, straps, series pieces and the MIM overlap on the extraction), plot_core.py, tests/
 benches/    plain ngspice decks: ac, noise (+ noise_post.tcl), sparam, p1db, wakeup, power, pd, rdeg,
             core_gain; review decks codesweep, biasdc; datasheet decks plot_*; fixture.spice (the
             output load, c_nom); wakeup_measure.inc, p1db_search.inc (measures the tests share); tests/

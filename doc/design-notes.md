@@ -412,3 +412,83 @@ Figures of the current design are in the README, from the signoff run it names.
   first and ran out of signoff's 60 minutes; the full run reuses its own spec results (faults
   150 s in the CI run of cd078aa). Patches carry one line of context on device lines, so comment
   edits beside them do not break them.
+
+## The honest netlist of the drawn core
+
+Runs of this part: `signoff sim signoff/osabalna.toml BENCH --corner C --samples 0` on the
+annotated extraction of the commit named. Where a step was measured apart from the next one
+committed with it, the run gave the annotated netlist by `-D core_netlist=FILE`, and the entry
+says what that file held.
+
+| netlist | NF ff_hot (dB) | S11 ss_hot (dB) | S11 tt (dB) | tau_diff tt (ps) | phase tt (deg) | k tt | unit error tt (%) |
+|---|---|---|---|---|---|---|---|
+| e238eac, before | 4.384 | -8.028 | -8.511 | -2.37 | 180.49 | 0.921 | 0.016 |
+| b9f1d5e, heads on sw_rcp1 | 4.368 | -7.991 | -8.514 | -2.37 | 180.50 | 0.921 | 0.022 |
+| 5ff2f9e with Magic's MIM capacitance, series pieces | 4.457 | -8.040 | -8.574 | -1.60 | 180.84 | 0.912 | 0.022 |
+| 5ff2f9e, MIM overlap out | 4.476 | -8.052 | -8.590 | -1.38 | 180.82 | 0.909 | |
+| return through a centre field (not kept) | 4.499 | -8.063 | -8.606 | -1.45 | 180.84 | 0.909 | 12.29 |
+| eb26d5d, return along the row | 4.477 | -8.052 | | -1.41 | 180.83 | 0.909 | 0.164 |
+| 6097222, outcs pad 5.3 um, CG tap | 4.475 | -8.046 | -8.589 | +0.40 | 180.35 | 0.909 | 0.164 |
+
+### 38. Layout: the poly heads stood still while the kit's contact resistance moves
+- Seen: every res_generic_po head was written r = 2 x 152 ohm over its contacts, Magic's figure;
+  the kit's poly contact is sw_rcp1, 145 ohm typical, 229 ohm with res high, 61 ohm with res low.
+- Fix: r={2*sw_rcp1/N} for N contacts a head (17 for R_CG and R_SRC, 88 for R_CS, 47 for a unit)
+  in lna_cg, lna_cs and lna_degen, and annotate.tcl writes the same expression. ngspice takes it on
+  a subcircuit instance (a DC probe of the kit's model: R_CG 414, 485 and 354 ohm at res typical,
+  high and low; R_CS 93, 109 and 80 ohm; a unit's resistor 25.2, 31.7 and 19.2 ohm), and netgen
+  passes LVS and the extraction check with the braces (`signoff run signoff/osabalna_core.toml
+  --only drc,lvs,pex`). The comments of lna_cg and lna_cs now state 414 and 93 ohm.
+- Run: b9f1d5e against e238eac in the table. S11 at ss_hot went to -7.991 dB, past the limit, as
+  the heads rose with res high; entry 39 wins it back.
+
+### 39. Layout: C_C's plates reached the CS gate through two cuts, the C_F feeds through one
+- Seen: C_C's bottom-plate sheet met the gate band through one via2 area of two cuts and a 1 um
+  met2 riser (about 4 ohm); each C_F feed went through one via2 and one via3 cut (6.8 ohm); the
+  RFIN strap was printed but not annotated. The printed 0.95 ohm CS gate figure also missed the
+  CS stage's own 91 um feed from its edge to the gate plate, 0.31 ohm: the core's met4 over it
+  ended 1 um into the stage, since the stage's gcs label, 1 um wide, stood in for the band.
+- Fix: a met3 band from the plate sheet over R_B and the gap onto the gate band, met4 over it
+  from the MIM array's edge to the gate plate's own met4, via3 arrays between the two; R_B's head
+  and the gcs pin's riser meet the band through via2 arrays of at least 3 x 3 cuts (the script
+  stops otherwise). Each follower's feed is a 1.8 um met3 island with 4 x 4 via2 and via3 stacked
+  on it, the follower cell 1.6 um taller. The script prints every piece and annotate.tcl places
+  each one: the CS gate from C_C's plates 1.243 ohm (sheet 0.067, band 0.051, the stage's feed
+  with met4 0.180, plate and poly 0.945), under the 1.5 ohm budget; the RFIN strap from the pin
+  0.451 ohm, between the rfin port and every device on it; the CG's tap 0.227 ohm, in front of
+  the CG and R_SRC; band and top-plate bar to C_C 0.757 ohm, in front of C_C's top plates; each
+  C_F feed 0.659 ohm, between its drain and its C_F. The cut counts follow the kit's output rules
+  for via2 and via3; the GDS holds 16 via2 and 16 via3 cuts at each feed, as printed.
+- Run: 5ff2f9e with Magic's MIM capacitance in the table. NF at ff_hot rose 0.09 dB: in the
+  noise terms of 6097222 the RFIN strap adds 0.012 and C_C's band 0.017 to the noise factor, and the
+  series pieces lower k from 0.921 to 0.912.
+
+### 40. Layout: every extracted MIM read 4.5 % high
+- Seen: Magic counts the met4-over-met3 overlap inside each cap_mim_m3_1, 84.03 aF/um^2 in the
+  ngspice style of the kit's tech file (defaultoverlap allm4 metal4 allm3 metal3), which the MIM's
+  own model already holds: 700 fF beside C_C, 134 fF beside each C_F.
+- Fix: annotate.tcl takes 84.03 aF/um^2 of each MIM's area (w, l and m as extracted) from the
+  lumped capacitance between its two plate nets and fails when there is none, when there are two,
+  or when the overlap exceeds it: 635.5 fF out between gcs and rfin, 125.3 fF beside each C_F,
+  3.0 fF beside the outcs pad. What stays (64 fF beside C_C, 9 to 11 fF beside each C_F) is the
+  plates' fringe and the wiring.
+- Run: 5ff2f9e, MIM overlap out, in the table: k 0.912 to 0.909, tau_diff -1.60 to -1.38 ps.
+
+### 41. Layout: the supply pins stood at one end of their straps
+- Seen: the VDD pin covered 10 um at one end of the 588 um strap, 438 um from R_CS's tap (2.7
+  ohm); the array's 8 mA went to VSS through one via2 strip of 34 cuts.
+- Fix: the whole top strap is the VDD pin and the whole bottom band the VSS pin. R_CG's and R_CS's
+  taps are 0.012 and 0.047 ohm, printed and annotated between vdd and each load resistor.
+- Attempt 1, the array's switch strap (met1 and met2, 10 um high) joined to VSS by one via field
+  at the array's centre: the strap from each half's units to the field is 0.127 ohm, in series
+  with every code's Rdeg. NF at ff_hot 4.499 dB, the CS gain 0.13 dB lower, and the unit
+  resistance fitted from codes 0 and 15 read 12.3 % high against the schematic array. Not kept.
+- Kept: the field runs under the whole row of units (about 10,800 cuts), so each unit returns
+  straight down and all see the same path: 0.002 ohm, annotated between the switches and VSS.
+  The run of eb26d5d in the table: unit error 0.164 %, NF 4.477 dB.
+
+### 42. Layout: the outcs pad after the MIM overlap left
+- Seen: with the overlap out and the series pieces in, tau_diff at tt was -1.41 ps (eb26d5d).
+- Fix: the pad from 6 to 5.3 um (about 60 fF), in the drawing and in osabalna_core.spice.
+- Run: 6097222 in the table: tau_diff +0.40 ps, phase 180.35 deg at tt. (+0.18 ps with the pad
+  alone, before the CG's tap was annotated.)
