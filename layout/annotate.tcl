@@ -67,7 +67,9 @@ proc ::annotate::parse_report {text} {
             dict set ports $net $r
         } elseif {[string match "series *" $line]} {
             set model ""
-            if {[regexp {^series (\S+) (\w+) to=(\S+) model=(\S+) ohm=(\S+)$} $line -> net tag what model r]} {
+            set node ""
+            if {[regexp {^series (\S+) (\w+) to=(\S+) model=(\S+)( node=(\S+))? ohm=(\S+)$} $line \
+                    -> net tag what model - node r]} {
                 set kind to
             } elseif {[regexp {^series (\S+) (\w+) gate=(\S+) ohm=(\S+)$} $line -> net tag what r]} {
                 set kind gate
@@ -76,7 +78,8 @@ proc ::annotate::parse_report {text} {
             }
             if {![regexp $number_re $r] || $r <= 0} { fail "unreadable series line: $line" }
             if {[dict exists $series $net:$tag]} { fail "two series lines for $net $tag" }
-            dict set series $net:$tag [list $net $tag $kind [split $what ,] $r $model]
+            if {$node eq ""} { set node ${net}_$tag }
+            dict set series $net:$tag [list $net $tag $kind [split $what ,] $r $model $node]
         } elseif {[string match "strap *" $line]} {
             if {![regexp {^strap (\S+) gate=(\S+) ohm=(\S+)$} $line -> net gate r]
                 || ![regexp $number_re $r] || $r <= 0} {
@@ -152,9 +155,9 @@ proc ::annotate::annotate {netlist heads gates {straps {}} {ports {}} {series {}
                 lappend out "Rport_$net $net ${net}_in $r"
             }
             dict for {key piece} $series {
-                lassign $piece net tag kind what r
+                lassign $piece net tag kind what r model node
                 set from [expr {[dict exists $ports $net] ? "${net}_in" : $net}]
-                lappend out "Rseries_${net}_$tag $from ${net}_$tag $r"
+                lappend out "Rseries_${net}_$tag $from $node $r"
             }
         }
         if {![string match x* $first]} {
@@ -174,16 +177,16 @@ proc ::annotate::annotate {netlist heads gates {straps {}} {ports {}} {series {}
 
         # series pieces: a two-terminal device between two nets, or a MOS by its gate
         dict for {key piece} $series {
-            lassign $piece net tag kind what r piece_model
+            lassign $piece net tag kind what r piece_model node
             if {$kind eq "to" && $model eq $piece_model && [llength $nodes] == 2
                     && [lsort $nodes] eq [lsort [list $net $what]]} {
                 set k [expr {[lindex $nodes 0] eq $net ? 1 : 2}]
-                lset words $k ${net}_$tag
+                lset words $k $node
                 dict incr moved $key
             } elseif {$kind eq "gate" && $mos && [lindex $nodes 1] in $what} {
                 foreach k {1 3} {
                     if {[lindex $words $k] eq $net} {
-                        lset words $k ${net}_$tag
+                        lset words $k $node
                         dict incr moved $key
                     }
                 }

@@ -465,8 +465,10 @@ proc core::build {} {
     puts "series rfin cg gate=vgcg ohm=[format %.3f $tap]"
     puts "series rfin rsrc to=vss model=sky130_fd_pr__res_generic_po ohm=[format %.3f $tap]"
     puts "series rfin cc to=gcs model=sky130_fd_pr__cap_mim_m3_1 ohm=[format %.3f $rfin_cc]"
-    puts "series outcg cf to=xsfp_g model=sky130_fd_pr__cap_mim_m3_1 ohm=[figure cf_feed_ohm]"
-    puts "series outcs cf to=xsfn_g model=sky130_fd_pr__cap_mim_m3_1 ohm=[figure cf_feed_ohm]"
+    # each C_F plate node is named on its follower's side, where the model's block decks cut
+    # the followers off their drains, so that the feed goes with the follower
+    puts "series outcg cf to=xsfp_g model=sky130_fd_pr__cap_mim_m3_1 node=xsfp_g_feed ohm=[figure cf_feed_ohm]"
+    puts "series outcs cf to=xsfn_g model=sky130_fd_pr__cap_mim_m3_1 node=xsfn_g_feed ohm=[figure cf_feed_ohm]"
     puts "series vdd rcg to=outcg model=sky130_fd_pr__res_generic_po ohm=[format %.4f $rcg_tap]"
     puts "series vdd rcs to=outcs model=sky130_fd_pr__res_generic_po ohm=[format %.4f $rcs_tap]"
     puts "series vss array gate=en,trim0,trim1,trim2,trim3 ohm=[format %.4f $array_return]"

@@ -15,7 +15,7 @@ port rfin ohm=0.45
 series rfin cg gate=vgcg ohm=0.23
 series rfin rsrc to=vss model=sky130_fd_pr__res_generic_po ohm=0.22
 series rfin cc to=gcs model=sky130_fd_pr__cap_mim_m3_1 ohm=0.75
-series outcg cf to=g1 model=sky130_fd_pr__cap_mim_m3_1 ohm=0.66
+series outcg cf to=g1 model=sky130_fd_pr__cap_mim_m3_1 node=g1_feed ohm=0.66
 series outcs cf to=g2 model=sky130_fd_pr__cap_mim_m3_1 ohm=0.57
 series vdd rcg to=outcg model=sky130_fd_pr__res_generic_po ohm=0.012
 series vdd rcs to=outcs model=sky130_fd_pr__res_generic_po ohm=0.047
@@ -114,10 +114,10 @@ test series-coupling {C_C's top plates sit behind the band from the RFIN strap, 
         [regexp -line {^Rseries_rfin_cc rfin_in rfin_cc 0.75$} $text]
 } -result {1 1 1}
 
-test series-feeds {each C_F sits behind its own feed from its drain} -body {
+test series-feeds {each C_F sits behind its own feed from its drain, on a named node or a made one} -body {
     set text [annotated $netlist $report]
-    list [regexp -line {^X8 outcg_cf g1 } $text] [regexp -line {^X9 outcs_cf g2 } $text] \
-        [regexp -line {^Rseries_outcg_cf outcg outcg_cf 0.66$} $text] \
+    list [regexp -line {^X8 g1_feed g1 } $text] [regexp -line {^X9 outcs_cf g2 } $text] \
+        [regexp -line {^Rseries_outcg_cf outcg g1_feed 0.66$} $text] \
         [regexp -line {^Rseries_outcs_cf outcs outcs_cf 0.57$} $text]
 } -result {1 1 1 1}
 
