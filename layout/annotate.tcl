@@ -1,7 +1,8 @@
-# heads and gates on the extraction
+# resistance on the extraction
 
-# Magic extracts res_generic_po with w and l only, and the MOS model has no gate resistance:
-# heads, gate and strap resistances come back from the layout script's own report.
+# Magic extracts res_generic_po with w and l only, the MOS model has no gate resistance, and a
+# capacitance-only extraction sees no wire: heads, gates, straps and every series piece of the
+# RF nets and the supply's taps come back from the layout script's own report.
 # A head is written as the kit's contact resistance over its contacts, so it follows the
 # resistor corner; a number would stand still.
 
