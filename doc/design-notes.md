@@ -492,3 +492,24 @@ says what that file held.
 - Fix: the pad from 6 to 5.3 um (about 60 fF), in the drawing and in osabalna_core.spice.
 - Run: 6097222 in the table: tau_diff +0.40 ps, phase 180.35 deg at tt. (+0.18 ps with the pad
   alone, before the CG's tap was annotated.)
+
+### 43. Layout: two attempts on the RFIN strap's share of the noise figure
+- Seen: on 6097222 NF at ff_hot is 4.475 dB against 4.5 dB; the RFIN strap (0.451 ohm) and
+  C_C's band and bar (0.757 ohm) add 0.012 and 0.017 to the noise factor.
+- Attempt 1, met3 under the riser up to the vdd strap (strap 0.265 ohm) and the met4 over C_C's
+  top-plate bar 13.2 um high instead of 5.2 (band and bar 0.479 ohm): NF at ff_hot 4.451 dB, but
+  the input took 25 fF more (2.414 pF at ss_hot) and S11 at ss_hot read -7.976 dB. Not kept.
+- Attempt 2, the riser's met3 alone: NF 4.460 dB, S11 at ss_hot -8.008 dB (15 fF more). Not
+  kept: 0.015 dB of NF margin for 0.038 dB of the thinner S11 margin.
+- Result: the strap stays as drawn. Each ohm taken out of the RFIN path costs input capacitance
+  where the strap runs over bare field; the lever left is the floorplan (a shorter path from the
+  pin to the CG and C_C).
+- Runs: noise at ff_hot and sparam at ss_hot on each drawing, annotated, given by
+  `-D core_netlist`; DRC and LVS clean on attempt 1.
+
+### 44. Layout: the honest netlist at every corner
+- Run: 6097222 (its netlist equals d7e9d04's but for the C_F plate nodes' names), each bench at
+  each corner. NF 3.659 dB at tt, 4.264 at ss_hot, 2.799 at ss_cold, 3.001 at ff_cold, 4.475 at
+  ff_hot. S11 -8.589 dB at tt, -8.046 at ss_hot, -8.516 at ss_cold, -8.963 at ff_cold, -8.642 at
+  ff_hot. Phase 180.35 deg at tt, 181.06 at ss_hot, 181.30 at ss_cold, 179.91 at ff_cold, 179.61
+  at ff_hot. The model bench at tt on d7e9d04: model_gain 0.0087 dB.
