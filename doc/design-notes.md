@@ -508,8 +508,8 @@ says what that file held.
   `-D core_netlist`; DRC and LVS clean on attempt 1.
 
 ### 44. Layout: the honest netlist at every corner
-- Run: 6097222 (its netlist equals d7e9d04's but for the C_F plate nodes' names), each bench at
-  each corner. NF 3.659 dB at tt, 4.264 at ss_hot, 2.799 at ss_cold, 3.001 at ff_cold, 4.475 at
+- Runs: noise at ff_hot, sparam at tt and ss_hot and ac at tt on 6097222, the rest on d7e9d04,
+  whose netlists differ only in the names of the C_F plate nodes. NF 3.659 dB at tt, 4.264 at ss_hot, 2.799 at ss_cold, 3.001 at ff_cold, 4.475 at
   ff_hot. S11 -8.589 dB at tt, -8.046 at ss_hot, -8.516 at ss_cold, -8.963 at ff_cold, -8.642 at
   ff_hot. Phase 180.35 deg at tt, 181.06 at ss_hot, 181.30 at ss_cold, 179.91 at ff_cold, 179.61
   at ff_hot. The model bench at tt on d7e9d04: model_gain 0.0087 dB.
