@@ -412,3 +412,39 @@ Figures of the current design are in the README, from the signoff run it names.
   first and ran out of signoff's 60 minutes; the full run reuses its own spec results (faults
   150 s in the CI run of cd078aa). Patches carry one line of context on device lines, so comment
   edits beside them do not break them.
+
+### 38. Design: the bias and power-down schematics carried no junctions, no wiring, undrawable widths
+- Seen: every device in lna_bias and lna_pd had the kit's default of zero junction area; the two
+  100 um fast-start switches on gcs among them. Three res_high_po in lna_bias were 1 and 2 um wide,
+  which the generators do not draw. The replicas' poly heads were fixed numbers, while the kit's
+  contact resistance moves from 61 to 229 ohm over the resistor corners.
+- Fix: every MOS takes ad, as, pd and ps for 0.29 um strips a finger side (shared strips inside);
+  the switches have gcs on their drain, the side with fewer strips. XRVD, XRGS take 0.69 um and
+  XRCV 1.41 um, lengths set from a tt run of the kit's model so that each keeps its resistance
+  with its heads (13.48, 15.55 and 12.0 um). The CG replica's resistor is eight segments of
+  R_SRC's own geometry, each head r={2*sw_rcp1/17}; the CS replica's unit head is r={2*sw_rcp1/14}
+  for its 14 contacts (ngspice takes the expression in a subcircuit instance). Ideal capacitors
+  stand for the wiring until the blocks are drawn: 30 fF on each bias line and fast-start line
+  (300 um of 1 um met2 at about 0.1 fF/um) and 2 fF on gcs (the switches sit at the CS gate).
+- Cost, on the annotated extraction of e238eac with the switches still at 100 um: S11 at ss_hot
+  -8.028 to -7.954 dB (RFIN 2.428 to 2.465 pF at 915 MHz, Rin 59.3 to 59.0 ohm); NF at ff_hot
+  4.384 to 4.423 dB. `signoff sim signoff/osabalna.toml sparam --corner ss_hot` and `noise
+  --corner ff_hot`.
+- The replicas' heads now follow the resistor corner while the core's heads in lna_cg, lna_cs
+  and lna_degen are still fixed at 152 ohm a contact, so at res high the replicas set the CS 2.5 %
+  and the CG 1.9 % high (biasdc `--schematic`, ss_cold: cs_ratio 1.010 to 1.035, cg_ratio 0.987
+  to 1.005 at 1.62 V). The ratios return near 1 once the core's heads follow sw_rcp1 too.
+- Bias, biasdc `--schematic` at ss_cold, 1.62 V: the least cascode margin 141 to 132 mV; the
+  legs move 1.3 to 3.2 % from 1.62 to 1.98 V, as before. Power at tt 24.05 to 24.02 mW; power-down
+  current at ff_hot 0.0890 to 0.0898 uA.
+
+### 39. Design: the fast-start switches were sized for 3 ns
+- Seen: two 100 um lvt switches tie gcs to vbcs during the fast-start; with junctions they put
+  about 64 fF on gcs, which C_C carries to RFIN at about 0.87 of itself.
+- Cause: they were sized to settle the CS gate in 3 ns at ss_cold, where the fast-start lasts
+  140 to 185 ns and the wake-up budget is 300 ns.
+- Fix: 20 um halves (nf = 2), about 1 kohm at ss_cold, 16 ns against C_C.
+- Run, annotated extraction of e238eac with entry 38: S11 at ss_hot -7.954 to -8.096 dB (RFIN
+  2.465 to 2.414 pF); NF at ff_hot 4.423 to 4.398 dB; wakeup 71.0 ns at ss_cold and 65.6 ns at
+  ss_hot (68.9 and 70.0 ns in the CI run of cd078aa). Crossings: S11 at ff_high_hot -7.585 to
+  -7.639 dB, NF at ss_low_hot 4.690 to 4.705 dB (`signoff sim signoff/crossings.toml`).
