@@ -1,15 +1,44 @@
-# noise contributor ranking
+# noise figure over the code window, and the contributor ranking at its worst code
 
-# each device's term in the noise factor, (its output noise over the source's)^2
-set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [lindex $argv 0]}]
-if {$dir eq ""} { puts stderr "noise_post: no SIGNOFF_DIR and no folder given"; exit 2 }
-set log [file join $dir run.log]
-set terms_file [file join $dir noise_terms.txt]
-foreach f [list $log $terms_file] {
-    if {![file readable $f]} { puts stderr "noise_post: cannot read $f"; exit 2 }
+# The deck prints each code's noise figure and writes each code's generators to
+# noise_terms_cCODE.txt. This script prints the worst noise figure over the corner's code window
+# (benches/window_post.tcl) with its code, then ranks each device's term in the noise factor,
+# (its output noise over the source's)^2, at that code.
+#
+#   tclsh benches/noise_post.tcl [FOLDER LOW HIGH]
+#
+# A folder and a window given by hand stand in for $SIGNOFF_DIR and the corner's window.
+source [file join [file dirname [file normalize [info script]]] window_post.tcl]
+
+if {[llength $argv] == 3} {
+    lassign $argv dir lo hi
+} elseif {[llength $argv] == 0 && [info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+    set dir $::env(SIGNOFF_DIR)
+    if {[catch {::osabalna::window::corner_window [file join $::window_root spice lna_degen.spice]} w]} {
+        puts stderr "noise_post: $w"; exit 2
+    }
+    lassign $w lo hi
+} else {
+    puts stderr "noise_post: no SIGNOFF_DIR, and no folder and window given"; exit 2
 }
+set log [file join $dir run.log]
+if {![file readable $log]} { puts stderr "noise_post: cannot read $log"; exit 2 }
 set fh [open $log]; set text [read $fh]; close $fh
-set fh [open $terms_file]; append text \n [read $fh]; close $fh
+
+# worst over the window
+if {[catch {::osabalna::worst::report $text $lo $hi {nf_915_db:max}} lines]} {
+    puts stderr "noise_post: $lines"; exit 2
+}
+puts [join $lines \n]
+set code [lindex [regexp -inline -line {^nf_915_db_at_code = ([0-9]+)$} [join $lines \n]] 1]
+set coded [::osabalna::worst::coded $text]
+if {![dict exists $coded noise_factor $code]} { puts stderr "noise_post: no noise_factor at code $code in $log"; exit 2 }
+set nfac [dict get $coded noise_factor $code]
+
+# the generators at that code
+set terms_file [file join $dir noise_terms_c$code.txt]
+if {![file readable $terms_file]} { puts stderr "noise_post: cannot read $terms_file"; exit 2 }
+set fh [open $terms_file]; set text [read $fh]; close $fh
 
 # an extracted core lists each finger as its own device: group them by model and
 # gate net (resistors by model and width), from the run's own cells.spice
@@ -46,10 +75,9 @@ proc group_of {path} {
     return $path
 }
 
-set rs ""; set total ""; set nfac ""
+set rs ""; set total ""
 array set dev {}
 foreach line [split $text \n] {
-    if {[regexp {^noise_factor = (\S+)$} [string trim $line] -> v]} { set nfac $v; continue }
     if {![regexp {^(onoise\S*) = (\S+)$} [string trim $line] -> name val]} continue
     if {![string is double -strict $val]} { puts stderr "noise_post: unparsed value in: $line"; exit 2 }
     switch -glob -- $name {
@@ -87,7 +115,6 @@ foreach t [lrange $terms 0 7] {
 }
 puts [format "contrib_sum_f = %.4f" $sum]
 # the terms must add up to the deck's own noise factor: a device missed here would hide a term
-if {$nfac eq "" || ![string is double -strict $nfac]} { puts stderr "noise_post: no noise_factor in $log"; exit 2 }
 if {abs($sum + 1.0 - $nfac) > 0.01*$nfac} {
     puts stderr [format "noise_post: the terms add to %.4f but noise_factor - 1 is %.4f" $sum [expr {$nfac - 1}]]
     exit 1

@@ -4,6 +4,15 @@
 * Rdeg(code) = R_unit/(n0 + code), n0 = 8 base units on EN
 * c_nom = 4: the typical corner balances at this code by design
 
+* code windows: the codes the trim search chooses at 1.8 V and 27 C, by process and passives
+* From 50 mismatch samples of each pairing; an end that fewer than 5 of them took gets one
+* more code. The benches judge gain, noise and S11 over their corner's window.
+* code window: tt typ 2 to 7
+* code window: ss high 2 to 7
+* code window: ss low 7 to 15
+* code window: ff low 5 to 9
+* code window: ff high 1 to 4
+
 * unit: 33 ohm at tt, gm·Rdeg about 0.25 at c_nom
 * resistor W = 16 um: 47 contacts a head keep the heads at 6.5 ohm, a fifth of the unit
 * r = 2 x 152 ohm over 47 head contacts; body 19 ohm

@@ -178,13 +178,13 @@ proc ::figures::area {core_dir layout_log} {
         [format "| osabalna_core | %.1f um | %.1f um | %.0f um² (%.3f mm²) |" $w $h $area [expr {$area / 1e6}]]] \n]
 }
 
-# DC levels at the pins, as the p1db and ac benches print them
+# DC levels at the pins, as the p1db bench and the ac bench's post script print them
 proc ::figures::dc_levels {macro_dir} {
     variable ::results::corners
     set out [list "| corner | RFIN | OUTP | OUTN |" "|---|---|---|---|"]
     foreach c $corners {
         set rfin [::results::log_figures [file join $macro_dir spec p1db $c run.log] rfin_dc_v]
-        set outs [::results::log_figures [file join $macro_dir spec ac $c run.log] {vout_p_dc vout_n_dc}]
+        set outs [::results::log_figures [file join $macro_dir spec ac $c post.log] {vout_p_dc vout_n_dc}]
         lappend out [format "| %s | %.3f V | %.3f V | %.3f V |" $c [dict get $rfin rfin_dc_v] \
             [dict get $outs vout_p_dc] [dict get $outs vout_n_dc]]
     }

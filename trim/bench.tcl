@@ -13,6 +13,7 @@ namespace eval ::bench {
     variable freq 915e6
     variable log {}               ;# channel of trim.log
     variable nreading 0
+    variable tester_readings {}   ;# code -> reading at the tester's condition
     # Any of these in ngspice's output voids the run. Gmin or source stepping that fails and is
     # followed by another method is not an error by itself; an operating point that only the
     # transient op finds is (gmin and source stepping both failed: it may not be the circuit's).
@@ -20,6 +21,7 @@ namespace eval ::bench {
 }
 source [file join $::bench::root trim trim.tcl]
 source [file join $::bench::root tools bench_env.tcl]
+source [file join $::bench::root tools code_window.tcl]
 
 proc ::bench::fail {msg} {
     return -code error -errorcode {OSABALNA TRIM BENCH} $msg
@@ -240,7 +242,11 @@ proc ::bench::analysis_temp {lines what} {
     return $t
 }
 
-# one reading: trim pins, checked operating point, AC at 915 MHz
+# one reading: trim pins, AC at 915 MHz
+# The first reading of a run solves the operating point on its own and checks the condition
+# (supply, the vdd parameter, temperature, enable) and the trim pins there. Later readings check
+# the trim sources' levels and go straight to the AC run, whose own operating point is solved
+# from scratch either way: a separate op would only repeat it.
 proc ::bench::measure {hvar vdd temp code purpose} {
     upvar 1 $hvar h
     variable freq
@@ -249,30 +255,45 @@ proc ::bench::measure {hvar vdd temp code purpose} {
         set level($b) [expr {(($code >> $b) & 1) ? $vdd : 0}]
         ng_cmd h "alter vt$b dc = $level($b)"
     }
-    set lines [ng_cmd h "op"]
-    set op_temp [analysis_temp $lines "operating-point"]
-    set v [ng_print h {v(vdd) v(vcheck) v(tcheck) v(en) v(trim0) v(trim1) v(trim2) v(trim3) v(rfin) v(outp) v(outn)}]
-    set sim_vdd [lindex [dict get $v v(vdd)] 0]
-    set sim_temp [lindex [dict get $v v(tcheck)] 0]
-    # The condition asked for must be the one simulated.
-    if {abs($sim_vdd - $vdd) > 1e-9 * abs($vdd)} {
-        fail "reading at code $code ([dict get $h name] run): VDD is $sim_vdd V, not $vdd V"
-    }
-    set par_vdd [lindex [dict get $v v(vcheck)] 0]
-    if {abs($par_vdd - $vdd) > 1e-9 * abs($vdd)} {
-        fail "reading at code $code ([dict get $h name] run): the vdd parameter is $par_vdd, not $vdd"
-    }
-    if {abs($sim_temp - $temp) > 1e-6 || abs($op_temp - $temp) > 1e-6} {
-        fail "reading at code $code ([dict get $h name] run): the simulator ran at $op_temp C (temper $sim_temp), not $temp C"
-    }
-    if {abs([lindex [dict get $v v(en)] 0] - $vdd) > 1e-9 * abs($vdd)} {
-        fail "reading at code $code ([dict get $h name] run): EN is not at VDD"
-    }
-    for {set b 0} {$b < 4} {incr b} {
-        set got [lindex [dict get $v v(trim$b)] 0]
-        if {abs($got - $level($b)) > 1e-9 * abs($vdd)} {
-            fail "reading at code $code ([dict get $h name] run): TRIM$b is at $got V, not $level($b) V"
+    if {![dict exists $h checked]} {
+        set lines [ng_cmd h "op"]
+        set op_temp [analysis_temp $lines "operating-point"]
+        set v [ng_print h {v(vdd) v(vcheck) v(tcheck) v(en) v(trim0) v(trim1) v(trim2) v(trim3) v(rfin) v(outp) v(outn)}]
+        set sim_vdd [lindex [dict get $v v(vdd)] 0]
+        set sim_temp [lindex [dict get $v v(tcheck)] 0]
+        # The condition asked for must be the one simulated.
+        if {abs($sim_vdd - $vdd) > 1e-9 * abs($vdd)} {
+            fail "reading at code $code ([dict get $h name] run): VDD is $sim_vdd V, not $vdd V"
         }
+        set par_vdd [lindex [dict get $v v(vcheck)] 0]
+        if {abs($par_vdd - $vdd) > 1e-9 * abs($vdd)} {
+            fail "reading at code $code ([dict get $h name] run): the vdd parameter is $par_vdd, not $vdd"
+        }
+        if {abs($sim_temp - $temp) > 1e-6 || abs($op_temp - $temp) > 1e-6} {
+            fail "reading at code $code ([dict get $h name] run): the simulator ran at $op_temp C (temper $sim_temp), not $temp C"
+        }
+        if {abs([lindex [dict get $v v(en)] 0] - $vdd) > 1e-9 * abs($vdd)} {
+            fail "reading at code $code ([dict get $h name] run): EN is not at VDD"
+        }
+        for {set b 0} {$b < 4} {incr b} {
+            set got [lindex [dict get $v v(trim$b)] 0]
+            if {abs($got - $level($b)) > 1e-9 * abs($vdd)} {
+                fail "reading at code $code ([dict get $h name] run): TRIM$b is at $got V, not $level($b) V"
+            }
+        }
+        dict set h checked 1
+        set dc [format "condition checked: simulated VDD %.6g V (parameter vdd %.6g), %.6g C (op at %s C); DC rfin %.4f, outp %.4f, outn %.4f V" \
+            $sim_vdd $par_vdd $sim_temp $op_temp \
+            [lindex [dict get $v v(rfin)] 0] [lindex [dict get $v v(outp)] 0] [lindex [dict get $v v(outn)] 0]]
+    } else {
+        set v [ng_print h {@vt0[dc] @vt1[dc] @vt2[dc] @vt3[dc]}]
+        for {set b 0} {$b < 4} {incr b} {
+            set got [lindex [dict get $v @vt$b\[dc\]] 0]
+            if {abs($got - $level($b)) > 1e-9 * abs($vdd)} {
+                fail "reading at code $code ([dict get $h name] run): the TRIM$b source is at $got V, not $level($b) V"
+            }
+        }
+        set dc "trim sources checked"
     }
     set lines [ng_cmd h "ac lin 1 $freq $freq"]
     set ac_temp [analysis_temp $lines "AC"]
@@ -296,20 +317,23 @@ proc ::bench::measure {hvar vdd temp code purpose} {
     set ph [expr {$ph - 360.0 * floor($ph / 360.0)}]
     set record [::osabalna::trim::format_record $code $ap $an]
     incr nreading
-    note [format "reading %d, %s run, %s, code %d: condition asked VDD %s V, %s C; simulated VDD %.6g V (parameter vdd %.6g), %.6g C (op and ac at %s C); TRIM3..0 = %s %s %s %s V; DC rfin %.4f, outp %.4f, outn %.4f V; record \"%s\"; imbalance %+.4f dB; phase %.3f deg" \
-        $nreading [dict get $h name] $purpose $code $vdd $temp $sim_vdd $par_vdd $sim_temp $ac_temp \
+    note [format "reading %d, %s run, %s, code %d: condition asked VDD %s V, %s C; %s; AC at %s C; TRIM3..0 = %s %s %s %s V; record \"%s\"; imbalance %+.4f dB; phase %.3f deg" \
+        $nreading [dict get $h name] $purpose $code $vdd $temp $dc $ac_temp \
         $level(3) $level(2) $level(1) $level(0) \
-        [lindex [dict get $v v(rfin)] 0] [lindex [dict get $v v(outp)] 0] [lindex [dict get $v v(outn)] 0] \
         $record [::osabalna::trim::imbalance_db $ap $an] $ph]
     return [dict create record $record phase_deg $ph]
 }
 
 # the search's reader at the tester's condition
+# Each reading is kept: where the corner's condition is the tester's, the corner's figures are these.
 proc ::bench::tester_reader {hvar code} {
     upvar #0 $hvar h
     variable tester_vdd
     variable tester_temp
-    dict get [measure h $tester_vdd $tester_temp $code "search"] record
+    variable tester_readings
+    set r [measure h $tester_vdd $tester_temp $code "search"]
+    dict set tester_readings $code $r
+    dict get $r record
 }
 
 # device parameters that carry the mismatch draw
@@ -361,6 +385,11 @@ proc ::bench::main {} {
     note "netlist $::env(SIGNOFF_NETLIST)"
     set cnom [c_nom]
     note "c_nom = $cnom (spice/lna_degen.spice)"
+    if {[catch {::osabalna::window::corner_window [file join $root spice lna_degen.spice]} window]} {
+        fail $window
+    }
+    lassign $window wlo whi
+    note "code window: $wlo to $whi for process $process with $::env(SIGNOFF_RES) passives (spice/lna_degen.spice)"
 
     # search at the tester's condition
     note "tester condition: VDD $tester_vdd V, $tester_temp C, with the corner's models and the sample's mismatch"
@@ -368,7 +397,6 @@ proc ::bench::main {} {
     set ::bench::tester_h [ng_start tester $deck]
     set p_tester [params ::bench::tester_h]
     set r [::osabalna::trim::search [list ::bench::tester_reader ::bench::tester_h]]
-    ng_stop ::bench::tester_h
     set code [dict get $r code]
     set trace {}
     foreach pair [dict get $r trace] {
@@ -379,19 +407,39 @@ proc ::bench::main {} {
         $code [dict get $r status] [dict get $r residual] [dict get $r readings]]
 
     # pre-trim and trimmed figures at the corner
+    # A corner at the tester's own condition is the tester run: its readings stand, and a code the
+    # search did not read is read there.
     note "corner condition: VDD $vdd V, $temp C"
-    set deck [write_deck corner $vdd $temp]
-    set h [ng_start corner $deck]
-    set p_corner [params h]
-    set pre [measure h $vdd $temp $cnom "pre-trim at c_nom"]
-    set pre_rec [::osabalna::trim::parse_record [dict get $pre record] $cnom]
-    if {$code == $cnom} {
-        note "the frozen code is c_nom: the pre-trim reading is also the trimmed one"
-        set fin $pre
+    set same [expr {$vdd == $tester_vdd && $temp == $tester_temp}]
+    if {$same} {
+        note "the corner's condition is the tester's: its figures come from the tester run"
+        set readings $::bench::tester_readings
+        foreach {c purpose} [list $cnom "pre-trim at c_nom" $code "trimmed, frozen code"] {
+            if {![dict exists $readings $c]} {
+                dict set readings $c [measure ::bench::tester_h $vdd $temp $c $purpose]
+            } else {
+                note "code $c, $purpose: the search's reading at code $c"
+            }
+        }
+        ng_stop ::bench::tester_h
+        set p_corner $p_tester
+        set pre [dict get $readings $cnom]
+        set fin [dict get $readings $code]
     } else {
-        set fin [measure h $vdd $temp $code "trimmed, frozen code"]
+        ng_stop ::bench::tester_h
+        set deck [write_deck corner $vdd $temp]
+        set h [ng_start corner $deck]
+        set p_corner [params h]
+        set pre [measure h $vdd $temp $cnom "pre-trim at c_nom"]
+        if {$code == $cnom} {
+            note "the frozen code is c_nom: the pre-trim reading is also the trimmed one"
+            set fin $pre
+        } else {
+            set fin [measure h $vdd $temp $code "trimmed, frozen code"]
+        }
+        ng_stop h
     }
-    ng_stop h
+    set pre_rec [::osabalna::trim::parse_record [dict get $pre record] $cnom]
     set fin_rec [::osabalna::trim::parse_record [dict get $fin record] $code]
 
     # same mismatch draw in both runs
@@ -413,6 +461,9 @@ proc ::bench::main {} {
         tester_imbalance_db [format %.6g [dict get $r imbalance_db]] \
         code $code \
         c_nom $cnom \
+        code_window_low $wlo \
+        code_window_high $whi \
+        code_window_margin [expr {min($code - $wlo, $whi - $code)}] \
         readings [dict get $r readings] \
         out_of_range [dict get $r out_of_range]]
     foreach {n v} $figures {

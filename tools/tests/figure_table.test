@@ -26,7 +26,7 @@ proc tree {name args} {
     foreach {path text} $files { if {$text ne "-"} { put [file join $t $path] $text } }
     foreach c {tt ss_hot ss_cold ff_cold ff_hot} {
         put [file join $t build/signoff/osabalna/spec/p1db/$c/run.log] "rfin_dc_v = 0.44"
-        put [file join $t build/signoff/osabalna/spec/ac/$c/run.log] "vout_p_dc = 1.37\nvout_n_dc = 1.36"
+        put [file join $t build/signoff/osabalna/spec/ac/$c/post.log] "vout_p_dc = 1.37\nvout_n_dc = 1.36"
     }
     return $t
 }
@@ -237,9 +237,9 @@ test dc-known {each corner's levels} -body {
 
 test dc-missing {a corner without its ac log fails} -body {
     set t [tree dc2]
-    file delete [file join $t build/signoff/osabalna/spec/ac/ff_cold/run.log]
+    file delete [file join $t build/signoff/osabalna/spec/ac/ff_cold/post.log]
     ::figures::dc_levels [file join $t build/signoff/osabalna]
-} -returnCodes error -match glob -result {no *ff_cold/run.log}
+} -returnCodes error -match glob -result {no *ff_cold/post.log}
 
 # model figures
 test model-absent {a run without a model bench leaves a marked place} -body {

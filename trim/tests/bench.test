@@ -49,4 +49,21 @@ test bench-1.5 {a work folder that does not exist} -body {
     run_bench [dict replace $good SIGNOFF_DIR /nonexistent/dir]
 } -result {1 {trim bench error: SIGNOFF_DIR "/nonexistent/dir" is not a folder}}
 
+test bench-1.6 {a corner without its passives has no code window} -body {
+    set dir [file join [temporaryDirectory] trim_bench_window]
+    file mkdir $dir
+    set r [run_bench [dict replace $good SIGNOFF_DIR $dir SIGNOFF_PROCESS ss SIGNOFF_CAP low]]
+    file delete -force $dir
+    set r
+} -result {1 {trim bench error: code window: environment variable SIGNOFF_RES is not set}}
+
+test bench-1.7 {a pairing lna_degen states no window for} -body {
+    set dir [file join [temporaryDirectory] trim_bench_window]
+    file mkdir $dir
+    set r [run_bench [dict replace $good SIGNOFF_DIR $dir SIGNOFF_PROCESS sf SIGNOFF_RES low SIGNOFF_CAP low]]
+    file delete -force $dir
+    regsub { [^ ]*lna_degen.spice } $r { FILE } r
+    set r
+} -result {1 {trim bench error: code window: FILE states no window for process sf with low passives}}
+
 cleanupTests
