@@ -10,10 +10,8 @@ REVIEW  := codesweep rdeg biasdc
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 SIMLOG  := build/sim
 CROSSCFG   := signoff/crossings.toml
-CROSSBENCH := ac noise sparam p1db wakeup pd biasdc trim
-CROSSINGS  := ss_low_cold ss_low_hot ff_high_cold ff_high_hot ff_hot_low_supply ss_cold_high_supply
 
-.PHONY: layout sim check test signoff review crossings clean $(addprefix sim-,$(BENCHES)) $(addprefix crossing-,$(CROSSBENCH))
+.PHONY: layout sim check test signoff review crossings range-short range-long clean $(addprefix sim-,$(BENCHES))
 
 # layout, extraction, annotation
 layout: $(NETLIST)
@@ -38,7 +36,7 @@ $(addprefix sim-,$(BENCHES)): sim-%: $(NETLIST)
 	@signoff sim $(CONFIG) $* --corner tt --samples 0 > $(SIMLOG)/$*.log 2>&1; rc=$$?; \
 	  if [ $$rc -ne 0 ]; then cat $(SIMLOG)/$*.log; echo "bench $* failed (exit $$rc)"; exit $$rc; fi; \
 	  d=build/signoff/osabalna.sim.$*/spec/$*/tt; \
-	  if [ -f $$d/run.log ]; then cp $$d/run.log $(SIMLOG)/$*.run.log; else cp $$d/command.log $(SIMLOG)/$*.run.log; fi
+	  if [ -f $$d/run.log ]; then cat $$d/run.log $$(ls $$d/post.log 2>/dev/null) > $(SIMLOG)/$*.run.log; else cp $$d/command.log $(SIMLOG)/$*.run.log; fi
 
 # one folder a bench, so one bench's corners run in turn; biasdc probes the core's
 # own devices, which only the schematic has
@@ -52,18 +50,29 @@ review: $(NETLIST)
 	tclsh tools/simtable.tcl $(foreach b,$(REVIEW),$(foreach c,$(CORNERS),$(SIMLOG)/review/$(b).$(c).log)) || rc=1; \
 	exit $$rc
 
-# crossings of the ranges, once, outside CI; one bench's corners run one after another
-crossings: $(NETLIST) $(addprefix crossing-,$(CROSSBENCH))
-	@tclsh tools/simtable.tcl $(foreach b,$(CROSSBENCH),$(foreach c,$(CROSSINGS),$(SIMLOG)/crossings/$(b).$(c).log))
+# whole range, once, outside CI: the short benches at all 16 ends of process, supply,
+# temperature and passives, then each long bench at the worst end for its rows, on two cores
+RANGECFG  := build/range/range.toml
+RANGEOUT  := build/range
+RANGELONG := p1db:ff_low_hot_1v62 wakeup:ss_low_hot_1v62 pd:ff_high_hot_1v98 trim:ss_low_hot_1v62
 
-$(addprefix crossing-,$(CROSSBENCH)): crossing-%: $(NETLIST)
-	@mkdir -p $(SIMLOG)/crossings
-	@rc=0; for c in $(CROSSINGS); do \
-	  echo "crossing: $* at $$c"; \
-	  view=""; [ $* = biasdc ] && view=--schematic; \
-	  signoff sim $(CROSSCFG) $* --corner $$c --samples 0 $$view > $(SIMLOG)/crossings/$*.$$c.log 2>&1 || rc=1; \
-	  d=build/signoff/crossings.sim.$*/spec/$*/$$c; \
-	  if [ -f $$d/run.log ]; then cp $$d/run.log $(SIMLOG)/crossings/$*.$$c.run.log; else cp $$d/command.log $(SIMLOG)/crossings/$*.$$c.run.log || rc=1; fi; \
+crossings: range-short range-long
+
+$(RANGECFG): tools/range_config.tcl
+	@tclsh tools/range_config.tcl $@
+
+range-short: $(NETLIST) $(RANGECFG)
+	@corners=$$(sed -n 's/^name = "\(.*\)"$$/\1/p' $(RANGECFG) | paste -sd,); \
+	  echo "range: ac, noise and sparam at $$corners"; \
+	  signoff sim $(RANGECFG) ac noise sparam --corner $$corners --samples 0 -j 2 --out $(RANGEOUT)/short > $(RANGEOUT)/short.log 2>&1; rc=$$?; \
+	  tclsh tools/range_table.tcl $(RANGEOUT)/short > $(RANGEOUT)/short.table || rc=1; cat $(RANGEOUT)/short.table; exit $$rc
+
+range-long: $(NETLIST) $(RANGECFG)
+	@rc=0; for pair in $(RANGELONG); do b=$${pair%%:*}; c=$${pair#*:}; \
+	  n=0; [ $$b = trim ] && n=50; \
+	  echo "range: $$b at $$c, $$n samples"; \
+	  signoff sim $(RANGECFG) $$b --corner $$c --samples $$n -j 2 --out $(RANGEOUT)/$$b > $(RANGEOUT)/$$b.log 2>&1 || rc=1; \
+	  grep "^$$b " $(RANGEOUT)/$$b.log || rc=1; \
 	done; exit $$rc
 
 # Verilog-A model, compiled from source
@@ -81,6 +90,7 @@ test:
 signoff: $(NETLIST)
 	signoff run $(CORE)
 	signoff run $(CONFIG)
+	signoff run $(CROSSCFG)
 
 # every part runs; the target fails when one failed; the pending list comes last
 check: $(NETLIST) model
@@ -88,6 +98,7 @@ check: $(NETLIST) model
 	tclsh tests/all.tcl || rc=1; \
 	signoff run $(CORE) || rc=1; \
 	signoff run $(CONFIG) || rc=1; \
+	signoff run $(CROSSCFG) || rc=1; \
 	echo "--- signoff/pending (open items, each with its reason)"; \
 	cat signoff/pending || rc=1; \
 	exit $$rc
