@@ -34,11 +34,14 @@ XLN outn mixer_load
 * 64 samples a cycle, 230 cycles settling, 20 measured
 * The CS gate's mean returns through R_B in about 250 ns: after 230 cycles the gain near P1dB reads
 * 0.01 to 0.03 dB under a run settled for 3 us, so P1dB reads at most 0.15 dB low.
+* The simulator steps at most a 32nd of a cycle; the measure reads the run linearized to a 64th.
 set f0 = 915e6
 set nset = 230
 set nmeas = 20
 let tper = 1/$f0
 let tstp = tper/64
+let tmx = tper/32
+set tmx = "$&tmx"
 let tsta = $nset*tper
 let tsto = ($nset + $nmeas)*tper
 set tstp = "$&tstp"

@@ -1,6 +1,7 @@
 * P1dB search
-* Needs f0, nset and nmeas (cycles of settling and of measure), tstp, tsta, tsto, nwin and gac
-* (the AC gain over v(rfin)) set, and the source VS, the nodes rfin, outp and outn.
+* Needs f0, nset and nmeas (cycles of settling and of measure), tstp, tmx (the largest step),
+* tsta, tsto, nwin and gac (the AC gain over v(rfin)) set, and the source VS, the nodes rfin,
+* outp and outn.
 .control
 save v(outp) v(outn) v(rfin)
 * state: 0 small signal, 1 ladder, 2 refining, 3 done, 9 failed
@@ -14,7 +15,7 @@ while $state lt 3
   let vpk = sqrt(8*50*1e-3*10^($pin/10))
   alter @vs[sin] = [ 0 $&vpk $f0 ]
   set okrun = 0
-  tran $tstp $tsto $tsta $tstp
+  tran $tstp $tsto $tsta $tmx
   linearize v(outp) v(outn) v(rfin)
   let w = 2*pi*$f0
   let tw = time[0,$nwin - 1]

@@ -34,13 +34,17 @@ XLN outn mixer_load
 .control
 
 * 40 points a cycle, EN edge after 200 cycles, final value 3 us later
+* The simulator steps at most a 20th of a cycle; the measure reads the run linearized to a 40th.
+* Halving the steps moves t_wake by less than a cycle and the final gain by under 0.01 dB.
 let tper = 1/915e6
 let w = 2*pi*915e6
 let n0 = 200
 let nfin = 2745
 let tstp = tper/40
+let tmx = tper/20
 let tsto = (n0 + nfin + 3)*tper
 set tstp = "$&tstp"
+set tmx = "$&tmx"
 set tsto = "$&tsto"
 
 * power-down operating point
@@ -53,7 +57,7 @@ if okpd = 0
 end
 
 save v(outp) v(outn) v(rfin) v(xdut.gcs) v(xdut.vbcs) v(xdut.xpd.fsn) v(xdut.vgcg) v(xdut.vbp) v(xdut.ena) vdd#branch
-tran $tstp $tsto 0 $tstp
+tran $tstp $tsto 0 $tmx
 
 * power-down state before the edge
 * A failed op turns into a transient one unseen, so the levels are checked again here. The supply

@@ -23,6 +23,8 @@ set nset = 20
 set nmeas = 20
 let tper = 1/$f0
 let tstp = tper/64
+let tmx = tper/32
+set tmx = "$&tmx"
 let tsta = $nset*tper
 let tsto = ($nset + $nmeas)*tper
 set tstp = "$&tstp"

@@ -30,10 +30,13 @@ let w = 2*pi*915e6
 let n0 = 200
 let nfin = 2745
 let tstp = tper/40
+let tmx = tper/20
 let tsto = (n0 + nfin + 3)*tper
 set tstp = "$&tstp"
+set tmx = "$&tmx"
 set tsto = "$&tsto"
-tran $tstp $tsto 0 $tstp
+* steps as the bench takes them
+tran $tstp $tsto 0 $tmx
 linearize
 .endc
 
