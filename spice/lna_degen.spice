@@ -11,7 +11,7 @@
 * code window: ss high 2 to 7
 * code window: ss low 7 to 15
 * code window: ff low 5 to 9
-* code window: ff high 1 to 4
+* code window: ff high 0 to 3
 
 * unit: 33 ohm at tt, gm·Rdeg about 0.25 at c_nom
 * resistor W = 16 um: 47 contacts a head keep the heads at 6.5 ohm, a fifth of the unit

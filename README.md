@@ -139,7 +139,11 @@ OUTP and OUTN at its two ends on equal 98.6 um paths.
   (`layout/annotate.tcl`).
 - `make sim` runs each bench at the typical corner and prints one table.
 - `make review` runs the design-review benches (codesweep, rdeg, biasdc) at every corner.
-- `make crossings` runs the benches at the crossings of the ranges, once, outside CI.
+- `make crossings` runs ac, noise and sparam at the 16 ends of process, supply, temperature and
+  passives (`build/range/range.toml`, written by `tools/range_config.tcl`), ranks them per row
+  (`tools/range_table.tcl`), then p1db, wakeup, pd and trim (50 samples) once each at the end
+  that is worst for their rows, on two cores, outside CI. The worst ends are the corners of
+  `signoff/crossings.toml`, which `make check` runs.
 - `make model` compiles the Verilog-A model (`model/osabalna.va`) with OpenVAF into
   `build/model/osabalna.osdi`; `make check` builds it first, and the model bench runs it.
 - `make datasheet` fills the figure table of `doc/datasheet.md` from a CI run's folders and
@@ -156,10 +160,43 @@ copy of the lock), over the five corners and the 50 fixed-seed mismatch samples 
 runs DRC (Magic and KLayout), LVS (netgen) and the extraction of the drawn core. The last line of
 `signoff run` is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list, `signoff/pending`, which CI prints with the reason of each item.
+
+Each die runs at the code its search chose at 1.8 V and 27 C, so its code follows process,
+passives and mismatch. `spice/lna_degen.spice` states a window of codes for each pairing of
+process and passives, and the ac, noise and sparam benches judge the worst figure over their
+corner's window and print the code where it falls. The row code_window holds each die's code
+inside its window.
+
+| process | passives | corners | codes |
+|---|---|---|---|
+| tt | typical | tt | 2 to 7 |
+| ss | high | ss_hot, ss_cold | 2 to 7 |
+| ss | low | crossings | 7 to 15 |
+| ff | low | ff_cold, ff_hot, crossings | 5 to 9 |
+| ff | high | crossings | 0 to 3 |
+
 Four planted faults, patches under `tests/cases/faults/` that signoff applies to a copy, show that
 the checks catch a slip: a CG replica wired to VSS (row s11), an enable inverter in lna_pd on the
 wrong line (row pd_current_corners), a trim switch gate drawn on the wrong bus (LVS of the core),
 and the top's trim3 tied to VDD, which only the model's comparison sees (row model_gain).
+
+## Bench run times
+
+CPU time of one run on the core's annotated extraction, user and system, from `signoff sim
+... -j 1` on this machine. CI runs the benches of `signoff/osabalna.toml` and
+`signoff/crossings.toml` on 8 cores and aims at 30 minutes.
+
+| bench | CPU a run | runs in CI | what sets it |
+|---|---|---|---|
+| ac | 27 to 72 s, 38 s on average | 10 (5 corners, 5 crossings) | an op and an AC point at each of the 16 codes |
+| noise | 18 to 38 s, 26 s on average | 10 | a noise point at each of the 16 codes |
+| sparam | 18 to 39 s, 24 s on average | 10 | 121 AC points at each of the 16 codes |
+| wakeup | 423 s at tt, 441 s at ss_hot | 5 | 2,948 cycles at a 20th of a cycle; time limit 15 minutes |
+| p1db | 276 s at tt, 254 s at ss_hot | 5 | 4 to 6 transients of 250 cycles at a 32nd of a cycle |
+| trim, a sample | 6.7 s at tt, 9.8 s at ss_hot | 250 | one ngspice run at tt, two elsewhere; 4 or 5 readings in the search, 1 or 2 at the corner |
+| pd | 12 s | 5 | |
+| model | 57 to 76 s (CI run of cd078aa) | 5 | block decks, fit and two model runs |
+| codesweep (review) | 20 to 36 s | 0 | |
 
 ## Layout of the project
 
@@ -169,7 +206,8 @@ layout/     osabalna_core.tcl (places and wires the parts), cs_stage.tcl, cg_sta
             annotate.tcl (heads, gates and strap on the extraction), plot_core.py, tests/
 benches/    plain ngspice decks: ac, noise (+ noise_post.tcl), sparam, p1db, wakeup, power, pd, rdeg,
             core_gain; review decks codesweep, biasdc; datasheet decks plot_*; fixture.spice (the
-            output load, c_nom); wakeup_measure.inc, p1db_search.inc (measures the tests share); tests/
+            output load, c_nom); window_post.tcl (the worst over a corner's code window);
+            wakeup_measure.inc, p1db_search.inc (measures the tests share); tests/
 trim/       trim.tcl (the search), bench.tcl (its signoff command bench), tester_record.tcl, tests/
 model/      osabalna.va (the Verilog-A model), fit.tcl, carve.tcl (block decks from the core), bench.tcl
             (its signoff command bench), tests/
@@ -177,8 +215,10 @@ signoff/    osabalna.toml, the locked osabalna.limits.toml, osabalna.design.toml
             both osabalna.toml and crossings.toml), osabalna_core.toml, crossings.toml, pending
 doc/        datasheet.md and its plots, design-notes.md (each failure: cause, fix, run),
             design_review.rst, osabalna_core.png
-tools/      simtable.tcl (tables of make sim, review, crossings), results_table.tcl, figure_table.tcl,
-            plot_datasheet.tcl, runs.tcl, bench_env.tcl (the command benches' environment), tests/
+tools/      simtable.tcl (tables of make sim and review), results_table.tcl, figure_table.tcl,
+            plot_datasheet.tcl, runs.tcl, bench_env.tcl (the command benches' environment),
+            code_window.tcl (the code windows lna_degen states), range_config.tcl and
+            range_table.tcl (the whole range of make crossings), tests/
 tests/      all.tcl (every test file of the project); cases/ (fault patches, tester records, the
             measures' synthetic decks, a noise ranking case)
 .ci/run     installs, then make check

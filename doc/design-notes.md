@@ -412,3 +412,180 @@ Figures of the current design are in the README, from the signoff run it names.
   first and ran out of signoff's 60 minutes; the full run reuses its own spec results (faults
   150 s in the CI run of cd078aa). Patches carry one line of context on device lines, so comment
   edits beside them do not break them.
+
+## Rows at the trimmed codes, the whole range, CI time
+
+### benches 38. Gain, noise and S11 were judged at a code no die may run at
+- Seen: the ac, noise and sparam benches ran at c_nom = 4 only, while each die runs at the code
+  its search chose. The search runs at 1.8 V and 27 C, so the code follows process, passives and
+  mismatch only. Trim bench, 50 samples a pairing, on the annotated extraction:
+
+  | pairing | run at | codes chosen (dies) | window |
+  |---|---|---|---|
+  | tt, typical passives | tt | 3 (2), 4 (20), 5 (24), 6 (4) | 2 to 7 |
+  | ss, high passives | ss_hot | 3 (3), 4 (30), 5 (16), 6 (1) | 2 to 7 |
+  | ss, low passives | ss_low_hot | 8 (2), 9 (3), 10 (11), 11 (17), 12 (11), 13 (3), 14 (2), 15 (1) | 7 to 15 |
+  | ff, low passives | ff_hot | 5 (6), 6 (22), 7 (19), 8 (3) | 5 to 9 |
+  | ff, high passives | ff_high_hot_1v98 | 1 (1), 2 (32), 3 (17) | 0 to 3 |
+
+- Fix: lna_degen states a code window for each pairing, the codes chosen plus one code at an end
+  that fewer than 5 of the 50 dies took; tools/code_window.tcl reads it for the benches and the
+  trim bench. The ac, noise and sparam decks run all 16 codes (each figure printed as NAME_cCODE);
+  their post scripts (benches/window_post.tcl, benches/noise_post.tcl) print the worst over the
+  corner's window and its code, and every other figure at the code where the first falls. The
+  noise ranking is taken at the worst code. The trim bench prints code_window_margin, the
+  distance of its code from the nearer end of the window, and the row code_window holds it at 0
+  or more at every corner and sample.
+- Before and after, on the extraction (`signoff sim signoff/osabalna.toml ac|noise|sparam
+  --corner tt`, and the same decks at the four other corners through the range configuration of
+  entry 40, whose corners ss_high_hot_1v62, ss_high_cold_1v62, ff_low_cold_1v98 and
+  ff_low_hot_1v98 are ss_hot, ss_cold, ff_cold and ff_hot). The per-code figures at code 4 equal
+  those of the CI run of cd078aa.
+
+  | corner | gain dB, c_nom | gain dB, window (code) | NF dB, c_nom | NF dB, window (code) | S11 dB, c_nom | S11 dB, window (code) |
+  |---|---|---|---|---|---|---|
+  | tt | 18.78 | 18.51 (2) | 3.563 | 3.638 (2) | -8.510 | -8.437 (7) |
+  | ss_hot | 18.88 | 18.59 (2) | 4.147 | 4.247 (2) | -8.028 | **-7.959** (7) |
+  | ss_cold | 20.12 | 19.83 (2) | 2.704 | 2.758 (2) | -8.449 | -8.373 (7) |
+  | ff_cold | 18.61 | 18.70 (5) | 2.901 | 2.883 (5) | -8.841 | -8.734 (9) |
+  | ff_hot | 17.34 | 17.44 (5) | 4.384 | 4.347 (5) | -8.503 | -8.393 (9) |
+
+- Result: a higher code raises the CS path's gain and its input capacitance, so S11 is worst at
+  the top of each window and gain and NF at the bottom. S11 at ss_hot misses: -7.959 dB at code 7
+  and -7.980 dB at code 6, which one die of 50 chose. The remedy is less input capacitance, a
+  change of the drawn core; it is not made here, and the row s11 stands open. The stretch NF at
+  tt reads 3.638 dB at code 2. tau_diff_ps at tt is -2.44 ps (code 2) against -2.37 ps at c_nom.
+
+### benches 39. The trim range runs out at ss with low passives
+- Seen: at ss with low passives the 50 dies chose codes 8 to 15, and the die that read +0.673 dB
+  at code 8 balanced at code 15 with -0.004 dB: nothing of the 0.4 dB the range owes above the
+  worst die is left.
+- Check at every pairing: the codesweep bench on the nominal die at the tester's condition
+  (`signoff sim CONFIG codesweep --corner C --samples 0 --at vdd=1.8 --at temp=27`), each die's
+  sweep taken as the nominal one moved by the die's own reading at code 8 (the search's first,
+  at the same condition), over the same 50 samples as entry 38:
+
+  | pairing | nominal at code 0, 8, 15 (dB) | dies at code 8 (dB) | least left below code 0 | least left above code 15 | largest step |
+  |---|---|---|---|---|---|
+  | tt, typical | +1.473, -0.590, -1.340 | -0.951 to -0.279 | 1.11 dB | 1.03 dB | 0.41 dB |
+  | ss, high | +1.470, -0.727, -1.534 | -1.083 to -0.422 | 1.12 dB | 1.23 dB | 0.38 dB |
+  | ss, low | +2.296, +0.360, -0.335 | -0.013 to +0.673 | 1.92 dB | **0.02 dB** | 0.44 dB |
+  | ff, low | +1.643, -0.235, -0.916 | -0.569 to +0.032 | 1.31 dB | 0.65 dB | 0.39 dB |
+  | ff, high | +0.869, -1.158, -1.882 | -1.439 to -0.916 | 0.59 dB | 1.64 dB | 0.41 dB |
+
+- Cause: at ss with low passives the nominal die balances near code 11, high in the range, and
+  since Gm never exceeds gm the last codes move the CS path by only about 0.07 dB each (the die
+  above read +0.070 dB at 14 and -0.004 dB at 15). Why this pairing wants so strong a CS path
+  was not traced here.
+- Not mended: the range needs n0 and R_unit resized (more upward range about c_nom), a drawn
+  change of the array handed to the layout work. Every die of the 50 still trimmed to 0.25 dB
+  at its corner (entry 40), but a die beyond them would end out of range.
+
+### benches 40. The whole range: 16 ends, five of them in CI
+- Seen: the lock's corners and the six crossings of entry 24 covered ten of the 16 ends of
+  process, supply, temperature and passives, and the crossings had no rows.
+- Fix: `make crossings` writes the 16 ends (tools/range_config.tcl), runs ac, noise and sparam
+  at each (each figure the worst over the end's code window), ranks them for each row
+  (tools/range_table.tcl), then runs p1db, wakeup, pd and trim (50 samples) once at the end that
+  is worst for their rows. The five worst ends for gain, NF and S11 are the corners of
+  signoff/crossings.toml, with rows crossing_gain (at least 11 dB), crossing_nf (at most 4.5 dB)
+  and crossing_s11 (at most -8 dB); `make check` runs it.
+- Run: `signoff sim build/range/range.toml ac|noise|sparam --corner C --samples 0` at each end
+  on the annotated extraction of this branch, posts taken again with the windows of entry 38
+  (ff high 0 to 3). Gain dB, NF dB and S11 dB, with the code where each falls:
+
+  | end | gain (code) | NF (code) | S11 (code) |
+  |---|---|---|---|
+  | ff_high_cold_1v62 | 18.99 (0) | 2.742 (0) | -7.900 (3) |
+  | ff_high_cold_1v98 | 19.48 (0) | 2.671 (0) | -8.001 (3) |
+  | ff_high_hot_1v62 | 17.63 (0) | 4.267 (0) | -7.419 (3) |
+  | ff_high_hot_1v98 | 18.17 (0) | 4.146 (0) | -7.613 (3) |
+  | ff_low_cold_1v62 | 18.23 (5) | 2.954 (5) | -8.675 (9) |
+  | ff_low_cold_1v98 | 18.70 (5) | 2.883 (5) | -8.734 (9) |
+  | ff_low_hot_1v62 | 16.91 (5) | 4.481 (5) | -8.251 (9) |
+  | ff_low_hot_1v98 | 17.44 (5) | 4.346 (5) | -8.393 (9) |
+  | ss_high_cold_1v62 | 19.83 (2) | 2.758 (2) | -8.373 (7) |
+  | ss_high_cold_1v98 | 20.23 (2) | 2.703 (2) | -8.422 (7) |
+  | ss_high_hot_1v62 | 18.59 (2) | 4.247 (2) | -7.959 (7) |
+  | ss_high_hot_1v98 | 19.06 (2) | 4.147 (2) | -8.121 (7) |
+  | ss_low_cold_1v62 | 18.70 (7) | 3.011 (7) | -9.021 (15) |
+  | ss_low_cold_1v98 | 19.14 (7) | 2.944 (7) | -9.033 (15) |
+  | ss_low_hot_1v62 | 17.46 (7) | 4.584 (7) | -8.700 (15) |
+  | ss_low_hot_1v98 | 17.95 (7) | 4.452 (7) | -8.816 (15) |
+
+- Misses, on the extraction: NF at ss_low_hot_1v62, 4.584 dB at code 7 (4.690 dB at c_nom, a
+  code no such die takes; 4.557 dB at code 8); S11 at ff_high_hot_1v62 (-7.419 dB),
+  ff_high_hot_1v98 (-7.613 dB), ff_high_cold_1v62 (-7.900 dB) and ss_high_hot_1v62, which is
+  ss_hot (-7.959 dB). ff_low_hot_1v62 now meets NF (4.482 dB at code 5, 4.521 dB at c_nom). Gain
+  holds everywhere, 16.91 dB at worst.
+- Corners of crossings.toml: ss_low_hot_1v62 (worst NF), ff_low_hot_1v62 (least gain, second
+  NF), ff_high_hot_1v62, ff_high_hot_1v98 and ff_high_cold_1v62 (worst S11; ss_high_hot_1v62 is
+  the lock's ss_hot, and ff_high_cold_1v98 at -8.001 dB falls just inside the limit).
+- Long benches, once each, at the end worst for their rows by the crossings of entry 24 (the
+  P1dB and the wake-up at 85 C and 1.62 V, the power-down current at ff, 85 C, 1.98 V, the trim
+  where the range runs out):
+
+  | bench | end | figure | limit |
+  |---|---|---|---|
+  | p1db | ff_low_hot_1v62 | ip1db_dbm -11.42 (at c_nom) | at least -18 |
+  | wakeup | ss_low_hot_1v62 | t_wake_ns 73.2, gain_final_db 17.18 | at most 500; at least 11 |
+  | pd | ff_high_hot_1v98 | i_pd_ua 0.0891 | at most 1 |
+  | trim, 50 samples | ss, 1.62 V, 85 C, low passives | trimmed imbalance 0.065 to 0.247 dB, phase 178.4 to 179.0 deg, pre-trim 0.54 to 1.14 dB, codes 8 to 15 | at most 1 dB; 175 to 185 deg |
+  | trim, 50 samples | ff_high_hot_1v98 | trimmed imbalance 0.007 to 0.267 dB, phase 181.8 to 182.5 deg, pre-trim 0.32 to 0.84 dB, codes 1 to 3 | at most 1 dB; 175 to 185 deg |
+
+  Runs: `signoff sim build/range/range.toml p1db|wakeup|pd --corner C --samples 0`, `signoff
+  sim build/range/range.toml trim --corner ff_high_hot_1v98 --samples 50` and, for ss with low
+  passives, `signoff sim signoff/crossings.toml trim --corner ss_low_hot --samples 50` on the
+  crossings file as it stood (the same condition as ss_low_hot_1v62), all on the extraction of
+  this branch.
+- Left open: the NF miss at ss_low_hot_1v62 and the S11 misses at ff with high passives and at
+  ss_hot. Both need the drawn core changed (entries 32 and 33: the input capacitance, the output
+  stage's noise share); neither was mended here.
+
+### benches 41. CI spent 11,656 CPU-s in its spec checks
+- Seen: in the CI run of cd078aa the spec checks took 11,656 CPU-s on 8 cores (wake-up 4,663 over
+  five corners, trim 3,386 over 250 samples, P1dB 3,081, model 402, the rest 124) and the faults
+  200 s; CI took 32 min against the 30 it aims at, and the crossings configuration now runs too.
+- Cause: the wake-up transient stepped at a 40th of a cycle for 2,948 cycles and the P1dB
+  transients at a 64th for 250 cycles each; the trim bench solved every operating point twice (an
+  op, then the one the AC analysis solves anyway) and ran the corner's condition in a second
+  ngspice even where it is the tester's own (tt).
+- Fix: the wake-up transient steps at most a 20th of a cycle and the P1dB transients a 32nd; both
+  measures still read the run linearized to a 40th and a 64th, so no measure changed. The trim
+  bench solves a separate operating point once a run (the condition's checks and the DC levels)
+  and then checks the trim sources' levels before each AC reading; at tt its corner figures are
+  the tester run's own readings. The wake-up bench's time limit is 15 minutes.
+- Figures before (CI run of cd078aa, the same circuit, layout and benches) and after (`signoff
+  sim signoff/osabalna.toml BENCH --corner C --samples 0|50 -j 1` on the annotated extraction of
+  this branch), at tt and at the bench's worst corner:
+
+  | bench | corner | figure | before | after | margin to the limit |
+  |---|---|---|---|---|---|
+  | wakeup | tt | t_wake_ns | 61.20 | 61.20 | 439 ns |
+  | wakeup | tt | gain_final_db | 18.78 | 18.771 | 7.8 dB |
+  | wakeup | ss_hot | t_wake_ns | 69.95 | 69.95 | 430 ns |
+  | wakeup | ss_hot | gain_final_db | 18.88 | 18.866 | 7.9 dB |
+  | p1db | tt | ip1db_dbm | -8.479 | -8.482 | 9.5 dB |
+  | p1db | ss_hot | ip1db_dbm | -10.91 | -10.905 | 7.1 dB |
+  | trim, 50 samples | tt | every figure of every sample | | identical | |
+  | trim, 50 samples | ss_hot | every figure of every sample | | identical | |
+
+  The trim figures were compared sample by sample against a run of the bench as it stood
+  (`signoff sim signoff/osabalna.toml trim --corner tt,ss_hot,ff_hot --samples 50`): code,
+  imbalance, phase and pre-trim imbalance agree to the last printed digit in all 100 samples.
+- CPU a run on the annotated extraction (user and system, `/usr/bin/time` around `signoff sim
+  ... -j 1`):
+
+  | bench | before | after |
+  |---|---|---|
+  | wakeup | about 930 s (4,663 over five corners) | 423 s at tt, 441 s at ss_hot |
+  | p1db | about 616 s (3,081 over five corners) | 276 s at tt, 254 s at ss_hot |
+  | trim, a sample | about 13.5 s (3,386 over 250) | 6.7 s at tt, 9.8 s at ss_hot |
+  | ac, all 16 codes | | 27 to 72 s, 38 s on average over 17 corners |
+  | noise, all 16 codes | | 18 to 38 s, 26 s on average |
+  | sparam, all 16 codes | | 18 to 39 s, 24 s on average |
+
+- Estimate for CI: wake-up 2,160, trim about 2,290, P1dB 1,330, model 400, ac, noise and sparam
+  440 at the five corners and 440 at the five crossings, the rest about 30: about 7,100 CPU-s of
+  spec checks against 11,656. The s11 fault reruns sparam at every corner, about 120 s more than
+  before. The longest single run is a wake-up run of about 7 minutes.
