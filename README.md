@@ -82,11 +82,13 @@ lna_bias and lna_pd, which are schematics by design, as the cells simulated with
 each deck's cells.spice holds the core as its annotated extraction. The rdeg row, on the core
 alone, reads "configured". This stands in `signoff/pending`.
 
-At the crossings of the ranges (`make crossings`, outside CI) NF exceeds 4.5 dB at 85 C and
-1.62 V (4.69 dB at ss with low resistors and capacitors, 4.52 dB at ff) and S11 exceeds -8 dB
-at ff with high resistors and capacitors (-7.58 dB at 85 C, -7.97 dB at -40 C). Three bias
-attempts on each are recorded in doc/design-notes.md (entries 32 and 33); none was kept, and both
-stand in `signoff/pending` with their best figures.
+Over the 16 ends of process, supply, temperature and passives (`make crossings`, design notes
+entry benches 40), each figure the worst over its end's code window on the extraction of commit
+0aca12d, NF exceeds 4.5 dB at ss, 85 C, 1.62 V with low resistors and capacitors (4.58 dB at code
+7), and S11 exceeds -8 dB at ff with high resistors and capacitors (-7.42 dB at 85 C and 1.62 V)
+and at ss_hot (-7.96 dB at code 7). The five worst ends are the corners of
+`signoff/crossings.toml`, which CI runs; the rows above, from the CI run of cd078aa, were judged
+at c_nom only.
 
 ## Layout
 
@@ -194,7 +196,9 @@ CPU time of one run on the core's annotated extraction, user and system, from `s
 | wakeup | 423 s at tt, 441 s at ss_hot | 5 | 2,948 cycles at a 20th of a cycle; time limit 15 minutes |
 | p1db | 276 s at tt, 254 s at ss_hot | 5 | 4 to 6 transients of 250 cycles at a 32nd of a cycle |
 | trim, a sample | 6.7 s at tt, 9.8 s at ss_hot | 250 | one ngspice run at tt, two elsewhere; 4 or 5 readings in the search, 1 or 2 at the corner |
+| power | 15 s | 1 | |
 | pd | 12 s | 5 | |
+| rdeg | 11 s | 1 | |
 | model | 57 to 76 s (CI run of cd078aa) | 5 | block decks, fit and two model runs |
 | codesweep (review) | 20 to 36 s | 0 | |
 

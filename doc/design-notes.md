@@ -491,7 +491,7 @@ Figures of the current design are in the README, from the signoff run it names.
   signoff/crossings.toml, with rows crossing_gain (at least 11 dB), crossing_nf (at most 4.5 dB)
   and crossing_s11 (at most -8 dB); `make check` runs it.
 - Run: `signoff sim build/range/range.toml ac|noise|sparam --corner C --samples 0` at each end
-  on the annotated extraction of this branch, posts taken again with the windows of entry 38
+  on the annotated extraction of commit 0aca12d, posts taken again with the windows of entry 38
   (ff high 0 to 3). Gain dB, NF dB and S11 dB, with the code where each falls:
 
   | end | gain (code) | NF (code) | S11 (code) |
@@ -537,7 +537,7 @@ Figures of the current design are in the README, from the signoff run it names.
   sim build/range/range.toml trim --corner ff_high_hot_1v98 --samples 50` and, for ss with low
   passives, `signoff sim signoff/crossings.toml trim --corner ss_low_hot --samples 50` on the
   crossings file as it stood (the same condition as ss_low_hot_1v62), all on the extraction of
-  this branch.
+  commit 0aca12d.
 - Left open: the NF miss at ss_low_hot_1v62 and the S11 misses at ff with high passives and at
   ss_hot. Both need the drawn core changed (entries 32 and 33: the input capacitance, the output
   stage's noise share); neither was mended here.
@@ -557,7 +557,7 @@ Figures of the current design are in the README, from the signoff run it names.
   the tester run's own readings. The wake-up bench's time limit is 15 minutes.
 - Figures before (CI run of cd078aa, the same circuit, layout and benches) and after (`signoff
   sim signoff/osabalna.toml BENCH --corner C --samples 0|50 -j 1` on the annotated extraction of
-  this branch), at tt and at the bench's worst corner:
+  commit 0aca12d), at tt and at the bench's worst corner:
 
   | bench | corner | figure | before | after | margin to the limit |
   |---|---|---|---|---|---|
@@ -586,6 +586,7 @@ Figures of the current design are in the README, from the signoff run it names.
   | sparam, all 16 codes | | 18 to 39 s, 24 s on average |
 
 - Estimate for CI: wake-up 2,160, trim about 2,290, P1dB 1,330, model 400, ac, noise and sparam
-  440 at the five corners and 440 at the five crossings, the rest about 30: about 7,100 CPU-s of
-  spec checks against 11,656. The s11 fault reruns sparam at every corner, about 120 s more than
+  440 at the five corners and 250 at the five crossings (measured: `signoff sim
+  signoff/crossings.toml ac noise sparam` at all five, 251 s), power, pd and rdeg about 85: about
+  6,950 CPU-s of spec checks against 11,656. The s11 fault reruns sparam at every corner, about 120 s more than
   before. The longest single run is a wake-up run of about 7 minutes.
