@@ -468,9 +468,9 @@ Figures of the current design are in the README, from the signoff run it names.
   | pairing | nominal at code 0, 8, 15 (dB) | dies at code 8 (dB) | least left below code 0 | least left above code 15 | largest step |
   |---|---|---|---|---|---|
   | tt, typical | +1.473, -0.590, -1.340 | -0.951 to -0.279 | 1.11 dB | 1.03 dB | 0.41 dB |
-  | ss, high | +1.470, -0.727, -1.534 | -1.083 to -0.422 | 1.12 dB | 1.23 dB | 0.38 dB |
-  | ss, low | +2.296, +0.360, -0.335 | -0.013 to +0.673 | 1.92 dB | **0.02 dB** | 0.44 dB |
-  | ff, low | +1.643, -0.235, -0.916 | -0.569 to +0.032 | 1.31 dB | 0.65 dB | 0.39 dB |
+  | ss, high | +1.470, -0.727, -1.534 | -1.083 to -0.422 | 1.12 dB | 1.23 dB | 0.44 dB |
+  | ss, low | +2.296, +0.360, -0.335 | -0.013 to +0.673 | 1.92 dB | **0.02 dB** | 0.39 dB |
+  | ff, low | +1.643, -0.235, -0.916 | -0.569 to +0.032 | 1.31 dB | 0.65 dB | 0.38 dB |
   | ff, high | +0.869, -1.158, -1.882 | -1.439 to -0.916 | 0.59 dB | 1.64 dB | 0.41 dB |
 
 - Cause: at ss with low passives the nominal die balances near code 11, high in the range, and
