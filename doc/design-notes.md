@@ -448,3 +448,99 @@ Figures of the current design are in the README, from the signoff run it names.
   2.465 to 2.414 pF); NF at ff_hot 4.423 to 4.398 dB; wakeup 71.0 ns at ss_cold and 65.6 ns at
   ss_hot (68.9 and 70.0 ns in the CI run of cd078aa). Crossings: S11 at ff_high_hot -7.585 to
   -7.639 dB, NF at ss_low_hot 4.690 to 4.705 dB (`signoff sim signoff/crossings.toml`).
+
+### 40. Design: where the RFIN capacitance comes from
+- Seen: RFIN carries 2.41 pF at 915 MHz at ss_hot and 2.55 pF at ff_high_hot with the pad,
+  against 2.1 pF for S11 to hold with Rin up to 65 ohm.
+- How measured: a copy of the sparam deck with every branch of rfin and gcs behind its own 0 V
+  source (the CG's fingers, R_SRC, C_C, each class of extracted wiring, the CS gate through its
+  gate resistor, R_B, the fast-start switches, the wire estimate); each branch's capacitance is
+  the imaginary part of its current over v(rfin), so the gcs branches are already referred to
+  RFIN through C_C and add up to C_C's own branch. Run folders of `signoff sim ... sparam` on
+  the annotated extraction of 2dcbf4e.
+
+| part, referred to RFIN at 915 MHz | ss_hot, pF | ff_high_hot, pF |
+|---|---|---|
+| pad (bench) | 0.500 | 0.500 |
+| CS gate through C_C (its fingers and gate poly) | 0.844 | 0.896 |
+| CS gate wiring to src, the cascode's source and vcas | 0.160 | 0.166 |
+| gcs to VSS: C_C's bottom plates over the substrate and the gate wiring | 0.200 | 0.199 |
+| fast-start switches on gcs (64 fF at 100 um, entry 39) | 0.014 | 0.012 |
+| R_B and the gcs wire estimate | 0.004 | 0.004 |
+| CG, gate and source alone (its drain held at AC ground) | 0.127 | 0.111 |
+| CG, its drain's pole seen through its output conductance | 0.573 | 0.668 |
+| R_SRC | 0.000 | 0.000 |
+| RFIN wiring (38 fF to VSS, 15 fF to outcg, which swings in phase and larger) | -0.008 | -0.009 |
+| total | 2.414 | 2.548 |
+
+- The largest single part is not a capacitor: the CG's output resistance is only about 1 kohm
+  (lvt, L = 0.15 um), so its input admittance is (gm + gmb + gds)/(1 + gds·Z_L) with Z_L the
+  drain's R_CG and its 80 to 90 ps pole. The pole's phase turns into 0.57 to 0.67 pF at RFIN and
+  the same term holds Rin near 60 ohm at the fast, high-resistor corners; with the drain held at
+  AC ground the CG's branch reads 20.5 mS and 0.13 pF instead of 14.5 mS and 0.70 pF.
+- Levers, all in the drawn core: the CG's output resistance (a longer CG or a cascode over it,
+  entry 42), less capacitance on outcg (the P follower's input through C_F is about 0.2 pF of the
+  RFIN figure, entry 41), the CS gate's wiring and C_C's bottom plates (0.36 pF together), and the
+  4.5 % that the extraction adds to each MIM. Nothing in lna_bias or lna_pd reaches further: the
+  CG's current moves S11 at ff, high passives, 85 C, 1.62 V by 0.01 dB for 13 % (entry 42).
+
+### 41. Design: attempts on the followers and sinks, none kept
+- Seen: at ss, 85 C, 1.62 V with res and cap low the followers and sinks carry 0.397 of the
+  noise factor (P follower 0.170, N follower 0.120, sinks 0.108; NF 4.705 dB), against 0.20.
+- How tried: each change made on a copy of the run folder's annotated extraction (2dcbf4e): the
+  follower fingers' multiplier, C_F's MIM multiplier, the sink fingers' width (the sink current
+  follows it, vbsf being fixed), the vbsf unit in lna_bias. NF and the share at ss_low_hot, S11 at
+  ff_high_hot, the drains' time constants and gain at tt (`signoff sim signoff/crossings.toml
+  noise|sparam` and `signoff/osabalna.toml ac` folders, rerun by ngspice with the copy).
+
+| change | NF, dB | share | S11, dB | tau_diff, ps | gain, dB |
+|---|---|---|---|---|---|
+| as drawn: 4 x 80 um native, 1.6 mA, C_F 3 pF | 4.705 | 0.397 | -7.639 | -2.3 | 18.79 |
+| followers x 0.5 | 4.816 | 0.441 | -7.700 | | |
+| followers x 0.75 | 4.727 | 0.398 | -7.657 | -7.7 | 19.00 |
+| followers x 1.25 | 4.711 | 0.412 | -7.639 | +3.0 | 18.58 |
+| followers x 2 | 4.816 | 0.500 | -7.712 | | |
+| C_F x 1.25 | 4.679 | 0.381 | -7.637 | -1.8 | 18.89 |
+| sinks and followers at 1.2 mA | 4.799 | 0.462 | -7.629 | -2.1 | 18.77 |
+| sinks and followers at 2.0 mA (+1.4 mW at tt) | 4.648 | 0.359 | -7.644 | -2.4 | 18.81 |
+
+- The native follower sits at its optimum width: a wider one loads its drain through C_F (the
+  CS path's own term rises from 0.568 to 0.633 at x 2), a narrower one loses gm and the sinks'
+  noise, which reaches the output through 1/gm, grows. The sinks run at gm/Id 2.25 with 0.61 V of
+  Vdsat; a sink's noise current is bounded near 4kT·γ·2I/V for the headroom V it may take, and
+  a higher Vdsat needs vbsf above the 1.27 V its PMOS leg allows at 1.62 V (a 1 um vbsf unit put
+  vbsf at 1.51 V and the leg in triode).
+- An lvt follower (160 um, L = 0.15 um, its gate at VDD - 0.04 V) cut the share to 0.284 and NF
+  to 4.586 dB, but its output sits 32 mV under the load's threshold at ss_cold (`ac` folder of
+  ss_cold; the native gives 301 mV over it): not kept.
+- C_F x 1.25 gains 0.026 dB and would need a taller follower cell (the kit draws a MIM at most
+  30 um a side); more current gains 0.057 dB for 1.4 mW that the 25 mW row does not leave.
+- Result: no follower or sink size pays, and lna_sf and layout/follower.tcl are unchanged. Within
+  the native follower and the 25 mW row the share stays near 0.40. Halving it needs another
+  output stage, such as a sink whose gate is driven from the opposite drain so that it adds its
+  gm to the follower's (the noise referred to the gate is then γ/(gm_f + gm_s)); that needs new
+  nets in the core and loads outcg with the sink's gate, and was not tried here.
+
+### 42. Design: the CG's length against S11, and the worst S11 point of the range
+- Seen: ff with res and cap high at 85 C and 1.62 V, which crossings.toml lacks, gives the worst
+  S11 of the range: -7.435 dB, Rin 62.6 ohm, 2.556 pF (`signoff sim signoff/crossings.toml
+  sparam` with that corner added in a work copy only; NF there 3.992 dB).
+- The CG's current is no lever there: its replica at 1.15 and 0.87 of its width moves S11 from
+  -7.435 to -7.447 and -7.422 dB. Rin and the capacitance both come from the CG's output
+  conductance against its drain (entry 40).
+- A longer CG, tried on a copy of the extraction (every CG finger and the replica at the new
+  length, W unchanged, the outcs pad scaled so the drains' time constants agree at tt):
+
+| CG length | S11 ss_hot | S11 ff_high_hot | NF ff_hot | NF ss_low_hot | tau_diff tt, ps | outcs pad |
+|---|---|---|---|---|---|---|
+| 0.15 um, as drawn | -8.096 | -7.639 | 4.398 | 4.705 | -2.3 | 80 fF |
+| 0.18 um | | -8.211 | 4.521 | 4.755 | +10.5 | 80 fF |
+| 0.18 um | -8.722 | -8.242 | 4.554 | 4.789 | +0.1 | 190 fF |
+| 0.25 um | -8.886 | -8.846 | 4.527 | 4.814 | +29.3 | 80 fF |
+| 0.25 um | -8.948 | -8.933 | 4.615 | 4.915 | +1.0 | 380 fF |
+
+- Result: the CG's length trades S11 for NF: 0.25 um buys about 1.2 dB of S11 at the fast,
+  high-resistor crossing and costs 0.2 dB of NF at ff_hot, with the phase kept. The NF and S11
+  targets cannot both be met this way at the noise figure's present margin; a cascode over the
+  CG, which keeps its drain's pole off RFIN without a longer channel, is the next change to try
+  in the drawn core. Neither is kept: lna_cg and its drawing belong to the core's layout work.
