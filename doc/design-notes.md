@@ -540,7 +540,37 @@ Figures of the current design are in the README, from the signoff run it names.
 | 0.25 um | -8.948 | -8.933 | 4.615 | 4.915 | +1.0 | 380 fF |
 
 - Result: the CG's length trades S11 for NF: 0.25 um buys about 1.2 dB of S11 at the fast,
-  high-resistor crossing and costs 0.2 dB of NF at ff_hot, with the phase kept. The NF and S11
-  targets cannot both be met this way at the noise figure's present margin; a cascode over the
-  CG, which keeps its drain's pole off RFIN without a longer channel, is the next change to try
-  in the drawn core. Neither is kept: lna_cg and its drawing belong to the core's layout work.
+  high-resistor crossing and costs 0.2 dB of NF at ff_hot, with the phase kept. The NF figures
+  are at c_nom; the balance moves with the CG, so a trimmed die runs at another code. Not kept:
+  lna_cg and its drawing belong to the core's layout work.
+
+### 43. Design: a cascode over the CG, tried on a copy of the extraction
+- Tried: an lvt cascode between the CG's fingers and outcg (eight 5 um fingers, the CG's own
+  finger), its gate at VDD; R_CG 49 to 36.5 um long for the balance at tt (the CG path gains
+  about 1 dB once its drain no longer loads its input) and the outcs pad at 150 fF. At ss_hot the
+  CG keeps 120 mV and the cascode 245 mV over Vdsat, at ss_cold 197 and 392 mV.
+- Figures, same copies and benches as entry 42 (first balance, an offset gate at vgcg + 0.4 V
+  for the rows that name it):
+
+| figure | as drawn | CG cascode |
+|---|---|---|
+| RFIN capacitance at ss_hot, pF | 2.414 | 1.921 |
+| S11 ss_hot, dB | -8.096 | -10.315 |
+| S11 ff_high_hot, dB (offset gate) | -7.639 | -10.116 |
+| S11 ff, high passives, 85 C, 1.62 V, dB (offset gate) | -7.435 | -9.864 |
+| Rin at ss_hot, ohm | 59.0 | 51.0 |
+| NF ff_hot, dB | 4.398 | 4.691 |
+| NF ss_hot, dB (offset gate) | 4.110 | 4.404 |
+| NF ss_low_hot, dB (offset gate) | 4.705 | 5.027 |
+| imbalance at tt, ss_cold, dB | 0.15, 0.24 | 0.57, 0.95 |
+
+- The cascode takes the drain's pole off RFIN: 0.5 pF less, S11 2.2 to 2.5 dB better at every
+  point tried. NF rises about 0.3 dB, and every term of the noise factor grows by 10 to 16 %:
+  with Rin at 51 ohm instead of 59 to 63, RFIN takes a smaller share of the source's voltage, and
+  each noise source is referred to less signal. The CG's current hardly moves Rin here either
+  (0.8 of it: 51.5 to 52.5 ohm at ss_hot), since R_SRC in parallel holds it; a larger R_SRC would
+  raise Rin and lower its own noise, but lifts RFIN and takes the CG's Vds, which the cascode
+  has already spent.
+- Result: not kept. S11 and NF trade through Rin; the cascode frees 0.5 pF that can be spent on
+  Rin, but a design that meets both targets needs the CG, R_SRC and R_CG set again together in
+  the drawn core.
