@@ -52,9 +52,11 @@ XRCGR5 scg4 scg5 sky130_fd_pr__res_generic_po W=6 L=41.3 r={2*sw_rcp1/17}
 XRCGR6 scg5 scg6 sky130_fd_pr__res_generic_po W=6 L=41.3 r={2*sw_rcp1/17}
 XRCGR7 scg6 scg7 sky130_fd_pr__res_generic_po W=6 L=41.3 r={2*sw_rcp1/17}
 XRCGR8 scg7 vss sky130_fd_pr__res_generic_po W=6 L=41.3 r={2*sw_rcp1/17}
-* bypass: 4.7 pF holds the CG gate at AC ground
-* costs 0.25 dB of gain against an ideal ground; settles in 13 ns at wake-up
-XCBG vss vgcg vss vss sky130_fd_pr__nfet_01v8 W=300 L=2 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+* bypass: 9.4 pF holds the CG gate at AC ground; drawn beside the CG's gate, not here
+* The gate's reactance feeds the CG's input: 4.7 pF left S11 0.15 dB and NF 0.02 dB short.
+* vgcg charges from the replica leg alone: at 18.8 pF RFIN still moved when the fast-start ended
+* (481 ns to wake at ss_cold)
+XCBG vss vgcg vss vss sky130_fd_pr__nfet_01v8 W=600 L=2 nf=60 ad=87 as=89.9 pd=617.4 ps=638
 
 * vbcs: cascoded CS replica at 1:40, 200 uA
 * five of the CS's 3.5 um fingers: a wider finger moves the ratio by the narrow-width effect

@@ -574,3 +574,40 @@ Figures of the current design are in the README, from the signoff run it names.
 - Result: not kept. S11 and NF trade through Rin; the cascode frees 0.5 pF that can be spent on
   Rin, but a design that meets both targets needs the CG, R_SRC and R_CG set again together in
   the drawn core.
+
+### 44. Design: the CG gate's bypass was short of AC ground
+- Seen: with an ideal 1 nF beside each of the vgcg and vcas bypasses, S11 at ss_hot reads
+  -8.485 dB against -8.096 and NF at ff_hot 4.344 dB against 4.398 (copies of the run folders of
+  2dcbf4e). At 915 MHz the 4.7 pF MOS capacitor on vgcg is 37 ohm of reactance in the CG's gate,
+  which the CG's input sees.
+- Tried, multipliers on the vgcg and vcas bypasses (4.7 pF each today), on copies of the run
+  folders; the wake-up deck rerun on the same copies:
+
+| vgcg, vcas | S11 ss_hot | NF ff_hot | t_wake ss_cold | t_wake ss_hot |
+|---|---|---|---|---|
+| 4.7, 4.7 pF | -8.096 | 4.398 | 71.0 | 65.6 |
+| 9.4, 4.7 pF | -8.245 | 4.381 | 78.7 | 69.9 |
+| 4.7, 9.4 pF | -8.126 | 4.385 | | |
+| 9.4, 9.4 pF | -8.278 | 4.369 | 118.0 | |
+| 14.1, 4.7 pF | -8.299 | 4.376 | | |
+| 14.1, 9.4 pF | -8.332 | 4.364 | 116.9 | 562.8 |
+| 18.8, 4.7 pF | -8.327 | 4.374 | 480.9 | |
+| 18.8, 18.8 pF | -8.378 | 4.356 | | |
+
+- Cause of the wake-up cliff: vgcg and vcas charge from their mirror legs alone (156 and 100 uA),
+  so a larger bypass slows RFIN's rise; once RFIN still moves when the fast-start releases the CS
+  gate, C_C carries the rest onto gcs, and R_B·C_C (300 ns) takes it off (73 mV at 300 ns in the
+  14.1 pF run at ss_hot).
+- Fix: the vgcg bypass doubled to 9.4 pF (W = 600 um, L = 2 um), the vcas bypass kept. It must be
+  drawn beside the CG's gate: 300 um of 1 um met2 between them would put 37 ohm back.
+- Run, annotated extraction of 2dcbf4e with the change (`signoff sim signoff/osabalna.toml
+  BENCH --corner C`): S11 -8.704, -8.245, -8.626, -8.997, -8.690 dB at tt, ss_hot, ss_cold,
+  ff_cold, ff_hot (-8.584, -8.096, -8.512, -8.930, -8.571 before); NF 3.538, 4.096, 2.671, 2.896,
+  4.381 dB (3.551, 4.110, 2.681, 2.907, 4.398). Crossings: S11 -7.772 dB at ff_high_hot (-7.639),
+  NF 4.687 dB at ss_low_hot (4.705) and 4.515 dB at ff_hot_low_supply. Power at tt 24.02 mW,
+  power-down current at ff_hot 0.0896 uA. Wake-up on the copies: 78.7, 69.9 and 61.2 ns at
+  ss_cold, ss_hot and ff_cold (71.0, 65.6 and 56.8 ns before).
+- The CG path gains 0.25 dB with its gate nearer AC ground: at tt the pre-trim imbalance at
+  c_nom goes from 0.15 to 0.40 dB (phase 180.5 to 180.0 deg, tau_diff -2.3 to -0.4 ps), so the
+  typical die now balances nearer code 5; the trim takes it up, and lna_degen's code windows
+  should be read again.
