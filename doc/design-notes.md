@@ -550,6 +550,169 @@ says what that file held.
   ss_hot (68.9 and 70.0 ns in the CI run of cd078aa). Crossings: S11 at ff_high_hot -7.585 to
   -7.639 dB, NF at ss_low_hot 4.690 to 4.705 dB (`signoff sim signoff/crossings.toml`).
 
+### 40. Design: where the RFIN capacitance comes from
+- Seen: RFIN carries 2.41 pF at 915 MHz at ss_hot and 2.55 pF at ff_high_hot with the pad,
+  against 2.1 pF for S11 to hold with Rin up to 65 ohm.
+- How measured: a copy of the sparam deck with every branch of rfin and gcs behind its own 0 V
+  source (the CG's fingers, R_SRC, C_C, each class of extracted wiring, the CS gate through its
+  gate resistor, R_B, the fast-start switches, the wire estimate); each branch's capacitance is
+  the imaginary part of its current over v(rfin), so the gcs branches are already referred to
+  RFIN through C_C and add up to C_C's own branch. Run folders of `signoff sim ... sparam` on
+  the annotated extraction of 2dcbf4e.
+
+| part, referred to RFIN at 915 MHz | ss_hot, pF | ff_high_hot, pF |
+|---|---|---|
+| pad (bench) | 0.500 | 0.500 |
+| CS gate through C_C (its fingers and gate poly) | 0.844 | 0.896 |
+| CS gate wiring to src, the cascode's source and vcas | 0.160 | 0.166 |
+| gcs to VSS: C_C's bottom plates over the substrate and the gate wiring | 0.200 | 0.199 |
+| fast-start switches on gcs (64 fF at 100 um, entry 39) | 0.014 | 0.012 |
+| R_B and the gcs wire estimate | 0.004 | 0.004 |
+| CG, gate and source alone (its drain held at AC ground) | 0.127 | 0.111 |
+| CG, its drain's pole seen through its output conductance | 0.573 | 0.668 |
+| R_SRC | 0.000 | 0.000 |
+| RFIN wiring (38 fF to VSS, 15 fF to outcg, which swings in phase and larger) | -0.008 | -0.009 |
+| total | 2.414 | 2.548 |
+
+- The largest single part is not a capacitor: the CG's output resistance is only about 1 kohm
+  (lvt, L = 0.15 um), so its input admittance is (gm + gmb + gds)/(1 + gds·Z_L) with Z_L the
+  drain's R_CG and its 80 to 90 ps pole. The pole's phase turns into 0.57 to 0.67 pF at RFIN and
+  the same term holds Rin near 60 ohm at the fast, high-resistor corners; with the drain held at
+  AC ground the CG's branch reads 20.5 mS and 0.13 pF instead of 14.5 mS and 0.70 pF.
+- Levers, all in the drawn core: the CG's output resistance (a longer CG or a cascode over it,
+  entry 42), less capacitance on outcg (the P follower's input through C_F is about 0.2 pF of the
+  RFIN figure, entry 41), the CS gate's wiring and C_C's bottom plates (0.36 pF together), and the
+  4.5 % that the extraction adds to each MIM. Nothing in lna_bias or lna_pd reaches further: the
+  CG's current moves S11 at ff, high passives, 85 C, 1.62 V by 0.01 dB for 13 % (entry 42).
+
+### 41. Design: attempts on the followers and sinks, none kept
+- Seen: at ss, 85 C, 1.62 V with res and cap low the followers and sinks carry 0.397 of the
+  noise factor (P follower 0.170, N follower 0.120, sinks 0.108; NF 4.705 dB), against 0.20.
+- How tried: each change made on a copy of the run folder's annotated extraction (2dcbf4e): the
+  follower fingers' multiplier, C_F's MIM multiplier, the sink fingers' width (the sink current
+  follows it, vbsf being fixed), the vbsf unit in lna_bias. NF and the share at ss_low_hot, S11 at
+  ff_high_hot, the drains' time constants and gain at tt (`signoff sim signoff/crossings.toml
+  noise|sparam` and `signoff/osabalna.toml ac` folders, rerun by ngspice with the copy).
+
+| change | NF, dB | share | S11, dB | tau_diff, ps | gain, dB |
+|---|---|---|---|---|---|
+| as drawn: 4 x 80 um native, 1.6 mA, C_F 3 pF | 4.705 | 0.397 | -7.639 | -2.3 | 18.79 |
+| followers x 0.5 | 4.816 | 0.441 | -7.700 | | |
+| followers x 0.75 | 4.727 | 0.398 | -7.657 | -7.7 | 19.00 |
+| followers x 1.25 | 4.711 | 0.412 | -7.639 | +3.0 | 18.58 |
+| followers x 2 | 4.816 | 0.500 | -7.712 | | |
+| C_F x 1.25 | 4.679 | 0.381 | -7.637 | -1.8 | 18.89 |
+| sinks and followers at 1.2 mA | 4.799 | 0.462 | -7.629 | -2.1 | 18.77 |
+| sinks and followers at 2.0 mA (+1.4 mW at tt) | 4.648 | 0.359 | -7.644 | -2.4 | 18.81 |
+
+- The native follower sits at its optimum width: a wider one loads its drain through C_F (the
+  CS path's own term rises from 0.568 to 0.633 at x 2), a narrower one loses gm and the sinks'
+  noise, which reaches the output through 1/gm, grows. The sinks run at gm/Id 2.25 with 0.61 V of
+  Vdsat; a sink's noise current is bounded near 4kT·γ·2I/V for the headroom V it may take, and
+  a higher Vdsat needs vbsf above the 1.27 V its PMOS leg allows at 1.62 V (a 1 um vbsf unit put
+  vbsf at 1.51 V and the leg in triode).
+- An lvt follower (160 um, L = 0.15 um, its gate at VDD - 0.04 V) cut the share to 0.284 and NF
+  to 4.586 dB, but its output sits 32 mV under the load's threshold at ss_cold (`ac` folder of
+  ss_cold; the native gives 301 mV over it): not kept.
+- C_F x 1.25 gains 0.026 dB and would need a taller follower cell (the kit draws a MIM at most
+  30 um a side); more current gains 0.057 dB for 1.4 mW that the 25 mW row does not leave.
+- Result: no follower or sink size pays, and lna_sf and layout/follower.tcl are unchanged. Within
+  the native follower and the 25 mW row the share stays near 0.40. Halving it needs another
+  output stage, such as a sink whose gate is driven from the opposite drain so that it adds its
+  gm to the follower's (the noise referred to the gate is then γ/(gm_f + gm_s)); that needs new
+  nets in the core and loads outcg with the sink's gate, and was not tried here.
+
+### 42. Design: the CG's length against S11, and the worst S11 point of the range
+- Seen: ff with res and cap high at 85 C and 1.62 V, which crossings.toml lacks, gives the worst
+  S11 of the range: -7.435 dB, Rin 62.6 ohm, 2.556 pF (`signoff sim signoff/crossings.toml
+  sparam` with that corner added in a work copy only; NF there 3.992 dB).
+- The CG's current is no lever there: its replica at 1.15 and 0.87 of its width moves S11 from
+  -7.435 to -7.447 and -7.422 dB. Rin and the capacitance both come from the CG's output
+  conductance against its drain (entry 40).
+- A longer CG, tried on a copy of the extraction (every CG finger and the replica at the new
+  length, W unchanged, the outcs pad scaled so the drains' time constants agree at tt):
+
+| CG length | S11 ss_hot | S11 ff_high_hot | NF ff_hot | NF ss_low_hot | tau_diff tt, ps | outcs pad |
+|---|---|---|---|---|---|---|
+| 0.15 um, as drawn | -8.096 | -7.639 | 4.398 | 4.705 | -2.3 | 80 fF |
+| 0.18 um | | -8.211 | 4.521 | 4.755 | +10.5 | 80 fF |
+| 0.18 um | -8.722 | -8.242 | 4.554 | 4.789 | +0.1 | 190 fF |
+| 0.25 um | -8.886 | -8.846 | 4.527 | 4.814 | +29.3 | 80 fF |
+| 0.25 um | -8.948 | -8.933 | 4.615 | 4.915 | +1.0 | 380 fF |
+
+- Result: the CG's length trades S11 for NF: 0.25 um buys about 1.2 dB of S11 at the fast,
+  high-resistor crossing and costs 0.2 dB of NF at ff_hot, with the phase kept. The NF figures
+  are at c_nom; the balance moves with the CG, so a trimmed die runs at another code. Not kept:
+  lna_cg and its drawing belong to the core's layout work.
+
+### 43. Design: a cascode over the CG, tried on a copy of the extraction
+- Tried: an lvt cascode between the CG's fingers and outcg (eight 5 um fingers, the CG's own
+  finger), its gate at VDD; R_CG 49 to 36.5 um long for the balance at tt (the CG path gains
+  about 1 dB once its drain no longer loads its input) and the outcs pad at 150 fF. At ss_hot the
+  CG keeps 120 mV and the cascode 245 mV over Vdsat, at ss_cold 197 and 392 mV.
+- Figures, same copies and benches as entry 42 (first balance, an offset gate at vgcg + 0.4 V
+  for the rows that name it):
+
+| figure | as drawn | CG cascode |
+|---|---|---|
+| RFIN capacitance at ss_hot, pF | 2.414 | 1.921 |
+| S11 ss_hot, dB | -8.096 | -10.315 |
+| S11 ff_high_hot, dB (offset gate) | -7.639 | -10.116 |
+| S11 ff, high passives, 85 C, 1.62 V, dB (offset gate) | -7.435 | -9.864 |
+| Rin at ss_hot, ohm | 59.0 | 51.0 |
+| NF ff_hot, dB | 4.398 | 4.691 |
+| NF ss_hot, dB (offset gate) | 4.110 | 4.404 |
+| NF ss_low_hot, dB (offset gate) | 4.705 | 5.027 |
+| imbalance at tt, ss_cold, dB | 0.15, 0.24 | 0.57, 0.95 |
+
+- The cascode takes the drain's pole off RFIN: 0.5 pF less, S11 2.2 to 2.5 dB better at every
+  point tried. NF rises about 0.3 dB, and every term of the noise factor grows by 10 to 16 %:
+  with Rin at 51 ohm instead of 59 to 63, RFIN takes a smaller share of the source's voltage, and
+  each noise source is referred to less signal. The CG's current hardly moves Rin here either
+  (0.8 of it: 51.5 to 52.5 ohm at ss_hot), since R_SRC in parallel holds it; a larger R_SRC would
+  raise Rin and lower its own noise, but lifts RFIN and takes the CG's Vds, which the cascode
+  has already spent.
+- Result: not kept. S11 and NF trade through Rin; the cascode frees 0.5 pF that can be spent on
+  Rin, but a design that meets both targets needs the CG, R_SRC and R_CG set again together in
+  the drawn core.
+
+### 44. Design: the CG gate's bypass was short of AC ground
+- Seen: with an ideal 1 nF beside each of the vgcg and vcas bypasses, S11 at ss_hot reads
+  -8.485 dB against -8.096 and NF at ff_hot 4.344 dB against 4.398 (copies of the run folders of
+  2dcbf4e). At 915 MHz the 4.7 pF MOS capacitor on vgcg is 37 ohm of reactance in the CG's gate,
+  which the CG's input sees.
+- Tried, multipliers on the vgcg and vcas bypasses (4.7 pF each today), on copies of the run
+  folders; the wake-up deck rerun on the same copies:
+
+| vgcg, vcas | S11 ss_hot | NF ff_hot | t_wake ss_cold | t_wake ss_hot |
+|---|---|---|---|---|
+| 4.7, 4.7 pF | -8.096 | 4.398 | 71.0 | 65.6 |
+| 9.4, 4.7 pF | -8.245 | 4.381 | 78.7 | 69.9 |
+| 4.7, 9.4 pF | -8.126 | 4.385 | | |
+| 9.4, 9.4 pF | -8.278 | 4.369 | 118.0 | |
+| 14.1, 4.7 pF | -8.299 | 4.376 | | |
+| 14.1, 9.4 pF | -8.332 | 4.364 | 116.9 | 562.8 |
+| 18.8, 4.7 pF | -8.327 | 4.374 | 480.9 | |
+| 18.8, 18.8 pF | -8.378 | 4.356 | | |
+
+- Cause of the wake-up cliff: vgcg and vcas charge from their mirror legs alone (156 and 100 uA),
+  so a larger bypass slows RFIN's rise; once RFIN still moves when the fast-start releases the CS
+  gate, C_C carries the rest onto gcs, and R_B·C_C (300 ns) takes it off (73 mV at 300 ns in the
+  14.1 pF run at ss_hot).
+- Fix: the vgcg bypass doubled to 9.4 pF (W = 600 um, L = 2 um), the vcas bypass kept. It must be
+  drawn beside the CG's gate: 300 um of 1 um met2 between them would put 37 ohm back.
+- Run, annotated extraction of 2dcbf4e with the change (`signoff sim signoff/osabalna.toml
+  BENCH --corner C`): S11 -8.704, -8.245, -8.626, -8.997, -8.690 dB at tt, ss_hot, ss_cold,
+  ff_cold, ff_hot (-8.584, -8.096, -8.512, -8.930, -8.571 before); NF 3.538, 4.096, 2.671, 2.896,
+  4.381 dB (3.551, 4.110, 2.681, 2.907, 4.398). Crossings: S11 -7.772 dB at ff_high_hot (-7.639),
+  NF 4.687 dB at ss_low_hot (4.705) and 4.515 dB at ff_hot_low_supply. Power at tt 24.02 mW,
+  power-down current at ff_hot 0.0896 uA. Wake-up on the copies: 78.7, 69.9 and 61.2 ns at
+  ss_cold, ss_hot and ff_cold (71.0, 65.6 and 56.8 ns before).
+- The CG path gains 0.25 dB with its gate nearer AC ground: at tt the pre-trim imbalance at
+  c_nom goes from 0.15 to 0.40 dB (phase 180.5 to 180.0 deg, tau_diff -2.3 to -0.4 ps), so the
+  typical die now balances nearer code 5; the trim takes it up, and lna_degen's code windows
+  should be read again.
+
 ## Rows at the trimmed codes, the whole range, CI time
 
 ### benches 38. Gain, noise and S11 were judged at a code no die may run at
