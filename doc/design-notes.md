@@ -606,7 +606,10 @@ Figures of the current design are in the README, from the signoff run it names.
   4.381 dB (3.551, 4.110, 2.681, 2.907, 4.398). Crossings: S11 -7.772 dB at ff_high_hot (-7.639),
   NF 4.687 dB at ss_low_hot (4.705) and 4.515 dB at ff_hot_low_supply. Power at tt 24.02 mW,
   power-down current at ff_hot 0.0896 uA. Wake-up on the copies: 78.7, 69.9 and 61.2 ns at
-  ss_cold, ss_hot and ff_cold (71.0, 65.6 and 56.8 ns before).
+  ss_cold, ss_hot and ff_cold (71.0, 65.6 and 56.8 ns before); `signoff sim ... wakeup` with the
+  change: 65.6 ns at tt and 56.8 ns at ff_hot (59.0 and 60.1 ns before). At ff with high
+  passives, 85 C, 1.62 V (added to a work copy of crossings.toml only) S11 reads -7.562 dB
+  (-7.435 before), still the worst point of the range.
 - The CG path gains 0.25 dB with its gate nearer AC ground: at tt the pre-trim imbalance at
   c_nom goes from 0.15 to 0.40 dB (phase 180.5 to 180.0 deg, tau_diff -2.3 to -0.4 ps), so the
   typical die now balances nearer code 5; the trim takes it up, and lna_degen's code windows
