@@ -84,7 +84,7 @@ each deck's cells.spice holds the core as its annotated extraction. The rdeg row
 alone, reads "configured". This stands in `signoff/pending`.
 
 Over the 16 ends of process, supply, temperature and passives (`make crossings`, design notes
-entry benches 40), each figure the worst over its end's code window on the extraction of commit
+entry 54), each figure the worst over its end's code window on the extraction of commit
 0aca12d, NF exceeds 4.5 dB at ss, 85 C, 1.62 V with low resistors and capacitors (4.58 dB at code
 7), and S11 exceeds -8 dB at ff with high resistors and capacitors (-7.42 dB at 85 C and 1.62 V)
 and at ss_hot (-7.96 dB at code 7). The five worst ends are the corners of

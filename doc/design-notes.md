@@ -65,7 +65,7 @@ Figures of the current design are in the README, from the signoff run it names.
   balanced CS path cancels the CG's noise less well than the CS-heavy balance before it (-0.47 dB
   of imbalance read 4.31 dB). The margin to 4.5 dB is thin ahead of extraction.
 
-### 5. vgcg reached 1.55 V at ss_cold
+### 5. Vgcg reached 1.55 V at ss_cold
 - Seen: with the CG at W = 80 um, 1.5 mA and R_SRC = 400 ohm, vgcg was 1.36 V at tt and 1.55 V at
   ss_cold (res high lifts RFIN to 0.69 V): the replica's feed leg would keep 70 mV.
 - Cause: RFIN's DC level plus the lvt's Vgs with 0.6 V of body bias.
@@ -165,7 +165,7 @@ Figures of the current design are in the README, from the signoff run it names.
 - Fix: means from the running integral over the simulator's own points (0.679 uA at ff_hot,
   matching a direct average).
 
-### 19. ngspice control-language traps met
+### 19. Ngspice control-language traps met
 - `>` and `<` inside `let` are output redirection: comparisons use `gt` and `lt`.
 - Vectors made by `let` vanish when the next analysis starts: values carried across analyses go
   in `set` variables.
@@ -295,7 +295,7 @@ Figures of the current design are in the README, from the signoff run it names.
 - Run: rdeg, tt: R_unit 33.05 ohm on the extraction against 33.04 ohm on the schematic array
   (r_unit_error_pct 0.02).
 
-### 29. signoff extract refuses a configuration whose extracted netlist is not built yet
+### 29. Signoff extract refuses a configuration whose extracted netlist is not built yet
 - Seen: `signoff extract signoff/osabalna_core.toml osabalna_core` failed: "there is no file
   build/extracted/osabalna_core.annotated.spice".
 - Fix: the key reads a variable, and `make layout` extracts with `-D annotated=`.
@@ -430,7 +430,7 @@ says what that file held.
 | eb26d5d, return along the row | 4.477 | -8.052 | | -1.41 | 180.83 | 0.909 | 0.164 |
 | 6097222, outcs pad 5.3 um, CG tap | 4.475 | -8.046 | -8.589 | +0.40 | 180.35 | 0.909 | 0.164 |
 
-### 38. Layout: the poly heads stood still while the kit's contact resistance moves
+### 38. The poly heads stood still while the kit's contact resistance moves
 - Seen: every res_generic_po head was written r = 2 x 152 ohm over its contacts, Magic's figure;
   the kit's poly contact is sw_rcp1, 145 ohm typical, 229 ohm with res high, 61 ohm with res low.
 - Fix: r={2*sw_rcp1/N} for N contacts a head (17 for R_CG and R_SRC, 88 for R_CS, 47 for a unit)
@@ -442,7 +442,7 @@ says what that file held.
 - Run: b9f1d5e against e238eac in the table. S11 at ss_hot went to -7.991 dB, past the limit, as
   the heads rose with res high; entry 39 wins it back.
 
-### 39. Layout: C_C's plates reached the CS gate through two cuts, the C_F feeds through one
+### 39. C_C's plates reached the CS gate through two cuts, the C_F feeds through one
 - Seen: C_C's bottom-plate sheet met the gate band through one via2 area of two cuts and a 1 um
   met2 riser (about 4 ohm); each C_F feed went through one via2 and one via3 cut (6.8 ohm); the
   RFIN strap was printed but not annotated. The printed 0.95 ohm CS gate figure also missed the
@@ -463,7 +463,7 @@ says what that file held.
   noise terms of 6097222 the RFIN strap adds 0.012 and C_C's band 0.017 to the noise factor, and the
   series pieces lower k from 0.921 to 0.912.
 
-### 40. Layout: every extracted MIM read 4.5 % high
+### 40. Every extracted MIM read 4.5 % high
 - Seen: Magic counts the met4-over-met3 overlap inside each cap_mim_m3_1, 84.03 aF/um^2 in the
   ngspice style of the kit's tech file (defaultoverlap allm4 metal4 allm3 metal3), which the MIM's
   own model already holds: 700 fF beside C_C, 134 fF beside each C_F.
@@ -474,7 +474,7 @@ says what that file held.
   plates' fringe and the wiring.
 - Run: 5ff2f9e, MIM overlap out, in the table: k 0.912 to 0.909, tau_diff -1.60 to -1.38 ps.
 
-### 41. Layout: the supply pins stood at one end of their straps
+### 41. The supply pins stood at one end of their straps
 - Seen: the VDD pin covered 10 um at one end of the 588 um strap, 438 um from R_CS's tap (2.7
   ohm); the array's 8 mA went to VSS through one via2 strip of 34 cuts.
 - Fix: the whole top strap is the VDD pin and the whole bottom band the VSS pin. R_CG's and R_CS's
@@ -487,13 +487,13 @@ says what that file held.
   straight down and all see the same path: 0.002 ohm, annotated between the switches and VSS.
   The run of eb26d5d in the table: unit error 0.164 %, NF 4.477 dB.
 
-### 42. Layout: the outcs pad after the MIM overlap left
+### 42. The outcs pad after the MIM overlap left
 - Seen: with the overlap out and the series pieces in, tau_diff at tt was -1.41 ps (eb26d5d).
 - Fix: the pad from 6 to 5.3 um (about 60 fF), in the drawing and in osabalna_core.spice.
 - Run: 6097222 in the table: tau_diff +0.40 ps, phase 180.35 deg at tt. (+0.18 ps with the pad
   alone, before the CG's tap was annotated.)
 
-### 43. Layout: two attempts on the RFIN strap's share of the noise figure
+### 43. Two attempts on the RFIN strap's share of the noise figure
 - Seen: on 6097222 NF at ff_hot is 4.475 dB against 4.5 dB; the RFIN strap (0.451 ohm) and
   C_C's band and bar (0.757 ohm) add 0.012 and 0.017 to the noise factor.
 - Attempt 1, met3 under the riser up to the vdd strap (strap 0.265 ohm) and the met4 over C_C's
@@ -507,14 +507,16 @@ says what that file held.
 - Runs: noise at ff_hot and sparam at ss_hot on each drawing, annotated, given by
   `-D core_netlist`; DRC and LVS clean on attempt 1.
 
-### 44. Layout: the honest netlist at every corner
+### 44. The honest netlist at every corner
 - Runs: noise at ff_hot, sparam at tt and ss_hot and ac at tt on 6097222, the rest on d7e9d04,
   whose netlists differ only in the names of the C_F plate nodes. NF 3.659 dB at tt, 4.264 at ss_hot, 2.799 at ss_cold, 3.001 at ff_cold, 4.475 at
   ff_hot. S11 -8.589 dB at tt, -8.046 at ss_hot, -8.516 at ss_cold, -8.963 at ff_cold, -8.642 at
   ff_hot. Phase 180.35 deg at tt, 181.06 at ss_hot, 181.30 at ss_cold, 179.91 at ff_cold, 179.61
   at ff_hot. The model bench at tt on d7e9d04: model_gain 0.0087 dB.
 
-### 38. Design: the bias and power-down schematics carried no junctions, no wiring, undrawable widths
+## Bias, power-down and the margin by design
+
+### 45. The bias and power-down schematics carried no junctions, no wiring, undrawable widths
 - Seen: every device in lna_bias and lna_pd had the kit's default of zero junction area; the two
   100 um fast-start switches on gcs among them. Three res_high_po in lna_bias were 1 and 2 um wide,
   which the generators do not draw. The replicas' poly heads were fixed numbers, while the kit's
@@ -539,18 +541,18 @@ says what that file held.
   legs move 1.3 to 3.2 % from 1.62 to 1.98 V, as before. Power at tt 24.05 to 24.02 mW; power-down
   current at ff_hot 0.0890 to 0.0898 uA.
 
-### 39. Design: the fast-start switches were sized for 3 ns
+### 46. The fast-start switches were sized for 3 ns
 - Seen: two 100 um lvt switches tie gcs to vbcs during the fast-start; with junctions they put
   about 64 fF on gcs, which C_C carries to RFIN at about 0.87 of itself.
 - Cause: they were sized to settle the CS gate in 3 ns at ss_cold, where the fast-start lasts
   140 to 185 ns and the wake-up budget is 300 ns.
 - Fix: 20 um halves (nf = 2), about 1 kohm at ss_cold, 16 ns against C_C.
-- Run, annotated extraction of e238eac with entry 38: S11 at ss_hot -7.954 to -8.096 dB (RFIN
+- Run, annotated extraction of e238eac with entry 45: S11 at ss_hot -7.954 to -8.096 dB (RFIN
   2.465 to 2.414 pF); NF at ff_hot 4.423 to 4.398 dB; wakeup 71.0 ns at ss_cold and 65.6 ns at
   ss_hot (68.9 and 70.0 ns in the CI run of cd078aa). Crossings: S11 at ff_high_hot -7.585 to
   -7.639 dB, NF at ss_low_hot 4.690 to 4.705 dB (`signoff sim signoff/crossings.toml`).
 
-### 40. Design: where the RFIN capacitance comes from
+### 47. Where the RFIN capacitance comes from
 - Seen: RFIN carries 2.41 pF at 915 MHz at ss_hot and 2.55 pF at ff_high_hot with the pad,
   against 2.1 pF for S11 to hold with Rin up to 65 ohm.
 - How measured: a copy of the sparam deck with every branch of rfin and gcs behind its own 0 V
@@ -566,7 +568,7 @@ says what that file held.
 | CS gate through C_C (its fingers and gate poly) | 0.844 | 0.896 |
 | CS gate wiring to src, the cascode's source and vcas | 0.160 | 0.166 |
 | gcs to VSS: C_C's bottom plates over the substrate and the gate wiring | 0.200 | 0.199 |
-| fast-start switches on gcs (64 fF at 100 um, entry 39) | 0.014 | 0.012 |
+| fast-start switches on gcs (64 fF at 100 um, entry 46) | 0.014 | 0.012 |
 | R_B and the gcs wire estimate | 0.004 | 0.004 |
 | CG, gate and source alone (its drain held at AC ground) | 0.127 | 0.111 |
 | CG, its drain's pole seen through its output conductance | 0.573 | 0.668 |
@@ -580,12 +582,12 @@ says what that file held.
   the same term holds Rin near 60 ohm at the fast, high-resistor corners; with the drain held at
   AC ground the CG's branch reads 20.5 mS and 0.13 pF instead of 14.5 mS and 0.70 pF.
 - Levers, all in the drawn core: the CG's output resistance (a longer CG or a cascode over it,
-  entry 42), less capacitance on outcg (the P follower's input through C_F is about 0.2 pF of the
-  RFIN figure, entry 41), the CS gate's wiring and C_C's bottom plates (0.36 pF together), and the
+  entry 49), less capacitance on outcg (the P follower's input through C_F is about 0.2 pF of the
+  RFIN figure, entry 48), the CS gate's wiring and C_C's bottom plates (0.36 pF together), and the
   4.5 % that the extraction adds to each MIM. Nothing in lna_bias or lna_pd reaches further: the
-  CG's current moves S11 at ff, high passives, 85 C, 1.62 V by 0.01 dB for 13 % (entry 42).
+  CG's current moves S11 at ff, high passives, 85 C, 1.62 V by 0.01 dB for 13 % (entry 49).
 
-### 41. Design: attempts on the followers and sinks, none kept
+### 48. Attempts on the followers and sinks, none kept
 - Seen: at ss, 85 C, 1.62 V with res and cap low the followers and sinks carry 0.397 of the
   noise factor (P follower 0.170, N follower 0.120, sinks 0.108; NF 4.705 dB), against 0.20.
 - How tried: each change made on a copy of the run folder's annotated extraction (2dcbf4e): the
@@ -622,13 +624,13 @@ says what that file held.
   gm to the follower's (the noise referred to the gate is then γ/(gm_f + gm_s)); that needs new
   nets in the core and loads outcg with the sink's gate, and was not tried here.
 
-### 42. Design: the CG's length against S11, and the worst S11 point of the range
+### 49. The CG's length against S11, and the worst S11 point of the range
 - Seen: ff with res and cap high at 85 C and 1.62 V, which crossings.toml lacks, gives the worst
   S11 of the range: -7.435 dB, Rin 62.6 ohm, 2.556 pF (`signoff sim signoff/crossings.toml
   sparam` with that corner added in a work copy only; NF there 3.992 dB).
 - The CG's current is no lever there: its replica at 1.15 and 0.87 of its width moves S11 from
   -7.435 to -7.447 and -7.422 dB. Rin and the capacitance both come from the CG's output
-  conductance against its drain (entry 40).
+  conductance against its drain (entry 47).
 - A longer CG, tried on a copy of the extraction (every CG finger and the replica at the new
   length, W unchanged, the outcs pad scaled so the drains' time constants agree at tt):
 
@@ -645,12 +647,12 @@ says what that file held.
   are at c_nom; the balance moves with the CG, so a trimmed die runs at another code. Not kept:
   lna_cg and its drawing belong to the core's layout work.
 
-### 43. Design: a cascode over the CG, tried on a copy of the extraction
+### 50. A cascode over the CG, tried on a copy of the extraction
 - Tried: an lvt cascode between the CG's fingers and outcg (eight 5 um fingers, the CG's own
   finger), its gate at VDD; R_CG 49 to 36.5 um long for the balance at tt (the CG path gains
   about 1 dB once its drain no longer loads its input) and the outcs pad at 150 fF. At ss_hot the
   CG keeps 120 mV and the cascode 245 mV over Vdsat, at ss_cold 197 and 392 mV.
-- Figures, same copies and benches as entry 42 (first balance, an offset gate at vgcg + 0.4 V
+- Figures, same copies and benches as entry 49 (first balance, an offset gate at vgcg + 0.4 V
   for the rows that name it):
 
 | figure | as drawn | CG cascode |
@@ -676,7 +678,7 @@ says what that file held.
   Rin, but a design that meets both targets needs the CG, R_SRC and R_CG set again together in
   the drawn core.
 
-### 44. Design: the CG gate's bypass was short of AC ground
+### 51. The CG gate's bypass was short of AC ground
 - Seen: with an ideal 1 nF beside each of the vgcg and vcas bypasses, S11 at ss_hot reads
   -8.485 dB against -8.096 and NF at ff_hot 4.344 dB against 4.398 (copies of the run folders of
   2dcbf4e). At 915 MHz the 4.7 pF MOS capacitor on vgcg is 37 ohm of reactance in the CG's gate,
@@ -718,7 +720,7 @@ says what that file held.
 
 ## Rows at the trimmed codes, the whole range, CI time
 
-### benches 38. Gain, noise and S11 were judged at a code no die may run at
+### 52. Gain, noise and S11 were judged at a code no die may run at
 - Seen: the ac, noise and sparam benches ran at c_nom = 4 only, while each die runs at the code
   its search chose. The search runs at 1.8 V and 27 C, so the code follows process, passives and
   mismatch only. Trim bench, 50 samples a pairing, on the annotated extraction:
@@ -741,7 +743,7 @@ says what that file held.
   or more at every corner and sample.
 - Before and after, on the extraction (`signoff sim signoff/osabalna.toml ac|noise|sparam
   --corner tt`, and the same decks at the four other corners through the range configuration of
-  entry 40, whose corners ss_high_hot_1v62, ss_high_cold_1v62, ff_low_cold_1v98 and
+  entry 54, whose corners ss_high_hot_1v62, ss_high_cold_1v62, ff_low_cold_1v98 and
   ff_low_hot_1v98 are ss_hot, ss_cold, ff_cold and ff_hot). The per-code figures at code 4 equal
   those of the CI run of cd078aa.
 
@@ -759,14 +761,14 @@ says what that file held.
   change of the drawn core; it is not made here, and the row s11 stands open. The stretch NF at
   tt reads 3.638 dB at code 2. tau_diff_ps at tt is -2.44 ps (code 2) against -2.37 ps at c_nom.
 
-### benches 39. The trim range runs out at ss with low passives
+### 53. The trim range runs out at ss with low passives
 - Seen: at ss with low passives the 50 dies chose codes 8 to 15, and the die that read +0.673 dB
   at code 8 balanced at code 15 with -0.004 dB: nothing of the 0.4 dB the range owes above the
   worst die is left.
 - Check at every pairing: the codesweep bench on the nominal die at the tester's condition
   (`signoff sim CONFIG codesweep --corner C --samples 0 --at vdd=1.8 --at temp=27`), each die's
   sweep taken as the nominal one moved by the die's own reading at code 8 (the search's first,
-  at the same condition), over the same 50 samples as entry 38:
+  at the same condition), over the same 50 samples as entry 52:
 
   | pairing | nominal at code 0, 8, 15 (dB) | dies at code 8 (dB) | least left below code 0 | least left above code 15 | largest step |
   |---|---|---|---|---|---|
@@ -782,9 +784,9 @@ says what that file held.
   was not traced here.
 - Not mended: the range needs n0 and R_unit resized (more upward range about c_nom), a drawn
   change of the array handed to the layout work. Every die of the 50 still trimmed to 0.25 dB
-  at its corner (entry 40), but a die beyond them would end out of range.
+  at its corner (entry 54), but a die beyond them would end out of range.
 
-### benches 40. The whole range: 16 ends, five of them in CI
+### 54. The whole range: 16 ends, five of them in CI
 - Seen: the lock's corners and the six crossings of entry 24 covered ten of the 16 ends of
   process, supply, temperature and passives, and the crossings had no rows.
 - Fix: `make crossings` writes the 16 ends (tools/range_config.tcl), runs ac, noise and sparam
@@ -794,7 +796,7 @@ says what that file held.
   signoff/crossings.toml, with rows crossing_gain (at least 11 dB), crossing_nf (at most 4.5 dB)
   and crossing_s11 (at most -8 dB); `make check` runs it.
 - Run: `signoff sim build/range/range.toml ac|noise|sparam --corner C --samples 0` at each end
-  on the annotated extraction of commit 0aca12d, posts taken again with the windows of entry 38
+  on the annotated extraction of commit 0aca12d, posts taken again with the windows of entry 52
   (ff high 0 to 3). Gain dB, NF dB and S11 dB, with the code where each falls:
 
   | end | gain (code) | NF (code) | S11 (code) |
@@ -845,7 +847,7 @@ says what that file held.
   ss_hot. Both need the drawn core changed (entries 32 and 33: the input capacitance, the output
   stage's noise share); neither was mended here.
 
-### benches 41. CI spent 11,656 CPU-s in its spec checks
+### 55. CI spent 11,656 CPU-s in its spec checks
 - Seen: in the CI run of cd078aa the spec checks took 11,656 CPU-s on 8 cores (wake-up 4,663 over
   five corners, trim 3,386 over 250 samples, P1dB 3,081, model 402, the rest 124) and the faults
   200 s; CI took 32 min against the 30 it aims at, and the crossings configuration now runs too.
