@@ -21,7 +21,7 @@ $(GDS): layout/osabalna_core.tcl layout/cs_stage.tcl layout/cg_stage.tcl layout/
 	@echo "layout: drawing the core"
 	@$(MAGIC) layout/osabalna_core.tcl > build/layout/osabalna_core.log 2>&1 || { cat build/layout/osabalna_core.log; exit 1; }
 	@grep -q "^wrote build/layout/osabalna_core.gds" build/layout/osabalna_core.log || { cat build/layout/osabalna_core.log; echo "layout: no GDS written"; exit 1; }
-	@grep -E "^(core_|gate_resistance_.*_total|rfin_strap|gcs_strap|src_strap|head|gate |strap )" build/layout/osabalna_core.log
+	@grep -E "^(core_|gate_resistance_.*_total|rfin_strap|gcs_|cf_feed|vdd_tap|vss_array|src_strap|head|gate |strap |port |series )" build/layout/osabalna_core.log
 
 $(NETLIST): $(GDS) layout/annotate.tcl $(CORE) spice/osabalna_core.spice spice/lna_cg.spice spice/lna_cs.spice spice/lna_degen.spice spice/lna_sf.spice
 	@echo "layout: extracting the core"

@@ -161,3 +161,105 @@ low where only a figure's truth was.
      - native followers; the ac bench withholds its gain under 100 mV
      - row load_on
      - load_on 299 mV at worst, ss_cold (extraction run)
+   * - R21. The CS gate's feed from C_C carried about 4 ohm that no netlist had
+     - NF at ff_hot 4.384 to 4.538 dB with 4 ohm added; 4.631 dB with the follower feeds and the RFIN strap
+     - high
+     - C_C's plates join the CS gate plate on one metal; via arrays of at least 3 x 3 cuts on rfin, gcs and the C_F feeds; each series piece printed by the layout script and carried by ``layout/annotate.tcl``
+     - row nf_915 on the annotated extraction; ``layout/tests/annotate.test``
+     - STATE_R21
+   * - R22. The poly heads stood still while the kit's contact resistance moves
+     - S11 at ss_hot -8.028 to -7.984 dB with heads that follow sw_rcp1
+     - high
+     - every head written r={2*sw_rcp1/N}, in spice/ and in the annotation
+     - row s11 at ss_hot; row unit_resistance; ``layout/tests/annotate.test``
+     - STATE_R22
+   * - R23. Gain, NF and S11 were judged at the nominal code only
+     - S11 at ss_hot -7.980 dB at code 6, a code its dies take
+     - high
+     - the ac, noise and sparam benches print the worst over the corner's code window; a row holds the trim bench's code inside it
+     - rows gain_915, nf_915, s11 and code_window
+     - STATE_R23
+   * - R24. The crossings missed NF and S11, and the attempts were bias only
+     - NF 4.69 dB at ss_low_hot, 4.52 dB at ff_hot_low_supply; S11 -7.58 dB at ff_high_hot
+     - high
+     - input capacitance and output-stage noise budgets; the crossings as rows of ``signoff/crossings.toml``, run by CI
+     - rows of ``signoff/crossings.toml``; design notes on the attempts
+     - STATE_R24
+   * - R25. The model's IIP3 was 4.5 dB optimistic
+     - a cubic term of the wrong sign: +10.08 dBm at tt against +5.7 dBm from the transistors
+     - medium
+     - the cubic term from a low-power two-tone run of the transistors; a row on the model's IIP3 against theirs
+     - not built yet: it comes with the model's refit on the whole macro
+     - open: not built yet
+   * - R26. The model's one comparison could not see swapped paths or a dead trim
+     - model_gain compares the differential gain at c_nom only
+     - medium
+     - OUTP and OUTN compared apart at codes 0, c_nom and 15, with a row on the worst error
+     - not built yet: it comes with the model's refit on the whole macro
+     - open: not built yet
+   * - R27. 59 % of the core held no part, and the outputs left 562 um apart
+     - 45,400 of 110,200 um2 used; OUTN ran 72 um over the array
+     - medium
+     - the compact floorplan when the whole macro is drawn
+     - not built yet: the macro's area figure
+     - open: not built yet
+   * - R28. Supply pins and straps were unmodelled
+     - R_CS tapped the VDD strap 438 um from a 10 um pin (2.7 ohm)
+     - low
+     - pins along the straps, a via field at the array's return, the supply network in the annotation
+     - rows on the annotated extraction; ``layout/tests/annotate.test``
+     - STATE_R28
+   * - R29. Every extracted MIM read about 4.5 % high
+     - the met4-over-met3 overlap inside capm counted beside each MIM
+     - low
+     - the overlap taken out in the annotation; the outcs pad sized again
+     - row drain_time_constants; ``layout/tests/annotate.test``
+     - STATE_R29
+   * - R30. CI took 36 min against the 30 it aims at
+     - spec checks 1903 s, of which 250 trim samples about 15 min and the wake-up bench about 10 min a corner
+     - medium
+     - a CPU budget a bench, met where the figure's accuracy allows; the wake-up bench's own time limit
+     - the CI run's time on a clean clone
+     - STATE_R30
+   * - R31. One pending row claimed a tool fault that was not one
+     - signoff labels a row schematic when any cell in its deck has no layout
+     - low
+     - netlist_label says so without 'tool:'; it goes when the whole macro is drawn
+     - ``signoff/pending``
+     - fixed: the row states the cause; open until the macro is drawn
+   * - R32. One code window for the whole macro was wrong
+     - fast dies chose codes 5 to 8, the crossings' nominal dies 11 and 2
+     - high
+     - a window for each pairing of process and passives, stated in ``spice/lna_degen.spice``; the trim range checked at each pairing
+     - row code_window; ``benches/codesweep.sp``
+     - STATE_R32
+   * - R33. C_C over the CS would add back input capacitance
+     - over met1 about +170 fF at RFIN
+     - medium
+     - C_C over bare field, or over decoupling with nothing on met1 or met2 under its plate
+     - not built yet: row s11 on the macro's extraction
+     - holds today: C_C stands over bare field in the core
+   * - R34. The power-down and bias schematics had no junction areas
+     - the fast-start switches on gcs about 35 to 40 fF short
+     - medium
+     - junction geometry and wire-load estimates in ``spice/lna_bias.spice`` and ``spice/lna_pd.spice``; drawable res_high_po widths
+     - rows s11 and nf_915
+     - STATE_R34
+   * - R35. The crossings missed the worst point of the range for S11
+     - ff, high passives, 85 C, 1.62 V run nowhere, about -7.5 dB
+     - high
+     - ``make crossings`` runs ac, noise and sparam at all 16 combinations; the worst become the corners of ``signoff/crossings.toml``
+     - rows of ``signoff/crossings.toml``
+     - STATE_R35
+   * - R36. Planted circuit faults would stop reaching the simulated netlist once the macro is drawn
+     - a patched schematic of a drawn block changes no simulated device
+     - medium
+     - each circuit fault patches the schematic and the drawing alike, with a build that redraws
+     - not built yet: the faults of the drawn macro
+     - holds today: lna_bias and lna_pd are still schematics, so their faults reach the netlist
+   * - R37. The macro's extraction would make CI 1.6 times longer
+     - about 1,210 MOS instances against 750
+     - medium
+     - a CPU budget a bench, measured again on the macro's netlist
+     - the CI run's time
+     - open until the macro is drawn
