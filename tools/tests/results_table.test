@@ -34,13 +34,13 @@ proc table_of {schematic extracted} {
 test corners {each corner's figure lands in its column} -body {
     set d [run_folder known $::table $::values]
     set line [lindex [split [table_of $d $d] \n] 2]
-    string match "| gain | at least 11 | dB | 17.3 at ff_hot | 18.8 |  | 20.1 |  | 17.3 | * | 17.3 at ff_hot | met |" $line
+    string match "| gain | at least 11 | dB | 17.3 at ff_hot | 18.8 |  | 20.1 |  | 17.3 | * | 17.3 at ff_hot | 6.3 | met |" $line
 } -result 1
 
 test samples-every-corner {samples at several corners make one range} -body {
     set d [run_folder known2 $::table $::values]
     lindex [split [table_of $d $d] \n] 3
-} -match glob -result {*| 0.01 to 0.4 (3) | 0.4 at ff_cold sample 2 | met |}
+} -match glob -result {*| 0.01 to 0.4 (3) | 0.4 at ff_cold sample 2 | 0.6 | met |}
 
 test samples-order {the range does not depend on the samples' order} -body {
     set d1 [run_folder up $::table $::values]
@@ -54,7 +54,7 @@ test samples-order {the range does not depend on the samples' order} -body {
 test unmeasured {an unmeasured row keeps its words and no figure} -body {
     set d [run_folder known3 $::table $::values]
     lindex [split [table_of $d $d] \n] 4
-} -match glob -result {| model | at most 0.5 | dB |  | * |  |  | not measured |}
+} -match glob -result {| model | at most 0.5 | dB |  | * |  |  |  | not measured |}
 
 test rounded-worst {the worst is values.csv's own value, the nearest to table.md's rounded one} -body {
     set rounded [string map {{| 17.3 | dB | ff_hot} {| 17.346 | dB | ff_hot}} $::table]
@@ -63,7 +63,17 @@ test rounded-worst {the worst is values.csv's own value, the nearest to table.md
     list [dict get [lindex [::results::read_run $d1] 0] worst] [dict get [lindex [::results::read_run $d2] 0] worst]
 } -result {17.3461 17.3461}
 
+test margin-known {margins to a floor, a ceiling and a window, a miss negative} -body {
+    list [::results::margin "at least 11" 17.3] [::results::margin "at most 1" 0.4] \
+        [::results::margin "at least 175, at most 185" 181.5] [::results::margin "at least 175, at most 185" 176.0] \
+        [::results::margin "at most -8" -7.5] [::results::margin "no limit" 0.4]
+} -result {6.300000000000001 0.6 3.5 1.0 -0.5 {}}
+
 # bad input
+test margin-garbled {a limit in other words fails} -body {
+    ::results::margin "below 3" 2.0
+} -returnCodes error -match glob -result {unreadable limit: below 3}
+
 test missing-file {a run with no values.csv fails} -body {
     set d [run_folder missing $::table $::values]
     file delete [file join $d spec values.csv]

@@ -33,63 +33,73 @@ twice inside each MIM taken out.
 
 ## Results
 
-Two runs of commit cd078aa give the figures below. The extraction run is the CI run on a clean
+Two runs of commit af92850 give the figures below. The extraction run is the CI run on a clean
 clone (`.ci/run`, which runs `make check`: the layout and the model built from source, the tests,
-then `signoff run signoff/osabalna_core.toml` and `signoff run signoff/osabalna.toml`, 32 min 2 s
-on 8 cores, beside the schematic run). The schematic run is `signoff run signoff/osabalna.toml -D
-core_layout= -D core_netlist=`. The corner columns are the extraction run's; the trim rows run 50
-mismatch samples at each of the five corners. The table is written by `tclsh
+then `signoff run` of `signoff/osabalna_core.toml`, `signoff/osabalna.toml` and
+`signoff/crossings.toml`), 19 min 48 s on 8 cores. The schematic run is `signoff run
+signoff/osabalna.toml -D core_layout= -D core_netlist=` on the same commit. The corner columns are
+the extraction run's. Gain, NF and S11 are each the worst over the corner's code window, the trim
+rows run 50 mismatch samples at each of the five corners, and the margin is the extraction's worst
+figure to its limit, negative where it misses. The table is written by `tclsh
 tools/results_table.tcl SCHEMATIC_RUN EXTRACTION_RUN` from the two run folders.
 
-| row | limit | unit | schematic, worst | tt | ss_hot | ss_cold | ff_cold | ff_hot | samples | extraction, worst | status |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| gain_915 | at least 11 | dB | 17.93 at ff_hot | 18.78 | 18.88 | 20.12 | 18.61 | 17.34 |  | 17.34 at ff_hot | met on the schematic |
-| nf_915 | at most 4.5 | dB | 4.078 at ff_hot | 3.563 | 4.147 | 2.704 | 2.901 | 4.384 |  | 4.384 at ff_hot | met on the schematic |
-| s11 | at most -8 | dB | -9.114 at ss_hot | -8.51 | -8.028 | -8.449 | -8.841 | -8.503 |  | -8.028 at ss_hot | met on the schematic |
-| imbalance_trimmed | at most 1 | dB | 0.369 at ss_hot sample 37 |  |  |  |  |  | 0.0006917 to 0.4168 (250) | 0.4168 at ss_hot sample 43 | met on the schematic |
-| phase | at least 175, at most 185 | deg | 182.9 at ss_cold sample 22 |  |  |  |  |  | 179.2 to 181.9 (250) | 181.9 at ss_cold sample 15 | met on the schematic |
-| imbalance_pretrim | no limit | dB | 0.06857 at tt sample 1 |  |  |  |  |  | 0.001156 to 0.778 (250) | 0.242 at tt sample 1 | measured on the schematic (stretch) |
-| ip1db | at least -18 | dBm | -11.96 at ss_hot | -8.479 | -10.91 | -9.272 | -7.783 | -10.59 |  | -10.91 at ss_hot | met on the schematic |
-| wakeup | at most 500 | ns | 68.85 at ss_hot | 61.2 | 69.95 | 68.85 | 56.83 | 63.39 |  | 69.95 at ss_hot | met on the schematic |
-| power | at most 25 | mW | 24.24 at tt | 24.05 |  |  |  |  |  | 24.05 at tt | met on the schematic |
-| pd_current | at most 1 | uA | 0.08235 at ff_hot |  |  |  |  | 0.08896 |  | 0.08896 at ff_hot | met on the schematic (stretch) |
-| nf_915_typical | at most 3.5 | dB | 3.3 at tt | 3.563 |  |  |  |  |  | 3.563 at tt | missed on the schematic (stretch) |
-| function_tt | at least 11 | dB | 19.45 at tt | 18.78 |  |  |  |  |  | 18.78 at tt | met on the schematic |
-| function | at least 11 | dB | 17.92 at ff_hot | 18.78 | 18.88 | 20.12 | 18.6 | 17.34 |  | 17.34 at ff_hot | met on the schematic |
-| model_gain | at most 0.5 | dB | 0.0017 at ff_hot | 0.0076 | 0.0104 | 0.0048 | 0.0049 | 0.009 |  | 0.0104 at ss_hot | met on the schematic |
-| model_iip3 | no limit | dBm | 11.71 at tt | 10.08 | 2.107 | 4.518 | 8.136 | 1.294 |  | 10.08 at tt | measured on the schematic (stretch) |
-| load_on | at least 100 | mV | 300.3 at ss_cold | 669.2 | 484.5 | 299.4 | 841.5 | 1036 |  | 299.4 at ss_cold | met on the schematic |
-| drain_time_constants | at least -5, at most 5 | ps | -5.569 at tt | -2.368 |  |  |  |  |  | -2.368 at tt | met on the schematic |
-| unit_resistance | at least -2, at most 2 | % | 0.02269 at tt | 0.01585 |  |  |  |  |  | 0.01585 at tt | met |
-| pd_current_corners | at most 1 | uA | 0.08235 at ff_hot | 0.006143 | 0.0124 | 0.001614 | 0.002658 | 0.08896 |  | 0.08896 at ff_hot | met on the schematic |
+| row | limit | unit | schematic, worst | tt | ss_hot | ss_cold | ff_cold | ff_hot | samples | extraction, worst | margin | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain_915 | at least 11 | dB | 18.22 at ff_hot | 18.91 | 19.01 | 20.26 | 18.76 | 17.5 |  | 17.5 at ff_hot | 6.505 | met on the schematic |
+| nf_915 | at most 4.5 | dB | 4.007 at ff_hot | 3.607 | 4.173 | 2.745 | 2.97 | 4.412 |  | 4.412 at ff_hot | 0.08821 | met on the schematic |
+| s11 | at most -8 | dB | -9.175 at ss_hot | -8.672 | -8.174 | -8.602 | -8.988 | -8.692 |  | -8.174 at ss_hot | 0.1742 | met on the schematic |
+| imbalance_trimmed | at most 1 | dB | 0.3896 at ss_hot sample 29 |  |  |  |  |  | 0.0008249 to 0.4289 (250) | 0.4289 at ss_hot sample 7 | 0.5711 | met on the schematic |
+| phase | at least 175, at most 185 | deg | 182.2 at ss_hot sample 11 |  |  |  |  |  | 178.6 to 181.1 (250) | 178.6 at ff_hot sample 29 | 3.581 | met on the schematic |
+| imbalance_pretrim | no limit | dB | 0.2001 at tt sample 1 |  |  |  |  |  | 0.001065 to 0.9467 (250) | 0.4635 at tt sample 1 |  | measured on the schematic (stretch) |
+| ip1db | at least -18 | dBm | -12.2 at ss_hot | -8.441 | -11.09 | -9.356 | -7.584 | -10.37 |  | -11.09 at ss_hot | 6.91 | met on the schematic |
+| wakeup | at most 500 | ns | 120.2 at ss_hot | 64.48 | 68.85 | 77.6 | 60.11 | 56.83 |  | 77.6 at ss_cold | 422.4 | met on the schematic |
+| power | at most 25 | mW | 24.25 at tt | 24.05 |  |  |  |  |  | 24.05 at tt | 0.9462 | met on the schematic |
+| pd_current | at most 1 | uA | 0.08319 at ff_hot |  |  |  |  | 0.08977 |  | 0.08977 at ff_hot | 0.9102 | met on the schematic (stretch) |
+| nf_915_typical | at most 3.5 | dB | 3.25 at tt | 3.607 |  |  |  |  |  | 3.607 at tt | -0.1069 | missed on the schematic (stretch) |
+| function_tt | at least 11 | dB | 19.59 at tt | 18.79 |  |  |  |  |  | 18.79 at tt | 7.785 | met on the schematic |
+| function | at least 11 | dB | 18.03 at ff_hot | 18.79 | 18.87 | 20.12 | 18.58 | 17.32 |  | 17.32 at ff_hot | 6.316 | met on the schematic |
+| model_gain | at most 0.5 | dB | 0.0026 at ff_hot | 0.0104 | 0.0139 | 0.0079 | 0.0069 | 0.0113 |  | 0.0139 at ss_hot | 0.4861 | met on the schematic |
+| model_iip3 | no limit | dBm | 10.51 at tt | 9.587 | 1.373 | 4.64 | 7.064 | 2.003 |  | 9.587 at tt |  | measured on the schematic (stretch) |
+| load_on | at least 100 | mV | 302 at ss_cold | 669.2 | 486.7 | 301.1 | 839.9 | 1035 |  | 301.1 at ss_cold | 201.1 | met on the schematic |
+| drain_time_constants | at least -5, at most 5 | ps | -2.821 at tt | 2.762 |  |  |  |  |  | 2.762 at tt | 2.238 | met on the schematic |
+| unit_resistance | at least -2, at most 2 | % | 0.02282 at tt | 0.1642 |  |  |  |  |  | 0.1642 at tt | 1.836 | met |
+| code_window | at least 0 | codes | -2 at ff_cold sample 12 |  |  |  |  |  | 0 to 2 (250) | 0 at tt sample 2 | 0 | met on the schematic |
+| pd_current_corners | at most 1 | uA | 0.08319 at ff_hot | 0.006943 | 0.01345 | 0.00178 | 0.003199 | 0.08977 |  | 0.08977 at ff_hot | 0.9102 | met on the schematic |
 
-Both configurations of the extraction run gave SIGNOFF PASS. The core's covers DRC in Magic and
-KLayout, LVS, the extraction, the core's gain at 915 MHz at tt (18.78 dB, which its values.csv
-marks as judged on the layout) and the planted layout fault. The whole macro's covers every row,
-the model's included, and the three planted circuit faults. The one stretch row missed is
-nf_915_typical, 3.56 dB against 3.5 dB at tt. The schematic run fails only drain_time_constants
-(-5.57 ps), since the outcs pad is sized for the extraction.
+The extraction run gave SIGNOFF PASS for the core's configuration and for the whole macro's, and
+SIGNOFF OPEN for the crossings'. The core's covers DRC in Magic and KLayout, LVS, the extraction,
+the core's gain at 915 MHz at tt (18.80 dB, judged on the layout) and the planted layout fault.
+The whole macro's covers every row above and the three planted circuit faults. The thinnest
+margins are NF at ff_hot (0.088 dB) and S11 at ss_hot (0.174 dB): the design's own targets of
+4.3 dB and -8.3 dB are not met, and `signoff/pending` holds them as design_margin. The one stretch
+row missed is nf_915_typical, 3.607 dB against 3.5 dB at tt. The schematic run fails only
+code_window, since the windows hold the codes the extracted dies choose.
 
-The Verilog-A model agrees with the extracted transistors within 0.0104 dB at 915 MHz at every
+The crossings' rows hold the specification's limits at the five worst of the 16 ends of process,
+supply, temperature and passives. Their table, as signoff wrote it in the same CI run
+(`build/signoff/crossings/spec/table.md`):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| voltage gain at 915 MHz, the least over the corner's code window | at least 11 | 16.974 | dB | ff_low_hot_1v62 | 16.974 | 18.715 | met on the schematic |
+| noise figure at 915 MHz, the greatest over the corner's code window | at most 4.5 | 4.6362 | dB | ss_low_hot_1v62 | 4.0317 | 4.6362 | missed on the schematic |
+| worst input reflection from 400 MHz to 1 GHz, the greatest over the corner's code window | at most -8 | -7.5414 | dB | ff_high_hot_1v62 | -9.1529 | -7.5414 | missed on the schematic |
+
+NF misses 4.5 dB at ss_low_hot_1v62 (4.636 dB), ff_low_hot_1v62 and ss_low_hot_1v98, and S11
+misses -8 dB at ff_high_hot_1v62 (-7.541 dB) and ff_high_hot_1v98. Both stand in
+`signoff/pending` with their attempts (design notes, entries 32, 33 and 46 to 51); the figures at
+all 16 ends are in entry 56.
+
+The Verilog-A model agrees with the extracted transistors within 0.0139 dB at 915 MHz at every
 corner (row model_gain, limit 0.5 dB), with each gain parameter fitted from one block alone. Its
-IIP3 runs from 1.3 dBm at ff_hot to 10.1 dBm at tt (row model_iip3). At tt, its NF equals the
-transistors' (3.56 dB), its P1dB is -8.12 dBm against -8.15 dBm from the model bench's stepped
-transient, its S11 -8.45 dB against -8.51 dB, and its t_wake 65.6 ns against 61.2 ns.
-doc/datasheet.md has every parameter at every corner.
+IIP3 runs from 1.37 dBm at ss_hot to 9.59 dBm at tt (row model_iip3). doc/datasheet.md has every
+parameter at every corner.
 
 In the extraction run, signoff's status reads "on the schematic" and the netlist column of its
-values.csv reads "schematic" for every row whose bench holds the whole macro. Its report names
-lna_bias and lna_pd, which are schematics by design, as the cells simulated without a layout, and
-each deck's cells.spice holds the core as its annotated extraction. The rdeg row, on the core
-alone, reads "configured". This stands in `signoff/pending`.
-
-Over the 16 ends of process, supply, temperature and passives (`make crossings`, design notes
-entry 54), each figure the worst over its end's code window on the extraction of commit
-0aca12d, NF exceeds 4.5 dB at ss, 85 C, 1.62 V with low resistors and capacitors (4.58 dB at code
-7), and S11 exceeds -8 dB at ff with high resistors and capacitors (-7.42 dB at 85 C and 1.62 V)
-and at ss_hot (-7.96 dB at code 7). The five worst ends are the corners of
-`signoff/crossings.toml`, which CI runs; the rows above, from the CI run of cd078aa, were judged
-at c_nom only.
+values.csv reads "schematic" for every row whose bench holds the whole macro: lna_bias and lna_pd
+are not drawn yet, and signoff labels a row so when any cell in its deck has no layout. Each deck's
+cells.spice holds the core as its annotated extraction. The rdeg row, on the core alone, reads
+"configured". This stands in `signoff/pending` until the whole macro is drawn.
 
 ## Layout
 
@@ -106,7 +116,7 @@ equal 98.6 um paths. C_C's bottom plates reach the CS gate plate in met3 with me
 no cut in the path, and every layer change of rfin, gcs and the C_F feeds is an array of at least
 3 x 3 cuts.
 
-| figure the layout script prints (make layout, commit 6097222) | value |
+| figure the layout script prints (make layout, CI run of af92850) | value |
 |---|---|
 | CS gate resistance, poly and contacts | 0.83 ohm |
 | CS gate resistance from C_C's plates | 1.24 ohm |
@@ -188,11 +198,15 @@ inside its window.
 
 | process | passives | corners | codes |
 |---|---|---|---|
-| tt | typical | tt | 2 to 7 |
-| ss | high | ss_hot, ss_cold | 2 to 7 |
-| ss | low | crossings | 7 to 15 |
-| ff | low | ff_cold, ff_hot, crossings | 5 to 9 |
-| ff | high | crossings | 0 to 3 |
+| tt | typical | tt | 5 to 9 |
+| ss | high | ss_hot, ss_cold | 5 to 8 |
+| ss | low | ss_low_hot_1v62, ss_low_hot_1v98 | 9 to 15 |
+| ff | low | ff_cold, ff_hot, ff_low_hot_1v62 | 6 to 11 |
+| ff | high | ff_high_hot_1v62, ff_high_hot_1v98 | 3 to 6 |
+
+Each window holds the codes that 50 dies of its pairing chose, and one code more past an end that
+fewer than five of them took (design notes entry 56). The untrimmed default stays c_nom = 4,
+while the typical die now balances near codes 5 and 6; `signoff/pending` says so.
 
 Four planted faults, patches under `tests/cases/faults/` that signoff applies to a copy, show that
 the checks catch a slip: a CG replica wired to VSS (row s11), an enable inverter in lna_pd on the
