@@ -19,7 +19,7 @@ twice inside each MIM taken out.
 
 ```
             VDD ──────────┬──────────────────────────────┬──────────────────────────
-                        R_CG 414                       R_CS 93 ─ 60 fF pad   vgsf (VDD - 0.4 V)
+                        R_CG 414                       R_CS 98 ─ 60 fF pad   vgsf (VDD - 0.4 V)
                           │ outcg ── C_F ──┬─ SF_P ──► OUTP │ outcs ── C_F ──┬─ SF_N ──► OUTN
             vgcg ──┤ M_CG (lvt, 1.25 mA)  R_G      vcas ──┤ M_CC            R_G
                           │              native             │              native
@@ -198,15 +198,15 @@ inside its window.
 
 | process | passives | corners | codes |
 |---|---|---|---|
-| tt | typical | tt | 5 to 9 |
-| ss | high | ss_hot, ss_cold | 5 to 8 |
-| ss | low | ss_low_hot_1v62, ss_low_hot_1v98 | 9 to 15 |
-| ff | low | ff_cold, ff_hot, ff_low_hot_1v62 | 6 to 11 |
-| ff | high | ff_high_hot_1v62, ff_high_hot_1v98 | 3 to 6 |
+| tt | typical | tt | 3 to 7 |
+| ss | high | ss_hot, ss_cold | 4 to 7 |
+| ss | low | ss_low_hot_1v62, ss_low_hot_1v98 | 7 to 13 |
+| ff | low | ff_cold, ff_hot, ff_low_hot_1v62 | 4 to 8 |
+| ff | high | ff_high_hot_1v62, ff_high_hot_1v98 | 2 to 3 |
 
 Each window holds the codes that 50 dies of its pairing chose, and one code more past an end that
-fewer than five of them took (design notes entry 56). The untrimmed default stays c_nom = 4,
-while the typical die now balances near codes 5 and 6; `signoff/pending` says so.
+fewer than five of them took (design notes entry 56). The untrimmed default is c_nom = 4, where
+the typical die balances (0.01 dB at tt).
 
 Four planted faults, patches under `tests/cases/faults/` that signoff applies to a copy, show that
 the checks catch a slip: a CG replica wired to VSS (row s11), an enable inverter in lna_pd on the

@@ -202,9 +202,8 @@ edge until the gain stays within 1 dB of its final value.
 ## Trim
 
 Each die gets its trim code once, on the production tester, and keeps it at every supply and
-temperature. Until it is trimmed, hold the TRIM pins at the nominal code c_nom = 4
-(spice/lna_degen.spice states it). The typical die now balances near codes 5 and 6, 0.17 to 0.66
-dB of imbalance away from c_nom over 50 mismatch samples at tt, which the trim takes up.
+temperature. Until it is trimmed, hold the TRIM pins at the nominal code c_nom = 4, at which the
+typical corner balances by design (spice/lna_degen.spice states it).
 
 The code a die takes follows its process, its passives and its mismatch. spice/lna_degen.spice
 states a window of codes for each pairing of process and passives, holding the codes that 50 dies
@@ -212,14 +211,14 @@ of that pairing chose; the gain, noise figure and S11 rows are the worst over th
 
 | process | passives | codes |
 |---|---|---|
-| typical | typical | 5 to 9 |
-| slow | high | 5 to 8 |
-| slow | low | 9 to 15 |
-| fast | low | 6 to 11 |
-| fast | high | 3 to 6 |
+| typical | typical | 3 to 7 |
+| slow | high | 4 to 7 |
+| slow | low | 7 to 13 |
+| fast | low | 4 to 8 |
+| fast | high | 2 to 3 |
 
-At slow transistors with low resistors and capacitors the range is short: of 50 dies, one ended at
-code 15 with its residual imbalance, still within 0.26 dB there.
+At slow transistors with low resistors and capacitors the range above the worst die is short,
+about 0.25 dB; every one of the 50 dies there still trims within 0.25 dB.
 
 The tester trims at 1.8 V and 27 C, with EN high, 50 uA into IREF, the source and loads above, and
 a small-signal 915 MHz tone at the input. Each reading sets the TRIM pins to one code and measures the

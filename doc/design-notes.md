@@ -896,53 +896,63 @@ says what that file held.
   6,950 CPU-s of spec checks against 11,656. The s11 fault reruns sparam at every corner, about 120 s more than
   before. The longest single run is a wake-up run of about 7 minutes.
 
-### 56. The merged design: code windows and the whole range again
+### 56. The merged design: the balance on c_nom, code windows and the whole range again
 - Seen: with the honest netlist, the smaller fast-start switches and the larger CG gate bypass
-  together, the typical die balances near code 5 to 6 (entry 51), so the windows of entry 52 no
-  longer held the dies' codes: at tt two of 50 dies chose a code past the window's end
-  (`signoff sim signoff/osabalna.toml trim --corner tt,ss_hot,ff_hot --samples 50` on commit
-  9029985).
-- Fix: the windows set again from 50 samples of each pairing on that netlist, by the rule of
-  entry 52 (the codes chosen, and one more code past an end that fewer than 5 dies took):
+  together, the typical die balanced near code 5.7, not at c_nom = 4: the ac bench at tt read
+  +0.352 dB of imbalance at code 4 (CI run of af92850), and the dies chose codes 5 to 8 at tt and
+  10 to 15 at ss with low passives, where one of 50 ended out of range at code 15 with 0.26 dB
+  left (`signoff sim ... trim --samples 50` on commit 9029985).
+- Fix: R_CS from 56 to 59 um long (93 to 98 ohm at tt), in lna_cs and its drawing: 0.010 dB at
+  code 4 at tt (`signoff sim signoff/osabalna.toml ac --corner tt`, commit 842dc9c). At 58.4 um it
+  read 0.076 dB. DRC, LVS and the extraction stay clean; the CS's cascode keeps 211 mV over
+  Vdsat at ss_hot, 1.62 V, against 256 mV (biasdc `--schematic`).
+- Cost: the dies now take codes about 1.5 lower, where the CS is more degenerated: NF at ff_hot
+  over its window 4.412 to 4.464 dB, at ss_low_hot_1v62 4.636 to 4.670 dB, at tt 3.607 to 3.671
+  dB. S11 gains a little: -8.174 to -8.192 dB at ss_hot, -7.541 to -7.619 dB at
+  ff_high_hot_1v62. Kept: every die of the 50 at ss with low passives now trims in range, and
+  the untrimmed code is the typical balance again. The NF margin at ff_hot is 0.036 dB.
+- Windows set again from 50 samples of each pairing on commit 842dc9c, by the rule of entry 52
+  (the codes chosen, and one more code past an end that fewer than 5 dies took):
 
   | pairing | run at | codes chosen (dies) | window |
   |---|---|---|---|
-  | tt, typical | tt | 5 (23), 6 (21), 7 (5), 8 (1) | 5 to 9 |
-  | ss, high | ss_hot | 5 (20), 6 (26), 7 (4) | 5 to 8 |
-  | ss, low | ss_low_hot_1v62 | 10 (1), 11 (12), 12 (11), 13 (9), 14 (6), 15 (11) | 9 to 15 |
-  | ff, low | ff_hot | 6 (18), 7 (18), 8 (10), 9 (3), 10 (1) | 6 to 11 |
-  | ff, high | ff_high_hot_1v62 | 3 (18), 4 (31), 5 (1) | 3 to 6 |
+  | tt, typical | tt | 3 (7), 4 (30), 5 (12), 6 (1) | 3 to 7 |
+  | ss, high | ss_hot | 4 (32), 5 (17), 6 (1) | 4 to 7 |
+  | ss, low | ss_low_hot_1v62 | 7 (5), 8 (17), 9 (12), 10 (12), 11 (3), 12 (1) | 7 to 13 |
+  | ff, low | ff_hot | 4 (20), 5 (21), 6 (8), 7 (1) | 4 to 8 |
+  | ff, high | ff_high_hot_1v62 | 2 (17), 3 (33) | 2 to 3 |
 
-- The whole range again (`signoff sim build/range/range.toml ac noise sparam` at the 16 ends,
-  commit 5ff15e3), each figure the worst over the end's window, with its code:
+  Trimmed imbalance over those runs at most 0.42 dB (ss_hot), phase 178.8 to 183.9 deg
+  (183.9 at ff_high_hot_1v62), no die out of range.
+- The whole range again (`signoff sim build/range/range.toml ac noise sparam` at the 16 ends on
+  commit 842dc9c with these windows), each figure the worst over the end's window, with its code:
 
   | end | gain dB | NF dB | S11 dB |
   |---|---|---|---|
-  | ff_high_cold_1v62 | 19.48 (3) | 2.705 (3) | -8.028 (6) |
-  | ff_high_cold_1v98 | 19.99 (3) | 2.648 (3) | -8.131 (6) |
-  | ff_high_hot_1v62 | 18.15 (3) | 4.142 (3) | **-7.541** (6) |
-  | ff_high_hot_1v98 | 18.71 (3) | 4.032 (3) | **-7.752** (6) |
-  | ff_low_cold_1v62 | 18.28 (6) | 3.034 (6) | -8.944 (11) |
-  | ff_low_cold_1v98 | 18.76 (6) | 2.970 (6) | -8.988 (11) |
-  | ff_low_hot_1v62 | 16.97 (6) | **4.538** (6) | -8.558 (11) |
-  | ff_low_hot_1v98 (ff_hot) | 17.50 (6) | 4.412 (6) | -8.692 (11) |
-  | ss_high_cold_1v62 (ss_cold) | 20.26 (5) | 2.745 (5) | -8.602 (8) |
-  | ss_high_cold_1v98 | 20.66 (5) | 2.699 (5) | -8.650 (8) |
-  | ss_high_hot_1v62 (ss_hot) | 19.01 (5) | 4.173 (5) | -8.174 (8) |
-  | ss_high_hot_1v98 | 19.50 (5) | 4.082 (5) | -8.355 (8) |
-  | ss_low_cold_1v62 | 18.75 (9) | 3.088 (9) | -9.319 (15) |
-  | ss_low_cold_1v98 | 19.19 (9) | 3.028 (9) | -9.314 (15) |
-  | ss_low_hot_1v62 | 17.52 (9) | **4.636** (9) | -9.046 (15) |
-  | ss_low_hot_1v98 | 18.00 (9) | **4.513** (9) | -9.153 (15) |
+  | ff_high_cold_1v62 | 19.48 (2) | 2.744 (2) | -8.109 (3) |
+  | ff_high_cold_1v98 | 19.99 (2) | 2.687 (2) | -8.211 (3) |
+  | ff_high_hot_1v62 | 18.12 (2) | 4.197 (2) | **-7.619** (3) |
+  | ff_high_hot_1v98 | 18.70 (2) | 4.085 (2) | **-7.830** (3) |
+  | ff_low_cold_1v62 | 18.28 (4) | 3.073 (4) | -8.973 (8) |
+  | ff_low_cold_1v98 | 18.77 (4) | 3.008 (4) | -9.017 (8) |
+  | ff_low_hot_1v62 | 16.96 (4) | **4.591** (4) | -8.594 (8) |
+  | ff_low_hot_1v98 (ff_hot) | 17.50 (4) | 4.464 (4) | -8.728 (8) |
+  | ss_high_cold_1v62 (ss_cold) | 20.30 (4) | 2.782 (4) | -8.617 (7) |
+  | ss_high_cold_1v98 | 20.70 (4) | 2.737 (4) | -8.665 (7) |
+  | ss_high_hot_1v62 (ss_hot) | 19.03 (4) | 4.218 (4) | -8.192 (7) |
+  | ss_high_hot_1v98 | 19.53 (4) | 4.126 (4) | -8.374 (7) |
+  | ss_low_cold_1v62 | 18.81 (7) | 3.122 (7) | -9.330 (13) |
+  | ss_low_cold_1v98 | 19.25 (7) | 3.063 (7) | -9.325 (13) |
+  | ss_low_hot_1v62 | 17.58 (7) | **4.670** (7) | -9.061 (13) |
+  | ss_low_hot_1v98 | 18.06 (7) | **4.547** (7) | -9.167 (13) |
 
 - Corners of crossings.toml, the five worst ends: ss_low_hot_1v62, ff_low_hot_1v62 and
   ss_low_hot_1v98 (NF misses; ff_low_hot_1v62 also the least gain), ff_high_hot_1v62 and
-  ff_high_hot_1v98 (S11 misses). ff_high_cold_1v62, at -8.028 dB, is the next and left out.
-- Long benches at the worst ends: p1db at ff_low_hot_1v62 -11.19 dBm; wakeup at
-  ss_low_hot_1v62 67.8 ns, final gain 17.15 dB; pd at ff_high_hot_1v98 0.0899 uA; trim at
-  ss_low_hot_1v62 over 50 samples trimmed at most 0.260 dB, phase 177.8 to 178.4 deg, codes 10
-  to 15, one die out of range at code 15; at ff_high_hot_1v62 at most 0.293 dB, phase 181.8 to
-  182.8 deg, codes 3 to 5. Runs on commit 9029985 for the trim, 5ff15e3 for the rest.
+  ff_high_hot_1v98 (S11 misses). ff_high_cold_1v62, at -8.109 dB, is the next and left out.
+- Long benches at the worst ends, on commit 5ff15e3 before the R_CS change (its windows 5 to 9,
+  5 to 8, 9 to 15, 6 to 11 and 3 to 6): p1db at ff_low_hot_1v62 -11.19 dBm; wakeup at
+  ss_low_hot_1v62 67.8 ns, final gain 17.15 dB; pd at ff_high_hot_1v98 0.0899 uA. Not rerun
+  after the R_CS change.
 - Left open, in signoff/pending: NF over 4.5 dB at the three ends in bold, S11 over -8 dB at the
-  two, with the attempts of entries 32, 33 and 46 to 51; the trim range at ss with low passives
-  (entry 53); the typical balance away from c_nom.
+  two, with the attempts of entries 32, 33 and 46 to 51; the trim range at ss with low passives,
+  whose three codes above the worst die give about 0.25 dB against the 0.4 dB owed (entry 53).
