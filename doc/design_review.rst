@@ -3,7 +3,7 @@ osabalna design review
 
 The findings of the plan's design reviews and the two cases of the second review of the first
 cut, each with the test or run that covers it and its state. R1 to R20 and the two cases give
-their state in the runs of cd078aa below; R21 to R37 give theirs in the CI run of af92850 on a
+their state in the runs of cd078aa below; R21 to R37 give theirs in the CI run of 052738d on a
 clean clone, on the honest netlist and over the code windows. "Schematic run" is
 ``signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=`` on commit cd078aa, and
 "extraction run" is the CI run of commit cd078aa on a clean clone (``make check``: the layout
@@ -168,25 +168,25 @@ low where only a figure's truth was.
      - high
      - C_C's plates join the CS gate plate on one metal; via arrays of at least 3 x 3 cuts on rfin, gcs and the C_F feeds; each series piece printed by the layout script and carried by ``layout/annotate.tcl``
      - row nf_915 on the annotated extraction; ``layout/tests/annotate.test``
-     - CS gate 1.243 ohm from C_C's plates, C_F feeds 0.659 ohm and the RFIN strap 0.451 ohm, all annotated (make layout); NF 4.412 dB at worst, ff_hot, over the window (CI run of af92850); the design's own 4.3 dB target is missed, in ``signoff/pending``
+     - CS gate 1.243 ohm from C_C's plates, C_F feeds 0.659 ohm and the RFIN strap 0.451 ohm, all annotated (make layout); NF 4.464 dB at worst, ff_hot, over the window (CI run of 052738d); the design's own 4.3 dB target is missed, in ``signoff/pending``
    * - R22. The poly heads stood still while the kit's contact resistance moves
      - S11 at ss_hot -8.028 to -7.984 dB with heads that follow sw_rcp1
      - high
      - every head written r={2*sw_rcp1/N}, in spice/ and in the annotation
      - row s11 at ss_hot; row unit_resistance; ``layout/tests/annotate.test``
-     - heads on sw_rcp1 everywhere; S11 -8.174 dB at worst, ss_hot, over the window; unit_resistance 0.164 % (CI run of af92850)
+     - heads on sw_rcp1 everywhere; S11 -8.192 dB at worst, ss_hot, over the window; unit_resistance 0.164 % (CI run of 052738d)
    * - R23. Gain, NF and S11 were judged at the nominal code only
      - S11 at ss_hot -7.980 dB at code 6, a code its dies take
      - high
      - the ac, noise and sparam benches print the worst over the corner's code window; a row holds the trim bench's code inside it
      - rows gain_915, nf_915, s11 and code_window
-     - each corner's worst over its window; code_window met, every die inside its window, margin 0 at worst (CI run of af92850)
+     - each corner's worst over its window; code_window met, every die inside its window, margin 0 at worst (CI run of 052738d)
    * - R24. The crossings missed NF and S11, and the attempts were bias only
      - NF 4.69 dB at ss_low_hot, 4.52 dB at ff_hot_low_supply; S11 -7.58 dB at ff_high_hot
      - high
      - input capacitance and output-stage noise budgets; the crossings as rows of ``signoff/crossings.toml``, run by CI
      - rows of ``signoff/crossings.toml``; design notes on the attempts
-     - crossing_gain met, 16.97 dB; crossing_nf missed, 4.636 dB at ss_low_hot_1v62, and crossing_s11 missed, -7.541 dB at ff_high_hot_1v62, both pending with their attempts (CI run of af92850, design notes 47 to 51 and 56)
+     - crossing_gain met, 16.96 dB; crossing_nf missed, 4.669 dB at ss_low_hot_1v62, and crossing_s11 missed, -7.618 dB at ff_high_hot_1v62, both pending with their attempts (CI run of 052738d, design notes 47 to 51 and 56)
    * - R25. The model's IIP3 was 4.5 dB optimistic
      - a cubic term of the wrong sign: +10.08 dBm at tt against +5.7 dBm from the transistors
      - medium
@@ -216,13 +216,13 @@ low where only a figure's truth was.
      - low
      - the overlap taken out in the annotation; the outcs pad sized again
      - row drain_time_constants; ``layout/tests/annotate.test``
-     - 635.5 fF out beside C_C, 125.3 fF beside each C_F; outcs pad 5.3 um; drain_time_constants 2.76 ps at tt (CI run of af92850)
+     - 635.5 fF out beside C_C, 125.3 fF beside each C_F; outcs pad 5.3 um; drain_time_constants -1.39 ps at tt (CI run of 052738d)
    * - R30. CI took 36 min against the 30 it aims at
      - spec checks 1903 s, of which 250 trim samples about 15 min and the wake-up bench about 10 min a corner
      - medium
      - a CPU budget a bench, met where the figure's accuracy allows; the wake-up bench's own time limit
      - the CI run's time on a clean clone
-     - the CI run of af92850 on a clean clone took 19 min 48 s on 8 cores, the crossings configuration included; wake-up 423 to 441 s a run, P1dB 254 to 276 s, trim 6.7 to 9.8 s a sample (design notes 55)
+     - the CI run of 052738d on a clean clone took 17 min 20 s on 8 cores, the crossings configuration included; wake-up 423 to 441 s a run, P1dB 254 to 276 s, trim 6.7 to 9.8 s a sample (design notes 55)
    * - R31. One pending row claimed a tool fault that was not one
      - signoff labels a row schematic when any cell in its deck has no layout
      - low
@@ -234,7 +234,7 @@ low where only a figure's truth was.
      - high
      - a window for each pairing of process and passives, stated in ``spice/lna_degen.spice``; the trim range checked at each pairing
      - row code_window; ``benches/codesweep.sp``
-     - a window for each pairing (design notes 56); the trim range holds 0.4 dB at four pairings, not at ss with low passives, where a die ends out of range at code 15: in ``signoff/pending``
+     - a window for each pairing (design notes 56); every die of the 50 at each pairing trims in range, but at ss with low passives the range above the worst die is about 0.25 dB against 0.4 dB: in ``signoff/pending``
    * - R33. C_C over the CS would add back input capacitance
      - over met1 about +170 fF at RFIN
      - medium
@@ -246,7 +246,7 @@ low where only a figure's truth was.
      - medium
      - junction geometry and wire-load estimates in ``spice/lna_bias.spice`` and ``spice/lna_pd.spice``; drawable res_high_po widths
      - rows s11 and nf_915
-     - junctions and wire loads in both blocks, drawable widths, fast-start switches 20 um each (design notes 45, 46); S11 -8.174 dB at ss_hot, NF 4.412 dB at ff_hot (CI run of af92850)
+     - junctions and wire loads in both blocks, drawable widths, fast-start switches 20 um each (design notes 45, 46); S11 -8.192 dB at ss_hot, NF 4.464 dB at ff_hot (CI run of 052738d)
    * - R35. The crossings missed the worst point of the range for S11
      - ff, high passives, 85 C, 1.62 V run nowhere, about -7.5 dB
      - high

@@ -33,10 +33,10 @@ twice inside each MIM taken out.
 
 ## Results
 
-Two runs of commit af92850 give the figures below. The extraction run is the CI run on a clean
+Two runs of commit 052738d give the figures below. The extraction run is the CI run on a clean
 clone (`.ci/run`, which runs `make check`: the layout and the model built from source, the tests,
 then `signoff run` of `signoff/osabalna_core.toml`, `signoff/osabalna.toml` and
-`signoff/crossings.toml`), 19 min 48 s on 8 cores. The schematic run is `signoff run
+`signoff/crossings.toml`), 17 min 20 s on 8 cores. The schematic run is `signoff run
 signoff/osabalna.toml -D core_layout= -D core_netlist=` on the same commit. The corner columns are
 the extraction run's. Gain, NF and S11 are each the worst over the corner's code window, the trim
 rows run 50 mismatch samples at each of the five corners, and the margin is the extraction's worst
@@ -45,35 +45,40 @@ tools/results_table.tcl SCHEMATIC_RUN EXTRACTION_RUN` from the two run folders.
 
 | row | limit | unit | schematic, worst | tt | ss_hot | ss_cold | ff_cold | ff_hot | samples | extraction, worst | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| gain_915 | at least 11 | dB | 18.22 at ff_hot | 18.91 | 19.01 | 20.26 | 18.76 | 17.5 |  | 17.5 at ff_hot | 6.505 | met on the schematic |
-| nf_915 | at most 4.5 | dB | 4.007 at ff_hot | 3.607 | 4.173 | 2.745 | 2.97 | 4.412 |  | 4.412 at ff_hot | 0.08821 | met on the schematic |
-| s11 | at most -8 | dB | -9.175 at ss_hot | -8.672 | -8.174 | -8.602 | -8.988 | -8.692 |  | -8.174 at ss_hot | 0.1742 | met on the schematic |
-| imbalance_trimmed | at most 1 | dB | 0.3896 at ss_hot sample 29 |  |  |  |  |  | 0.0008249 to 0.4289 (250) | 0.4289 at ss_hot sample 7 | 0.5711 | met on the schematic |
-| phase | at least 175, at most 185 | deg | 182.2 at ss_hot sample 11 |  |  |  |  |  | 178.6 to 181.1 (250) | 178.6 at ff_hot sample 29 | 3.581 | met on the schematic |
-| imbalance_pretrim | no limit | dB | 0.2001 at tt sample 1 |  |  |  |  |  | 0.001065 to 0.9467 (250) | 0.4635 at tt sample 1 |  | measured on the schematic (stretch) |
-| ip1db | at least -18 | dBm | -12.2 at ss_hot | -8.441 | -11.09 | -9.356 | -7.584 | -10.37 |  | -11.09 at ss_hot | 6.91 | met on the schematic |
-| wakeup | at most 500 | ns | 120.2 at ss_hot | 64.48 | 68.85 | 77.6 | 60.11 | 56.83 |  | 77.6 at ss_cold | 422.4 | met on the schematic |
-| power | at most 25 | mW | 24.25 at tt | 24.05 |  |  |  |  |  | 24.05 at tt | 0.9462 | met on the schematic |
+| gain_915 | at least 11 | dB | 18.22 at ff_hot | 18.84 | 19.03 | 20.3 | 18.77 | 17.5 |  | 17.5 at ff_hot | 6.498 | met on the schematic |
+| nf_915 | at most 4.5 | dB | 4.057 at ff_hot | 3.671 | 4.217 | 2.782 | 3.008 | 4.464 |  | 4.464 at ff_hot | 0.03575 | met on the schematic |
+| s11 | at most -8 | dB | -9.187 at ss_hot | -8.703 | -8.192 | -8.617 | -9.017 | -8.728 |  | -8.192 at ss_hot | 0.1919 | met on the schematic |
+| imbalance_trimmed | at most 1 | dB | 0.3497 at ss_hot sample 21 |  |  |  |  |  | 0.0006226 to 0.4169 (250) | 0.4169 at ss_hot sample 24 | 0.5831 | met on the schematic |
+| phase | at least 175, at most 185 | deg | 183.3 at ss_hot sample 23 |  |  |  |  |  | 179.5 to 182.4 (250) | 182.4 at ss_hot sample 30 | 2.626 | met on the schematic |
+| imbalance_pretrim | no limit | dB | 0.1637 at tt sample 1 |  |  |  |  |  | 0.0008925 to 0.6146 (250) | 0.1193 at tt sample 1 |  | measured on the schematic (stretch) |
+| ip1db | at least -18 | dBm | -12.85 at ss_hot | -8.679 | -11.65 | -9.748 | -7.769 | -10.55 |  | -11.65 at ss_hot | 6.35 | met on the schematic |
+| wakeup | at most 500 | ns | 135.5 at ss_hot | 64.48 | 124.6 | 77.6 | 60.11 | 57.92 |  | 124.6 at ss_hot | 375.4 | met on the schematic |
+| power | at most 25 | mW | 24.23 at tt | 24.03 |  |  |  |  |  | 24.03 at tt | 0.9658 | met on the schematic |
 | pd_current | at most 1 | uA | 0.08319 at ff_hot |  |  |  |  | 0.08977 |  | 0.08977 at ff_hot | 0.9102 | met on the schematic (stretch) |
-| nf_915_typical | at most 3.5 | dB | 3.25 at tt | 3.607 |  |  |  |  |  | 3.607 at tt | -0.1069 | missed on the schematic (stretch) |
-| function_tt | at least 11 | dB | 19.59 at tt | 18.79 |  |  |  |  |  | 18.79 at tt | 7.785 | met on the schematic |
-| function | at least 11 | dB | 18.03 at ff_hot | 18.79 | 18.87 | 20.12 | 18.58 | 17.32 |  | 17.32 at ff_hot | 6.316 | met on the schematic |
-| model_gain | at most 0.5 | dB | 0.0026 at ff_hot | 0.0104 | 0.0139 | 0.0079 | 0.0069 | 0.0113 |  | 0.0139 at ss_hot | 0.4861 | met on the schematic |
-| model_iip3 | no limit | dBm | 10.51 at tt | 9.587 | 1.373 | 4.64 | 7.064 | 2.003 |  | 9.587 at tt |  | measured on the schematic (stretch) |
+| nf_915_typical | at most 3.5 | dB | 3.311 at tt | 3.671 |  |  |  |  |  | 3.671 at tt | -0.1713 | missed on the schematic (stretch) |
+| function_tt | at least 11 | dB | 19.77 at tt | 18.95 |  |  |  |  |  | 18.95 at tt | 7.954 | met on the schematic |
+| function | at least 11 | dB | 18.22 at ff_hot | 18.95 | 19.02 | 20.28 | 18.76 | 17.49 |  | 17.49 at ff_hot | 6.488 | met on the schematic |
+| model_gain | at most 0.5 | dB |  | 0.0082 | 0.0105 | 0.0054 | 0.0055 | 0.0095 |  | 0.0105 at ss_hot | 0.4895 | met on the schematic |
+| model_iip3 | no limit | dBm |  | 7.51 | -0.564 | 8.618 | 6.614 | 1.699 |  | 7.51 at tt |  | measured on the schematic (stretch) |
 | load_on | at least 100 | mV | 302 at ss_cold | 669.2 | 486.7 | 301.1 | 839.9 | 1035 |  | 301.1 at ss_cold | 201.1 | met on the schematic |
-| drain_time_constants | at least -5, at most 5 | ps | -2.821 at tt | 2.762 |  |  |  |  |  | 2.762 at tt | 2.238 | met on the schematic |
-| unit_resistance | at least -2, at most 2 | % | 0.02282 at tt | 0.1642 |  |  |  |  |  | 0.1642 at tt | 1.836 | met |
-| code_window | at least 0 | codes | -2 at ff_cold sample 12 |  |  |  |  |  | 0 to 2 (250) | 0 at tt sample 2 | 0 | met on the schematic |
-| pd_current_corners | at most 1 | uA | 0.08319 at ff_hot | 0.006943 | 0.01345 | 0.00178 | 0.003199 | 0.08977 |  | 0.08977 at ff_hot | 0.9102 | met on the schematic |
+| drain_time_constants | at least -5, at most 5 | ps | -5.691 at tt | -1.39 |  |  |  |  |  | -1.39 at tt | 3.61 | met on the schematic |
+| unit_resistance | at least -2, at most 2 | % | 0.02268 at tt | 0.1641 |  |  |  |  |  | 0.1641 at tt | 1.836 | met |
+| code_window | at least 0 | codes | -1 at tt sample 12 |  |  |  |  |  | 0 to 2 (250) | 0 at tt sample 3 | 0 | met on the schematic |
+| pd_current_corners | at most 1 | uA | 0.08319 at ff_hot | 0.006925 | 0.01346 | 0.001787 | 0.003198 | 0.08977 |  | 0.08977 at ff_hot | 0.9102 | met on the schematic |
 
 The extraction run gave SIGNOFF PASS for the core's configuration and for the whole macro's, and
 SIGNOFF OPEN for the crossings'. The core's covers DRC in Magic and KLayout, LVS, the extraction,
-the core's gain at 915 MHz at tt (18.80 dB, judged on the layout) and the planted layout fault.
-The whole macro's covers every row above and the three planted circuit faults. The thinnest
-margins are NF at ff_hot (0.088 dB) and S11 at ss_hot (0.174 dB): the design's own targets of
-4.3 dB and -8.3 dB are not met, and `signoff/pending` holds them as design_margin. The one stretch
-row missed is nf_915_typical, 3.607 dB against 3.5 dB at tt. The schematic run fails only
-code_window, since the windows hold the codes the extracted dies choose.
+the core's gain at 915 MHz at tt (judged on the layout) and the planted layout fault. The whole
+macro's covers every row above and the three planted circuit faults. The thinnest margins are NF
+at ff_hot (0.036 dB) and S11 at ss_hot (0.192 dB): the design's own targets of 4.3 dB and -8.3 dB
+are not met, and `signoff/pending` holds them as design_margin. The one stretch row missed is
+nf_915_typical, 3.671 dB against 3.5 dB at tt.
+
+The schematic run fails drain_time_constants (-5.69 ps; the outcs pad is sized for the
+extraction) and code_window (the windows hold the codes the extracted dies choose). Its model
+bench stopped at ss_hot, where the schematic wakes more slowly than the bench's 230 ns bias
+window allows, so that run has no model figure there and could not judge the planted fault on
+model_gain; the extraction run judged both.
 
 The crossings' rows hold the specification's limits at the five worst of the 16 ends of process,
 supply, temperature and passives. Their table, as signoff wrote it in the same CI run
@@ -81,19 +86,19 @@ supply, temperature and passives. Their table, as signoff wrote it in the same C
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| voltage gain at 915 MHz, the least over the corner's code window | at least 11 | 16.974 | dB | ff_low_hot_1v62 | 16.974 | 18.715 | met on the schematic |
-| noise figure at 915 MHz, the greatest over the corner's code window | at most 4.5 | 4.6362 | dB | ss_low_hot_1v62 | 4.0317 | 4.6362 | missed on the schematic |
-| worst input reflection from 400 MHz to 1 GHz, the greatest over the corner's code window | at most -8 | -7.5414 | dB | ff_high_hot_1v62 | -9.1529 | -7.5414 | missed on the schematic |
+| voltage gain at 915 MHz, the least over the corner's code window | at least 11 | 16.964 | dB | ff_low_hot_1v62 | 16.964 | 18.699 | met on the schematic |
+| noise figure at 915 MHz, the greatest over the corner's code window | at most 4.5 | 4.6695 | dB | ss_low_hot_1v62 | 4.0851 | 4.6695 | missed on the schematic |
+| worst input reflection from 400 MHz to 1 GHz, the greatest over the corner's code window | at most -8 | -7.6185 | dB | ff_high_hot_1v62 | -9.1671 | -7.6185 | missed on the schematic |
 
-NF misses 4.5 dB at ss_low_hot_1v62 (4.636 dB), ff_low_hot_1v62 and ss_low_hot_1v98, and S11
-misses -8 dB at ff_high_hot_1v62 (-7.541 dB) and ff_high_hot_1v98. Both stand in
-`signoff/pending` with their attempts (design notes, entries 32, 33 and 46 to 51); the figures at
-all 16 ends are in entry 56.
+NF misses 4.5 dB at ss_low_hot_1v62 (4.669 dB), ff_low_hot_1v62 and ss_low_hot_1v98, and S11
+misses -8 dB at ff_high_hot_1v62 (-7.618 dB) and ff_high_hot_1v98. Both stand in
+`signoff/pending` with their attempts (design notes, entries 32, 33, 46 to 51 and 56); the
+figures at all 16 ends are in entry 56.
 
-The Verilog-A model agrees with the extracted transistors within 0.0139 dB at 915 MHz at every
+The Verilog-A model agrees with the extracted transistors within 0.0105 dB at 915 MHz at every
 corner (row model_gain, limit 0.5 dB), with each gain parameter fitted from one block alone. Its
-IIP3 runs from 1.37 dBm at ss_hot to 9.59 dBm at tt (row model_iip3). doc/datasheet.md has every
-parameter at every corner.
+IIP3 runs from -0.56 dBm at ss_hot to 8.62 dBm at ss_cold (row model_iip3). doc/datasheet.md has
+every parameter at every corner.
 
 In the extraction run, signoff's status reads "on the schematic" and the netlist column of its
 values.csv reads "schematic" for every row whose bench holds the whole macro: lna_bias and lna_pd
@@ -116,7 +121,7 @@ equal 98.6 um paths. C_C's bottom plates reach the CS gate plate in met3 with me
 no cut in the path, and every layer change of rfin, gcs and the C_F feeds is an array of at least
 3 x 3 cuts.
 
-| figure the layout script prints (make layout, CI run of af92850) | value |
+| figure the layout script prints (make layout, CI run of 052738d) | value |
 |---|---|
 | CS gate resistance, poly and contacts | 0.83 ohm |
 | CS gate resistance from C_C's plates | 1.24 ohm |

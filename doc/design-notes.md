@@ -909,7 +909,10 @@ says what that file held.
 - Cost: the dies now take codes about 1.5 lower, where the CS is more degenerated: NF at ff_hot
   over its window 4.412 to 4.464 dB, at ss_low_hot_1v62 4.636 to 4.670 dB, at tt 3.607 to 3.671
   dB. S11 gains a little: -8.174 to -8.192 dB at ss_hot, -7.541 to -7.619 dB at
-  ff_high_hot_1v62. Kept: every die of the 50 at ss with low passives now trims in range, and
+  ff_high_hot_1v62. Wake-up at ss_hot 69.9 to 124.6 ns: the CS gate's release from the
+  fast-start (20 mV on gcs at 100 ns) now dips the output 1.43 dB for a few cycles, just past the
+  1 dB the measure allows, against 500 ns for the row and 300 ns for the budget (CI runs of
+  af92850 and 052738d). Kept: every die of the 50 at ss with low passives now trims in range, and
   the untrimmed code is the typical balance again. The NF margin at ff_hot is 0.036 dB.
 - Windows set again from 50 samples of each pairing on commit 842dc9c, by the rule of entry 52
   (the codes chosen, and one more code past an end that fewer than 5 dies took):
