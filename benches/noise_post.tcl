@@ -1,4 +1,4 @@
-# noise figure over the code window, and the contributor ranking at its worst code
+# noise over the code window
 
 # The deck prints each code's noise figure and writes each code's generators to
 # noise_terms_cCODE.txt. This script prints the worst noise figure over the corner's code window
