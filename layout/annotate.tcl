@@ -12,7 +12,8 @@ namespace eval ::annotate {
     variable mim_model sky130_fd_pr__cap_mim_m3_1
     # every series piece of the RF nets and of the supply's mA paths
     variable required_ports {rfin}
-    variable required_series {rfin:cg rfin:rsrc rfin:cc outcg:cf outcs:cf vdd:rcg vdd:rcs vss:array}
+    variable required_series {rfin:cg rfin:rsrc rfin:cc outcg:cf outcs:cf outcg:cx outcs:cx outp:sink outn:sink
+        vdd:rcg vdd:rcs vss:array}
     # met4 over met3 in aF/um^2, the tech file's defaultoverlap of the ngspice style, which
     # Magic also counts inside a MIM whose model holds that capacitance already
     variable mim_overlap_af 84.03

@@ -166,7 +166,7 @@ proc core::build {} {
         cg_stage      [measure cg_stage {rfin outcg vgcg vss vdd}] \
         coupling      [measure coupling {rfin gcs vbcs vss}] \
         load_resistor [measure load_resistor {outcs vdd}] \
-        follower      [measure follower {in out vss vbsf vgsf vdd g}]]
+        follower      [measure follower {in out xout vss vbsf vgsf vdd g}]]
     set placed [dict create]
 
     cellname create osabalna_core
@@ -210,7 +210,6 @@ proc core::build {} {
     puts "core_area_um2 = [format %.0f [* $width $top]]"
 
     # vdd strap along the top, the whole strap the pin
-    set pad_side 5.3
     rect metal3 0 $vdd_y1 $width $top
     lassign [at xcg vdd] x1 y1 x2 y2
     set rcg_tap [via_ohm via2 [+ $x1 0.5] [+ $y1 0.3] [- $x2 0.5] [- $y2 0.3]]
@@ -301,22 +300,8 @@ proc core::build {} {
     rect metal2 $vx1 $ny1 [+ $nx1 0.5] $ny2
     puts "outcs_wire_um = [format %.1f [+ [- $ny2 $sy2] [- $nx1 $vx1]]]"
 
-    # outcs pad: a MIM to vdd above the N follower, so that both drains'
-    # time constants agree; its bottom plate rises into the vdd strap
-    set px [+ $nx1 5.0]
-    set py [+ $ny2 8.0]
-    box values [um $px] [um $py] [um $px] [um $py]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcpad w $pad_side l $pad_side
-    select cell xcpad
-    set bb [select bbox]
-    move [- [round [/ $px 0.005]] [lindex $bb 0]] [- [round [/ $py 0.005]] [lindex $bb 1]]
-    select clear
-    rect metal2 $vx1 $ny2 $vx2 [+ $py 4.5]
-    via [+ $vx1 0.2] [+ $py 2.2] [- $vx2 0.2] [+ $py 4.3] metal2 metal3
-    via [+ $vx1 0.2] [+ $py 2.2] [- $vx2 0.2] [+ $py 4.3] metal3 metal4
-    rect metal4 $vx1 [+ $py 2.1] [+ $px 2.0] [+ $py 4.4]
-    rect metal3 [+ $px 0.5] [+ $py $pad_side] [+ $px $pad_side] $vdd_y1
-    puts "outcs_pad_um = $pad_side x $pad_side"
+    # no outcs pad: each drain carries the opposite output's sink, and with it the drains'
+    # time constants agree within 3 ps at the typical corner
 
     # gcs: C_C's bottom-plate sheet on in met3 over R_B and the gap onto the CS stage's
     # gate band, met4 over it from the MIM array's edge to the CS gate plate's own met4;
@@ -444,6 +429,37 @@ proc core::build {} {
     puts "outp_path_um = [format %.1f $out_path]"
     puts "outn_path_um = [format %.1f [+ $y1 3.1]]"
 
+    # cross buses in met4 over the bottom: each follower's sink to the opposite output
+    # A: the P follower's sink, its xout down in met2, along to the OUTN riser.
+    # B: the N follower's sink, its xout down in met4, along to the OUTP riser.
+    # The sinks' drains are current sources: a bus's resistance is in series with them only.
+    set bus_a {17.0 19.0}
+    set bus_b {20.5 22.5}
+    lassign $bus_a a1 a2
+    lassign $bus_b b1 b2
+    lassign [at xsfp xout] x1 y1 x2 y2
+    rect metal2 $x1 $a1 $x2 $y2
+    set xout_a [+ [rf_via [+ $x1 0.1] [+ $a1 0.1] [- $x2 0.1] [- $a2 0.1] metal2 metal3] \
+        [rf_via [+ $x1 0.1] [+ $a1 0.1] [- $x2 0.1] [- $a2 0.1] metal3 metal4]]
+    lassign [at xsfn out] ox1 - ox2 -
+    rect metal4 $x1 $a1 $ox2 $a2
+    set riser_a [wire_ohm metal2 [- $y1 $a1] [- $x2 $x1]]
+    set bus_a_ohm [wire_ohm metal4 [- $ox1 $x1] [- $a2 $a1]]
+    set xa $x1
+    lassign [at xsfn xout] x1 y1 x2 y2
+    set xout_b [+ [rf_via [+ $x1 0.1] [+ $y1 0.1] [- $x2 0.1] [+ $y1 2.1] metal2 metal3] \
+        [rf_via [+ $x1 0.1] [+ $y1 0.1] [- $x2 0.1] [+ $y1 2.1] metal3 metal4]]
+    rect metal4 $x1 $b1 $x2 [+ $y1 2.2]
+    lassign [at xsfp out] px1 - px2 -
+    rect metal4 $px1 $b1 $x2 $b2
+    set riser_b [wire_ohm metal4 [- $y1 $b1] [- $x2 $x1]]
+    set bus_b_ohm [wire_ohm metal4 [- $x1 $px2] [- $b2 $b1]]
+    set cross_a [+ $riser_a $xout_a $bus_a_ohm]
+    set cross_b [+ $riser_b $xout_b $bus_b_ohm]
+    puts "cross_bus_um = [format %.1f [- $ox1 $xa]]"
+    puts "cross_outn_ohm = [format %.3f $cross_a]"
+    puts "cross_outp_ohm = [format %.3f $cross_b]"
+
     # array controls: the CS stage's own pins on the bottom edge
     foreach net {en trim0 trim1 trim2 trim3} {
         lassign [at xcs $net] x1 y1 x2 y2
@@ -469,6 +485,11 @@ proc core::build {} {
     # the followers off their drains, so that the feed goes with the follower
     puts "series outcg cf to=xsfp_g model=sky130_fd_pr__cap_mim_m3_1 node=xsfp_g_feed ohm=[figure cf_feed_ohm]"
     puts "series outcs cf to=xsfn_g model=sky130_fd_pr__cap_mim_m3_1 node=xsfn_g_feed ohm=[figure cf_feed_ohm]"
+    puts "series outcg cx to=xsfp_gx model=sky130_fd_pr__cap_mim_m3_1 node=xsfp_gx_feed ohm=[figure cx_feed_ohm]"
+    puts "series outcs cx to=xsfn_gx model=sky130_fd_pr__cap_mim_m3_1 node=xsfn_gx_feed ohm=[figure cx_feed_ohm]"
+    # each sink's drain reaches the opposite output along its cross bus
+    puts "series outn sink gate=xsfp_gx ohm=[format %.3f $cross_a]"
+    puts "series outp sink gate=xsfn_gx ohm=[format %.3f $cross_b]"
     puts "series vdd rcg to=outcg model=sky130_fd_pr__res_generic_po ohm=[format %.4f $rcg_tap]"
     puts "series vdd rcs to=outcs model=sky130_fd_pr__res_generic_po ohm=[format %.4f $rcs_tap]"
     puts "series vss array gate=en,trim0,trim1,trim2,trim3 ohm=[format %.4f $array_return]"
@@ -479,6 +500,8 @@ proc core::build {} {
     # the followers' gates are named by their instances, as the extraction names them
     puts "gate xsfp_g ohm=[figure gate_resistance_follower_ohm]"
     puts "gate xsfn_g ohm=[figure gate_resistance_follower_ohm]"
+    puts "gate xsfp_gx ohm=[figure gate_resistance_sink_ohm]"
+    puts "gate xsfn_gx ohm=[figure gate_resistance_sink_ohm]"
 
 }
 

@@ -1,7 +1,7 @@
 * bias distribution
 .subckt lna_bias vdd vss iref ena vbp vbpc vgcg vbcs vcas vbsf vgsf ifs
 
-* 631 uA from VDD plus the 50 uA reference
+* 681 uA from VDD plus the 50 uA reference
 * each replica follows a core size by the ratio beside it: change both together
 * every leg on the IREF diode's gate has its own switch on ena; lna_pd pulls the rest
 * junctions: a strip of 0.29 um a finger side, as this block will be drawn
@@ -85,12 +85,14 @@ XRCV sv vss vss sky130_fd_pr__res_high_po_1p41 L=12.0
 * 4.7 pF: 0.15 dB of CS-path loss (0.6 dB at 1 pF)
 XCBC vss vcas vss vss sky130_fd_pr__nfet_01v8 W=300 L=2 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 
-* vbsf: 50 uA into one unit of the followers' sinks
-* W = 2 um, L = 2 um, 1.15 to 1.33 V of Vgs
-XMP4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=16 ad=7.25 as=8.156 pd=54.64 ps=61.47
-XMPC4 vbsf vbpc p4 vdd sky130_fd_pr__pfet_01v8_lvt W=70 L=0.35 nf=16 ad=10.15 as=11.42 pd=74.64 ps=83.97
-XMSFB vbsf vbsf vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.3 pF closes the line locally beside the sinks' 2.2 pF
+* vbsf: 100 uA into two fingers of the followers' sinks
+* W = 1 um, L = 0.15 um a finger, as the sinks: 0.87 to 0.95 V of Vgs
+* The sinks sit at 0.4 to 0.8 V more Vds than this diode: each carries 1.74 mA at tt, not 1.5 mA.
+* Two fingers, not one at 50 uA: a single 0.15 um^2 gate would move both sinks by 8 % a sigma.
+XMP4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=32 ad=14.5 as=15.41 pd=109.3 ps=116.1
+XMPC4 vbsf vbpc p4 vdd sky130_fd_pr__pfet_01v8_lvt W=140 L=0.35 nf=32 ad=20.3 as=21.57 pd=149.3 ps=158.6
+XMSFB vbsf vbsf vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16
+* 0.3 pF closes the line locally; the sinks' gates hang behind 40 kohm each
 XCBS vss vbsf vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * vgsf = VDD - 0.39 V: 7.9 kohm carries 50 uA

@@ -17,13 +17,19 @@ series rfin rsrc to=vss model=sky130_fd_pr__res_generic_po ohm=0.22
 series rfin cc to=gcs model=sky130_fd_pr__cap_mim_m3_1 ohm=0.75
 series outcg cf to=g1 model=sky130_fd_pr__cap_mim_m3_1 node=g1_feed ohm=0.66
 series outcs cf to=g2 model=sky130_fd_pr__cap_mim_m3_1 ohm=0.57
+series outcg cx to=gx1 model=sky130_fd_pr__cap_mim_m3_1 node=gx1_feed ohm=0.78
+series outcs cx to=gx2 model=sky130_fd_pr__cap_mim_m3_1 ohm=0.81
+series outn sink gate=gx1 ohm=18.5
+series outp sink gate=gx2 ohm=15.2
+gate gx1 ohm=14.4
+gate gx2 ohm=14.4
 series vdd rcg to=outcg model=sky130_fd_pr__res_generic_po ohm=0.012
 series vdd rcs to=outcs model=sky130_fd_pr__res_generic_po ohm=0.047
 series vss array gate=en,trim0,trim1,trim2,trim3 ohm=0.127
 }
 
 set netlist {* core, extracted by Magic
-.subckt core gcs vgcg src vss rfin outcg outcs vdd en trim0
+.subckt core gcs vgcg src vss rfin outcg outcs vdd en trim0 outp outn
 X0 outcg vgcg rfin vss sky130_fd_pr__nfet_01v8_lvt ad=0.8 pd=5 as=0.8 ps=5 w=5 l=0.15
 X1 d gcs src vss sky130_fd_pr__nfet_01v8 ad=0.8 pd=5 as=0.8 ps=5 w=4 l=0.15
 X5 src gcs d vss sky130_fd_pr__nfet_01v8 ad=0.8 pd=5 as=0.8 ps=5 w=4 l=0.15
@@ -40,11 +46,19 @@ X12 vdd outcg sky130_fd_pr__res_generic_po w=6 l=49
 X13 n1 en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
 X14 vss trim0 n2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
 X15 n3 vgcg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
+X16 outcg gx1 sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+X17 outn gx1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X18 vss gx1 outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X19 gx2 outcs sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+X20 outp gx2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X21 outp outcg outn vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5
 C0 gcs vss 1e-15
 Cw1 gcs rfin 2e-14
 Cw2 g1 outcg 1e-13
 Cw3 outcs g2 9e-15
 Cw4 vdd outcs 4e-15
+Cw6 outcg gx1 4e-14
+Cw7 gx2 outcs 4e-14
 .ends
 }
 
@@ -121,6 +135,28 @@ test series-feeds {each C_F sits behind its own feed from its drain, on a named 
         [regexp -line {^Rseries_outcs_cf outcs outcs_cf 0.57$} $text]
 } -result {1 1 1 1}
 
+test series-cross-feeds {each C_X sits behind its own feed from its drain, apart from C_F's} -body {
+    set text [annotated $netlist $report]
+    list [regexp -line {^X16 gx1_feed gx1 } $text] [regexp -line {^X19 gx2 outcs_cx } $text] \
+        [regexp -line {^Rseries_outcg_cx outcg gx1_feed 0.78$} $text] \
+        [regexp -line {^Rseries_outcs_cx outcs outcs_cx 0.81$} $text] \
+        [regexp -line {^X8 g1_feed g1 } $text]
+} -result {1 1 1 1 1}
+
+test series-cross-buses {each sink's drain sits behind its bus, both orientations; its source stays} -body {
+    set text [annotated $netlist $report]
+    list [regexp -line {^X17 outn_sink gx1_gate vss vss } $text] \
+        [regexp -line {^X18 vss gx1_gate outn_sink vss } $text] \
+        [regexp -line {^X20 outp_sink gx2_gate vss vss } $text] \
+        [regexp -line {^Rseries_outn_sink outn outn_sink 18.5$} $text] \
+        [regexp -line {^Rseries_outp_sink outp outp_sink 15.2$} $text] \
+        [regexp -line {^Rgate_gx1 gx1 gx1_gate 14.4$} $text]
+} -result {1 1 1 1 1 1}
+
+test series-cross-follower {a follower on the outputs keeps its terminals: only the sinks move} -body {
+    regexp -line {^X21 outp outcg outn vss } [annotated $netlist $report]
+} -result 1
+
 test series-taps {the load resistors' vdd heads sit behind their taps, the pad does not} -body {
     set text [annotated $netlist $report]
     list [regexp -line {^X11 vdd_rcs outcs } $text] [regexp -line {^X12 vdd_rcg outcg } $text] \
@@ -146,6 +182,11 @@ test overlap-coupling {150 um2 of MIM take 12.60 fF out of 20 fF, the plates in 
 test overlap-multiplier {two 20 um units by m=2 take 67.22 fF out of 100 fF} -body {
     expr {abs([cap_ff [annotated $netlist $report] Cw2] - 32.776) < 0.001}
 } -result 1
+
+test overlap-cross {a 20 um C_X takes 33.61 fF out of 40 fF, the plates in either order} -body {
+    set text [annotated $netlist $report]
+    list [expr {abs([cap_ff $text Cw6] - 6.388) < 0.001}] [expr {abs([cap_ff $text Cw7] - 6.388) < 0.001}]
+} -result {1 1}
 
 test overlap-each-pair {each MIM's overlap leaves its own pair: 0.597 and 0.975 fF} -body {
     set text [annotated $netlist $report]
@@ -194,6 +235,18 @@ test missing-series {a report without the array's return fails} -body {
     annotated $netlist [string map {{series vss array} {# vss array}} $report]
 } -returnCodes error -match glob -result {the layout report has no series line for vss array}
 
+test missing-cross-bus {a report without a sink's bus fails} -body {
+    annotated $netlist [string map {{series outp sink} {# outp sink}} $report]
+} -returnCodes error -match glob -result {the layout report has no series line for outp sink}
+
+test missing-cross-feed {a report without a C_X feed fails} -body {
+    annotated $netlist [string map {{series outcg cx} {# outcg cx}} $report]
+} -returnCodes error -match glob -result {the layout report has no series line for outcg cx}
+
+test cross-bus-no-sink {a sink's bus whose gate net no MOS has fails} -body {
+    annotated $netlist [string map {{series outp sink gate=gx2} {series outp sink gate=gx3}} $report]
+} -returnCodes error -match glob -result {no device for the series piece outp sink*}
+
 test garbled-series {a series line with a garbled value fails} -body {
     annotated $netlist [string map {ohm=0.66 ohm=0.6.6} $report]
 } -returnCodes error -match glob -result {unreadable series line*}
@@ -207,8 +260,8 @@ test garbled-port {a port line without a value fails} -body {
 } -returnCodes error -match glob -result {unreadable port line*}
 
 test port-no-device {a port strap with nothing behind it fails} -body {
-    annotated $netlist "$report\nport outp ohm=0.2\n"
-} -returnCodes error -match glob -result {no device terminal on port net outp}
+    annotated $netlist "$report\nport vgsf ohm=0.2\n"
+} -returnCodes error -match glob -result {no device terminal on port net vgsf}
 
 test series-no-device {a series piece that no device has fails} -body {
     annotated $netlist [string map {to=g2 to=g3} $report]
