@@ -86,9 +86,9 @@ XRCV sv vss vss sky130_fd_pr__res_high_po_1p41 L=12.0
 XCBC vss vcas vss vss sky130_fd_pr__nfet_01v8 W=300 L=2 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 
 * vbsf: 100 uA into two fingers of the followers' sinks
-* W = 1 um, L = 0.15 um a finger, as the sinks: 0.87 to 0.95 V of Vgs
-* The sinks sit at 0.4 to 0.8 V more Vds than this diode: each carries 1.74 mA at tt, not 1.5 mA.
-* Two fingers, not one at 50 uA: a single 0.15 um^2 gate would move both sinks by 8 % a sigma.
+* W = 1 um, L = 0.15 um a finger, as the sinks: 0.91 to 1.01 V of Vgs over the corners
+* The sinks sit 0.1 to 0.7 V above this diode's Vds: each carries 1.74 mA at tt, not 1.5 mA.
+* Two fingers, not one at 50 uA: a single 0.15 um^2 gate would move both sinks by about 8 % a sigma.
 XMP4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=32 ad=14.5 as=15.41 pd=109.3 ps=116.1
 XMPC4 vbsf vbpc p4 vdd sky130_fd_pr__pfet_01v8_lvt W=140 L=0.35 nf=32 ad=20.3 as=21.57 pd=149.3 ps=158.6
 XMSFB vbsf vbsf vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16

@@ -23,7 +23,7 @@ XMSF1 vdd g out vss sky130_fd_pr__nfet_03v3_nvt W=80 L=0.5 nf=8 ad=11.6 as=14.5 
 XMSF2 vdd g out vss sky130_fd_pr__nfet_03v3_nvt W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
 XMSF3 vdd g out vss sky130_fd_pr__nfet_03v3_nvt W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
 
-* C_X: 0.8 pF, about 0.93 of the drain swing onto the sink's 60 fF gate
+* C_X: 0.8 pF, about 0.91 of the drain swing onto the sink's gate and its wiring
 * top plate on the drain, bottom plate on the sink's gate
 XCX in gx sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
@@ -31,6 +31,6 @@ XCX in gx sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XRX vbsf gx vss sky130_fd_pr__res_high_po_0p69 W=0.69 L=82.5
 
 * sink of the opposite output: 1.74 mA, 15 copies of the vbsf bias unit
-* L = 0.15 um for gm/Id near 6.4 at 60 fF of gate; 1 um fingers keep its gate poly near 10 ohm
+* L = 0.15 um for gm/Id near 6.4 on little gate; 1 um fingers keep its gate poly near 11 ohm
 XMSK xout gx vss vss sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=30 ad=4.35 as=4.64 pd=8.7 ps=11.28
 .ends lna_sf

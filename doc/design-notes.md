@@ -959,3 +959,112 @@ says what that file held.
 - Left open, in signoff/pending: NF over 4.5 dB at the three ends in bold, S11 over -8 dB at the
   two, with the attempts of entries 32, 33 and 46 to 51; the trim range at ss with low passives,
   whose three codes above the worst die give about 0.25 dB against the 0.4 dB owed (entry 53).
+
+## The output stage with half the noise
+
+### 57. Output: each output's sink driven from the opposite drain
+- Seen: at ss, 85 C, 1.62 V with low passives the followers and sinks carried 0.389 of the noise
+  factor at code 7 (followers 0.269, sinks 0.100, R_G 0.007, their gate resistors and C_F feeds
+  0.012), against 0.20; NF there 4.669 dB. Entry 48 found no size of the native follower with its
+  L = 2 um sink that pays.
+- Fix: each output's sink is an nfet_01v8 of 30 fingers, 1 um by 0.15 um, whose gate is coupled
+  from the opposite drain through its own C_X (one 20 um MIM, 0.8 pF) and biased from vbsf through
+  R_X (40 kohm, R_G's geometry). The drains swing in antiphase, so the sink adds its gm to the
+  follower's: the stage's noise on its drain falls from about 4kT·γ/gm_f toward
+  4kT·γ/(gm_f + gm_s), and the CG's noise, common to both drains, still cancels. The followers go
+  from four devices to three: with the sink's gm added, the fourth loaded the drain more than it
+  took off the noise (entry 58). The vbsf leg carries 100 uA into a two-finger copy of the sink
+  (W = 2 um, L = 0.15 um): the sinks carry 1.74 mA at tt, as the L = 2 um sinks did.
+- Drawn: each follower cell holds the sink of the opposite output under its followers, R_X beside
+  them, and C_X above them, its top plate bridged in met4 to C_F's, so the sink hangs on the drain
+  that drives it without a long wire on a drain or a gate. The sinks' drains, current sources,
+  cross to their outputs on two met4 buses over the bottom edge (559 um, 18.5 and 15.2 ohm). The
+  annotation carries both C_X feeds (0.78 ohm), both buses and the sinks' gate resistance (14.4
+  ohm: the gx riser, cuts, bars, and each finger's poly from its one contact). The outcs pad is
+  gone. DRC and LVS clean (`signoff run signoff/osabalna_core.toml --only drc,lvs`); the core is
+  589.2 x 188.1 um.
+- Figures, `signoff sim signoff/osabalna.toml BENCH --corner C --samples 0` and the same with
+  `signoff/crossings.toml`, on the annotated extraction of 7474774 (before) and of c0e143a
+  (after); each figure the worst over the corner's window, with its code; the share summed over
+  the output stage's devices in the run's noise_terms at that code:
+
+  | bench, corner | figure | before | after |
+  |---|---|---|---|
+  | noise, ss_low_hot_1v62 | NF dB (code) | 4.669 (7) | 4.434 (7) |
+  | noise, ss_low_hot_1v62 | output stage's share | 0.389 | 0.242 |
+  | noise, ss_low_hot_1v98 | NF dB | 4.547 (CI) | 4.336 (7) |
+  | noise, ff_low_hot_1v62 | NF dB | 4.591 (CI) | 4.297 (4) |
+  | noise, ff_hot | NF dB (code) | 4.464 (4) | 4.203 (4) |
+  | noise, ff_hot | output stage's share | 0.357 | 0.191 |
+  | ac, tt | gain dB (code) | 18.84 (3) | 22.67 (3) |
+  | ac, tt | imbalance at c_nom = 4, dB | 0.010 | 0.045 |
+  | ac, tt | imbalance at codes 0 and 15, dB | 1.307, -1.462 | 0.414, -0.371 |
+  | ac, tt | tau_diff ps, worst (code) | -1.39 (7) | -2.83 (7) |
+  | ac, tt | phase deg | 180.80 | 180.32 |
+  | ac, ss_cold | load_vov_mv | 301.1 | 298.8 |
+  | ac, ss_cold | gain dB, phase deg | 20.30, 181.86 | 23.85, 180.47 |
+  | sparam, ss_hot | S11 dB (code) | -8.192 (7) | **-8.055** (7) |
+  | sparam, ss_hot | Rin ohm, RFIN pF at 915 MHz | 58.33, 2.405 | 60.19, 2.382 |
+  | sparam, ff_high_hot_1v62 | S11 dB | -7.619 (CI) | -7.459 (3) |
+  | power, tt | p_active_mw | 24.03 (CI) | 24.02 |
+  | p1db, ss_hot | ip1db_dbm | -11.65 (CI) | -12.96 |
+  | model, tt | model_gain, dB | | **4.07** |
+
+  (CI: the CI run of 052738d, the same circuit as 7474774.)
+- Costs. Each output now mixes both drains, so a trim code moves the outputs' imbalance about 0.28
+  as far as it moves the drains': the 16 codes span 0.79 dB at the outputs against 2.77 dB. The
+  search still finds the drains' balance where the two output stages match, but a mismatch
+  between them moves the code 3.6 times as far as before. S11 at ss_hot loses 0.14 dB, through
+  Rin, not the capacitance (entry 59). The gain rises 3.8 dB and P1dB falls 1.3 dB. The model
+  composes OUTP from the CG path alone and OUTN from the CS path alone, so model_gain misses:
+  model/ needs the cross term (each output a·v(own drain) - b·v(opposite drain)) and its carve the
+  C_X links.
+- Balance: at c_nom the drains now stand 0.13 dB apart at tt (the CG path gains with less
+  capacitance on outcg; the ac deck of the tt run folder rerun with v(outcg)/v(outcs) printed:
+  +0.134 dB at code 4, -0.068 dB at code 5), and the outputs 0.045 dB, so the typical die trims
+  near code 4.7. R_CS 1.016 times longer (about 59.9 um) would put the drains back at code 4, and
+  adds about 1.2 ps to tau_cs (tau_diff at code 4 is -1.38 ps without any pad).
+
+### 58. Output: the cross-driven sink tried on copies of the extraction
+- How tried: on copies of the run folders of 7474774 (noise at ss_low_hot_1v62 at code 7, sparam
+  at ss_hot over codes 4 to 7, ac at tt), the 16 L = 2 um sink fingers taken out and the new
+  sinks, C_X (0.8 pF), R_X (40 kohm) and wiring estimates (15 fF on each sink gate, 10 fF more on
+  each drain, 40 fF on each output) put in, each folder rerun by ngspice. The share here counts
+  the followers, sinks, R_G and R_X (without the feeds and gate resistors: 0.377 as drawn).
+
+  | change | sink current, tt | NF dB | share | S11 ss_hot | imbalance c0, c15 at tt |
+  |---|---|---|---|---|---|
+  | as drawn, L = 2 um sinks on vbsf | 1.74 mA | 4.669 | 0.377 | -8.192 | 1.307, -1.462 |
+  | L = 0.15 um sinks on vbsf, no cross | 1.74 mA | 4.798 | 0.469 | -8.195 | 1.235, -1.489 |
+  | cross, 64 um in 4 um fingers | 2.27 mA | 4.413 | 0.182 | | 0.133, -0.104 |
+  | cross, 24 um in 4 um fingers | 2.31 mA | 4.377 | 0.195 | | 0.522, -0.480 |
+  | cross, 30 um in 1 um fingers, four followers, pad kept | 1.74 mA | 4.439 | 0.232 | -8.070 | 0.442, -0.378 |
+  | cross, 45 um | 1.82 mA | 4.436 | 0.222 | | 0.312, -0.256 |
+  | cross, 60 um | 1.89 mA | 4.440 | 0.216 | | 0.229, -0.190 |
+  | cross, 30 um, three followers, no pad (drawn) | 1.73 mA | 4.410 | 0.223 | -8.086 | 0.387, -0.359 |
+  | cross, 30 um, two followers, no pad | 1.71 mA | 4.410 | 0.225 | -8.110 | 0.311, -0.271 |
+  | cross, three followers, 14, 20, 24 um | 1.59 to 1.69 mA | 4.446, 4.427, 4.419 | 0.248, 0.235, 0.229 | -8.128, -8.110, -8.099 | |
+
+- A short sink on vbsf alone is noisier than the long one; driven from the opposite drain it pays.
+  More sink gm takes the share lower but flattens the trim: at 64 um the 16 codes move the outputs
+  by 0.24 dB, and a sink as strong as the follower would leave the trim nothing. 0.20 is reached
+  only with more current (2.3 mA a sink, 2 mW more) or with the trim nearly flat; at 1.74 mA a
+  sink the share stays near 0.22 on the copies and 0.24 drawn. Two followers keep the NF of three
+  but leave tau_cs 5.6 ps over tau_cg with no pad at all; three keep -1.4 ps.
+- Kept: 30 um, three followers, no pad, 1.74 mA, drawn as entry 57.
+
+### 59. Output: why the cross-driven sink costs S11
+- Seen: S11 at ss_hot -8.192 to -8.055 dB, while the RFIN capacitance falls (2.405 to 2.382 pF)
+  and Rin rises (58.3 to 60.2 ohm); at ff_high_hot_1v62 -7.619 to -7.459 dB.
+- Cause: the P output's gain from outcg rises from 0.78 to 1.17 (tt, code 4), with its lag from
+  2.5 to 4.9 deg, so the followers' gate-source capacitance, seen through C_F, draws current
+  out of outcg: less capacitance and a small negative conductance on the CG's drain. The CG's input
+  conductance falls with the drain's impedance (entry 47), so Rin rises. With the cross on the P
+  output only S11 reads -8.007 dB; on the N output only (its sink's gate a load on outcg) -8.244
+  dB. A 10 kohm resistor from outcg to VDD, as a probe only, gives -8.208 dB back.
+- Tried, on the copies: a capacitor from each drain to the opposite output (40 and 60 fF) gives
+  -8.167 and -8.232 dB, but NF at ss_low_hot 4.467 and 4.482 dB, since it feeds the outputs' noise
+  back onto the drains; 12.5 and 25 fF from outcg to VDD give -8.081 and -8.093 dB; fewer
+  followers or less sink (entry 58) give at most -8.128 dB. Not kept.
+- Left: S11 stays 0.14 dB short of where it stood; the lever is the CG's output conductance (a
+  cascode over the CG takes the drain's impedance off RFIN, entry 50), the CG work's.
