@@ -86,7 +86,8 @@ proc follower_draw {cell} {
 
     # Sink of the opposite output, under the followers
     # Generator geometry: strips at -7.2 + 0.48 k, gate pads of even fingers at -(0.66 .. 0.89),
-    # of odd fingers at +(0.66 .. 0.89), ring to +-7.855 by +-1.37; Magic places its box at +-7.77 by +-1.285.
+    # of odd fingers at +(0.66 .. 0.89), ring to +-7.855 by +-1.37.
+    # Magic places the device by a box of +-7.77 by +-1.285, not by its GDS outline.
     set sink_w 1
     set sink_l 0.15
     set sink_nf 30

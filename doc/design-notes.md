@@ -1003,11 +1003,17 @@ says what that file held.
   | ac, tt | phase deg | 180.80 | 180.32 |
   | ac, ss_cold | load_vov_mv | 301.1 | 298.8 |
   | ac, ss_cold | gain dB, phase deg | 20.30, 181.86 | 23.85, 180.47 |
+  | ac, ss_hot | gain dB, phase deg | 19.03, 181.89 | 22.97, 180.49 |
+  | ac, ff_hot | gain dB, phase deg | 17.50, 179.94 | 21.80, 180.27 |
   | sparam, ss_hot | S11 dB (code) | -8.192 (7) | **-8.055** (7) |
   | sparam, ss_hot | Rin ohm, RFIN pF at 915 MHz | 58.33, 2.405 | 60.19, 2.382 |
   | sparam, ff_high_hot_1v62 | S11 dB | -7.619 (CI) | -7.459 (3) |
   | power, tt | p_active_mw | 24.03 (CI) | 24.02 |
   | p1db, ss_hot | ip1db_dbm | -11.65 (CI) | -12.96 |
+  | wakeup, ss_hot | t_wake_ns, gain_final_db | 124.6, 19.02 (CI) | 144.3, 22.96 |
+  | pd, ff_hot | i_pd_ua | 0.0898 (CI) | 0.0922 |
+  | trim, tt, 50 samples | codes chosen (dies) | 3 (7), 4 (30), 5 (12), 6 (1) (entry 56) | 3 (1), 4 (18), 5 (27), 6 (4) |
+  | trim, tt, 50 samples | trimmed imbalance, phase | | 0.032 dB at most, 180.17 to 180.53 deg |
   | model, tt | model_gain, dB | | **4.07** |
 
   (CI: the CI run of 052738d, the same circuit as 7474774.)
