@@ -1014,6 +1014,8 @@ says what that file held.
   | pd, ff_hot | i_pd_ua | 0.0898 (CI) | 0.0922 |
   | trim, tt, 50 samples | codes chosen (dies) | 3 (7), 4 (30), 5 (12), 6 (1) (entry 56) | 3 (1), 4 (18), 5 (27), 6 (4) |
   | trim, tt, 50 samples | trimmed imbalance, phase | | 0.032 dB at most, 180.17 to 180.53 deg |
+  | trim, ss_low_hot_1v62, 50 samples | codes chosen (dies) | 7 (5), 8 (17), 9 (12), 10 (12), 11 (3), 12 (1) (entry 56) | 7 (1), 8 (3), 9 (7), 10 (17), 11 (12), 12 (9), 13 (1) |
+  | trim, ss_low_hot_1v62, 50 samples | trimmed imbalance, phase | | 0.064 dB at most, 179.73 to 180.19 deg, none out of range |
   | model, tt | model_gain, dB | | **4.07** |
 
   (CI: the CI run of 052738d, the same circuit as 7474774.)
@@ -1028,8 +1030,9 @@ says what that file held.
 - Balance: at c_nom the drains now stand 0.13 dB apart at tt (the CG path gains with less
   capacitance on outcg; the ac deck of the tt run folder rerun with v(outcg)/v(outcs) printed:
   +0.134 dB at code 4, -0.068 dB at code 5), and the outputs 0.045 dB, so the typical die trims
-  near code 4.7. R_CS 1.016 times longer (about 59.9 um) would put the drains back at code 4, and
-  adds about 1.2 ps to tau_cs (tau_diff at code 4 is -1.38 ps without any pad).
+  near code 4.7; at ss with low passives the dies now choose codes about one higher, up to the
+  window's top (13). R_CS 1.016 times longer (about 59.9 um) would put the drains back at code 4,
+  and adds about 1.2 ps to tau_cs (tau_diff at code 4 is -1.38 ps without any pad).
 
 ### 58. Output: the cross-driven sink tried on copies of the extraction
 - How tried: on copies of the run folders of 7474774 (noise at ss_low_hot_1v62 at code 7, sparam
