@@ -999,7 +999,7 @@ says what that file held.
   | ac, tt | gain dB (code) | 18.84 (3) | 22.67 (3) |
   | ac, tt | imbalance at c_nom = 4, dB | 0.010 | 0.045 |
   | ac, tt | imbalance at codes 0 and 15, dB | 1.307, -1.462 | 0.414, -0.371 |
-  | ac, tt | tau_diff ps, worst (code) | -1.39 (7) | -2.83 (7) |
+  | ac, tt | tau_diff ps, worst (code) | -1.39 (3) | -2.83 (7) |
   | ac, tt | phase deg | 180.80 | 180.32 |
   | ac, ss_cold | load_vov_mv | 301.1 | 298.8 |
   | ac, ss_cold | gain dB, phase deg | 20.30, 181.86 | 23.85, 180.47 |
