@@ -13,6 +13,8 @@ namespace eval ::annotate {
     # every series piece of the RF nets and of the supply's mA paths
     variable required_ports {rfin}
     variable required_series {rfin:cg rfin:rsrc rfin:cc outcg:cf outcs:cf vdd:rcg vdd:rcs vss:array}
+    # the RF devices' gates: the CS, the CG and the CG's cascode, whose gate is vdd itself
+    variable required_gates {gcs vgcg vdd}
     # met4 over met3 in aF/um^2, the tech file's defaultoverlap of the ngspice style, which
     # Magic also counts inside a MIM whose model holds that capacitance already
     variable mim_overlap_af 84.03
@@ -35,6 +37,7 @@ proc ::annotate::parse_report {text} {
     variable number_re
     variable required_ports
     variable required_series
+    variable required_gates
     set heads [dict create]
     set gates [dict create]
     set straps [dict create]
@@ -98,6 +101,9 @@ proc ::annotate::parse_report {text} {
         if {![dict exists $series $key]} { fail "the layout report has no series line for [split $key :]" }
     }
     if {[dict size $gates] == 0} { fail "the layout report has no gate line" }
+    foreach net $required_gates {
+        if {![dict exists $gates $net]} { fail "the layout report has no gate line for $net" }
+    }
     return [list $heads $gates $straps $ports $series]
 }
 

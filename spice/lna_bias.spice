@@ -1,7 +1,7 @@
 * bias distribution
 .subckt lna_bias vdd vss iref ena vbp vbpc vgcg vbcs vcas vbsf vgsf ifs
 
-* 631 uA from VDD plus the 50 uA reference
+* 644 uA from VDD plus the 50 uA reference
 * each replica follows a core size by the ratio beside it: change both together
 * every leg on the IREF diode's gate has its own switch on ena; lna_pd pulls the rest
 * junctions: a strip of 0.29 um a finger side, as this block will be drawn
@@ -36,22 +36,22 @@ XMPC0 vbp vbpc p0 vdd sky130_fd_pr__pfet_01v8_lvt W=70 L=0.35 nf=16 ad=10.15 as=
 XRVD vdd q vss sky130_fd_pr__res_high_po_0p69 L=13.48
 XMPD vbpc vbpc q vdd sky130_fd_pr__pfet_01v8_lvt W=35 L=0.35 nf=8 ad=5.075 as=6.344 pd=37.32 ps=46.65
 
-* vgcg: CG replica at 1:8, 156.25 uA
-* four CG fingers over 8 x R_SRC: same density, source level and resistor corner
-* I_CG moves 5 to 10 % over the supply range, the replica 2.4 to 3.1 %: the CG's Vds is not copied
-* 8 x R_SRC as eight of its own 6 um segments, 17 contacts a head as in the core, so that every
+* vgcg: CG replica at 1:5, 168.75 uA (54 fingers of the mirror)
+* eight CG fingers over 5 x R_SRC: same density, source level and resistor corner
+* 1:5, not 1:8: vgcg's 9.4 pF charges from this leg alone; at 1:7 (122 uA) RFIN still moved
+* when the fast-start ended, 499 ns to wake at ss_hot
+* The CG's Vds (0.27 V at ss_cold, 1.62 V, under its cascode) is not copied: I_CG sits 5 % under
+* 5 x I_rep and moves with the supply; the replica moves 2.4 to 3.1 %.
+* 5 x R_SRC as five of its own 6 um segments, 17 contacts a head as in the core, so that every
 * head follows the kit's contact resistance
-XMP1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=156.25 L=0.5 nf=50 ad=22.66 as=23.56 pd=170.8 ps=177.6
-XMPC1 vgcg vbpc p1 vdd sky130_fd_pr__pfet_01v8_lvt W=218.75 L=0.35 nf=50 ad=31.72 as=32.99 pd=233.2 ps=242.6
-XMCGR vgcg vgcg scg vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XRCGR1 scg scg1 sky130_fd_pr__res_generic_po W=6 L=41.3 r={2*sw_rcp1/17}
-XRCGR2 scg1 scg2 sky130_fd_pr__res_generic_po W=6 L=41.3 r={2*sw_rcp1/17}
-XRCGR3 scg2 scg3 sky130_fd_pr__res_generic_po W=6 L=41.3 r={2*sw_rcp1/17}
-XRCGR4 scg3 scg4 sky130_fd_pr__res_generic_po W=6 L=41.3 r={2*sw_rcp1/17}
-XRCGR5 scg4 scg5 sky130_fd_pr__res_generic_po W=6 L=41.3 r={2*sw_rcp1/17}
-XRCGR6 scg5 scg6 sky130_fd_pr__res_generic_po W=6 L=41.3 r={2*sw_rcp1/17}
-XRCGR7 scg6 scg7 sky130_fd_pr__res_generic_po W=6 L=41.3 r={2*sw_rcp1/17}
-XRCGR8 scg7 vss sky130_fd_pr__res_generic_po W=6 L=41.3 r={2*sw_rcp1/17}
+XMP1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=168.75 L=0.5 nf=54 ad=24.47 as=25.38 pd=184.4 ps=191.2
+XMPC1 vgcg vbpc p1 vdd sky130_fd_pr__pfet_01v8_lvt W=236.25 L=0.35 nf=54 ad=34.26 as=35.52 pd=251.9 ps=261.2
+XMCGR vgcg vgcg scg vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XRCGR1 scg scg1 sky130_fd_pr__res_generic_po W=6 L=66 r={2*sw_rcp1/17}
+XRCGR2 scg1 scg2 sky130_fd_pr__res_generic_po W=6 L=66 r={2*sw_rcp1/17}
+XRCGR3 scg2 scg3 sky130_fd_pr__res_generic_po W=6 L=66 r={2*sw_rcp1/17}
+XRCGR4 scg3 scg4 sky130_fd_pr__res_generic_po W=6 L=66 r={2*sw_rcp1/17}
+XRCGR5 scg4 vss sky130_fd_pr__res_generic_po W=6 L=66 r={2*sw_rcp1/17}
 * bypass: 9.4 pF holds the CG gate at AC ground; drawn beside the CG's gate, not here
 * The gate's reactance feeds the CG's input: 4.7 pF left S11 0.15 dB and NF 0.02 dB short.
 * vgcg charges from the replica leg alone: at 18.8 pF RFIN still moved when the fast-start ended

@@ -10,6 +10,7 @@ head w=6 contacts=17
 head w=30 contacts=88
 gate gcs ohm=0.61
 gate vgcg ohm=4.2
+gate vdd ohm=32.1
 strap src gate=gcs ohm=0.165
 port rfin ohm=0.45
 series rfin cg gate=vgcg ohm=0.23
@@ -40,6 +41,7 @@ X12 vdd outcg sky130_fd_pr__res_generic_po w=6 l=49
 X13 n1 en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
 X14 vss trim0 n2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
 X15 n3 vgcg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
+X16 outcg vdd dcg vss sky130_fd_pr__nfet_01v8_lvt ad=0.8 pd=5 as=0.8 ps=5 w=5 l=0.15
 C0 gcs vss 1e-15
 Cw1 gcs rfin 2e-14
 Cw2 g1 outcg 1e-13
@@ -79,6 +81,11 @@ test head-expression {the head is the kit's expression, never a number} -body {
 test gate-moved {the CS finger's gate moves behind its gate resistor} -body {
     set text [annotated $netlist $report]
     list [regexp -line {^X1 d gcs_gate \S+ vss } $text] [regexp -line {^Rgate_gcs gcs gcs_gate 0.61$} $text]
+} -result {1 1}
+
+test gate-cascode {the CG's cascode, its gate on vdd, moves behind its gate resistor} -body {
+    set text [annotated $netlist $report]
+    list [regexp -line {^X16 outcg vdd_gate dcg vss } $text] [regexp -line {^Rgate_vdd vdd vdd_gate 32.1$} $text]
 } -result {1 1}
 
 test strap-both-sides {both orientations of a CS finger move onto the strap} -body {
@@ -189,6 +196,10 @@ test no-report {an empty report fails} -body {
 test missing-port {a report without the RFIN strap fails} -body {
     annotated $netlist [string map {{port rfin ohm=0.45} {}} $report]
 } -returnCodes error -match glob -result {the layout report has no port line for rfin}
+
+test missing-gate {a report without the cascode's gate fails} -body {
+    annotated $netlist [string map {{gate vdd ohm=32.1} {}} $report]
+} -returnCodes error -match glob -result {the layout report has no gate line for vdd}
 
 test missing-series {a report without the array's return fails} -body {
     annotated $netlist [string map {{series vss array} {# vss array}} $report]
