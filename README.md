@@ -19,12 +19,12 @@ twice inside each MIM taken out.
 
 ```
             VDD ──────────┬──────────────────────────────┬──────────────────────────
-                        R_CG 414                       R_CS 98 ─ 60 fF pad   vgsf (VDD - 0.4 V)
+                        R_CG 380                       R_CS 98 ─ 60 fF pad   vgsf (VDD - 0.4 V)
                           │ outcg ── C_F ──┬─ SF_P ──► OUTP │ outcs ── C_F ──┬─ SF_N ──► OUTN
-            vgcg ──┤ M_CG (lvt, 1.25 mA)  R_G      vcas ──┤ M_CC            R_G
+            vgcg ──┤ M_CG (lvt, 0.85 mA)  R_G      vcas ──┤ M_CC            R_G
                           │              native             │              native
   RFIN ─────────┬─────────┴── C_C 15 pF ── gcs ──┤ M_CS (8 mA)      sinks 1.6 mA on vbsf
-  (pad)      R_SRC 350            R_B 20k ← vbcs            │ src
+  (pad)      R_SRC 560            R_B 20k ← vbcs            │ src
                 │                                 lna_degen: 8 base units on EN + 1, 2, 4, 8 on TRIM0..3
             VSS ─────────────────────────────────────────────┴─────────────────────────
   IREF ─► lna_bias: NMOS diode, PMOS cascode mirror, CG and CS replicas ─► vgcg vbcs vcas vbsf vgsf

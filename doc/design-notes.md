@@ -959,3 +959,130 @@ says what that file held.
 - Left open, in signoff/pending: NF over 4.5 dB at the three ends in bold, S11 over -8 dB at the
   two, with the attempts of entries 32, 33 and 46 to 51; the trim range at ss with low passives,
   whose three codes above the worst die give about 0.25 dB against the 0.4 dB owed (entry 53).
+
+## The CG stage under a cascode
+
+Runs of this part: `signoff sim CONFIG BENCH --corner C --samples 0 --out build/work/...` on the
+annotated extraction of the branch's drawing as each entry states, `biasdc --schematic` for the
+operating points. "Before" is the extraction of 7474774 (the circuit of the CI run of 052738d):
+S11 -8.192 dB at ss_hot (code 7), -7.618 dB at ff_high_hot_1v62 (code 3); NF 4.464 dB at ff_hot
+(code 4), 4.670 dB at ss_low_hot_1v62 (code 7); RFIN 2.47 pF at ss_hot (code 7), Rin 58.5 ohm
+(code 4); imbalance +0.01 dB and tau_diff -1.34 ps at tt, code 4.
+
+### 57. CG: a cascode over the CG, drawn, with R_CG alone set again
+- Tried: an lvt cascode of eight 5 um fingers between the CG's drain and outcg, its gate on vdd,
+  drawn in the CG's row (layout/cg_stage.tcl); the CG, R_SRC and its current unchanged.
+- Seen, R_CG as it was (414 ohm): RFIN 1.99 pF and Rin 51.8 ohm at ss_hot, S11 -10.03 dB (code
+  4); the CG path 2.13 dB over the CS path at tt, tau_diff +29.4 ps, phase 173.2 deg.
+- With R_CG 38.2 um long (the CG path still 0.62 dB over at tt): S11 at ss_hot -10.17 dB (code
+  7), NF at ff_hot 4.719 dB (code 4), at ss_low_hot_1v62 4.939 dB (code 7).
+  Every noise term grew by about 10 %: at 51 ohm RFIN takes less of the source's voltage.
+- Not kept as it stands: the freed capacitance is spent on Rin in entry 58.
+
+### 58. CG: Rin raised with the freed capacitance
+- How: the CG's current down (its mirror leg's fingers), R_SRC longer, the CG wider, R_CG set
+  again for the balance each time. Figures at the code that is worst over each window, with the
+  outcs pad at 5.3 um unless a pad is named (the pad is entry 59's).
+
+  | CG fingers, leg fingers (CG mA), R_SRC um, R_CG um | Rin ss_hot | S11 ss_hot | S11 ff_high_hot_1v62 | NF ff_hot | NF ss_low_hot_1v62 | vgcg ss_cold, 1.62 V | imbalance tt |
+  |---|---|---|---|---|---|---|---|
+  | 32, 40 (1.00), 60.1, 42.5 | 61.4 | -9.15 | | 4.460 | | 1.304 | -0.10 |
+  | 40, 34 (0.85), 67.6, 47.4 | 65.3 | -8.68 | -8.61 | 4.355 | 4.582 | 1.262 | -0.13 |
+  | 40, 34 (0.85), 67.6, 45.6, pad 12.5 um | 65.1 | -8.76 | -8.72 | 4.476 | 4.716 | 1.262 | +0.09 |
+  | 48, 32 (0.80), 97.5, 45.6, pad 12.5 um | 79.1 | -7.19 | -7.76 | 4.386 | 4.624 | 1.415 | -0.39 |
+  | 40, 36 (0.90), 67.1, 44.2, pad 12 um | 63.5 | -8.89 | -8.89 | 4.480 | 4.717 | 1.291 | +0.19 |
+  | 32, 38 (0.95), 65.1, 43.7, pad 12 um | 64.1 | -8.93 | -9.00 | 4.497 | 4.734 | 1.316 | +0.15 |
+  | 40, 38 (0.95), 62.6, 41.4, pad 12 um | 60.8 | -9.16 | -9.16 | 4.559 | 4.794 | 1.286 | +0.13 |
+  | 42, 39 at 1:7 (0.85), 67.6, 45.2, pad 12 um | 64.6 | -8.77 | -8.73 | 4.472 | 4.710 | 1.262 | +0.06 |
+  | 42, 39 at 1:7 (0.85), 67.6, 45.2, pad 12.3 um | | | | 4.478 | 4.717 | | +0.09 |
+  | 40, 54 at 1:5 (0.84), 67.6, 45.2, pad 12.3 um | 65.3 | -8.74 | -8.70 | 4.483 | 4.722 | 1.258 | -0.03 |
+  | 40, 54 at 1:5 (0.84), 66.0, 45.2, pad 12.3 um (kept) | 64.8 | -8.78 | -8.74 | 4.492 | 4.731 | | -0.02 |
+
+- Two limits close in. vgcg must stay under 1.3 V at ss_cold, 1.62 V, and RFIN's DC level lifts
+  the CG's threshold by the body effect, so vgcg rises about 1.2 V for each volt on RFIN: R_SRC
+  times the CG's current may not pass about 0.5 V there, and Rin can only rise as the current
+  falls. The biasdc bench holds the CG replica's leg within 30 % of 156.25 uA and reads the
+  CG's current against 8 times it; at 1:8 a CG under 0.93 mA leaves the leg out of that range
+  and the bench prints no figures (leg of 34 and 36 fingers). The replica was first 1:7 (six CG
+  fingers over seven R_SRC segments, a leg of 39 fingers), then 1:5 for the wake-up (entry 60):
+  eight CG fingers over five segments on a leg of 54 fingers (168.75 uA). The bench's cg_ratio
+  reads 5/8 of the true ratio (0.596 at ss_cold for 0.954), which the bench must be told.
+- Each ohm of Rin is worth about 0.025 dB of NF at ff_hot, and Rin is highest at ss_hot, where
+  S11 and the 65 ohm of the capacitance budget bind; the NF corners run at lower Rin (58 ohm at
+  ff_hot, 62 ohm at ss_low_hot_1v62).
+- Kept: 40 fingers (200 um), 0.84 mA, R_SRC 66 um (547 ohm, Rin 65.1 ohm at ss_hot at code 4,
+  the worst of its window), R_CG 45.2 um (380 ohm), the cascode as in entry 57. The CG's current
+  falls from 1.25 to 0.84 mA and its replica leg rises from 156 to 169 uA: about 0.7 mW less at
+  tt, free for the CS stage.
+
+### 59. CG: the drains' time constants and the CG's noise cancellation
+- Seen: with the cascode the CG's drain sees R_CG alone, not R_CG against the CG's output
+  resistance, and tau_cg at tt rose from 86 ps to 113 to 121 ps over the sizes of entry 58; the
+  CS drain's is 87 ps. Padding
+  outcs to match costs NF: at 0.85 mA the pad of 12.5 um took NF at ff_hot from 4.355 to 4.476 dB
+  and the CG's channel term in the noise factor from 0.18 to 0.23.
+- Cause: the CG's channel noise cancels only as far as the noise voltage it leaves on RFIN,
+  which the CS path carries, matches its own current through R_CG. RFIN's other capacitance
+  (the pad and the CS gate through C_C, about 1.7 pF, 9.8 mS of susceptance at 915 MHz) turns
+  that voltage by some 25 degrees against the CG's current (46 ohm against 9.8 mS). Before, the CG's own drain pole put
+  a like susceptance into the CG's input admittance and the two largely cancelled; the cascode
+  took it out with the 0.5 pF. A lag of the CG's drain against the CS's helps for the same
+  reason, but the drain_time_constants row allows 5 ps at tt.
+- Result: at 1:7 the outcs pad at 12 um gave tau_diff +4.74 ps at code 4 and +5.11 ps at code
+  7, the worst of the tt window; at 12.3 um +3.18 and +3.57 ps. With the kept sizes and 12.3 um:
+  +2.45 ps at code 4, +2.84 ps at worst, imbalance -0.02 dB; over the corners tau_diff runs from
+  -6.1 ps (ss_cold) to +9.8 ps (ff_hot) and the phase at code 4 from 178.0 to 181.7 deg. The
+  CG's channel term stays large where the drains agree: 0.33 at ss_hot (1:7, pad 12 um), where
+  NF rose from 4.218 to 4.36 dB.
+- A smaller cascode does not give the susceptance back: three 5 um fingers (schematic, ss_hot)
+  put Rin at 76 ohm and S11 at -8.40 dB (-10.00 with eight) for an NF 0.01 dB worse.
+
+### 60. CG: the wake-up at 1:7
+- Seen: with the replica at 1:7 (leg 122 uA) wakeup at ss_hot read 499.45 ns against 124.6 ns
+  before: vgcg's 9.4 pF charges from the leg alone, and RFIN, now settling at 0.55 V instead of
+  0.45 V, still rose (0.52 V at 200 ns) when the fast-start released the CS gate; C_C carried
+  the rest onto gcs (47 mV at 200 ns) and R_B·C_C took it off.
+- Fix: the replica at 1:5 on a leg of 54 fingers (168.75 uA), the CG's current unchanged.
+- Run: wakeup at ss_hot, 124.6 ns at 1:7's sizes with 1:5; 122.4 ns with R_SRC at 66 um, final
+  gain 18.37 dB.
+
+### 61. CG: R_SRC folded in two segments, not kept
+- Seen: R_SRC at 67.6 um makes the CG stage 82.6 um tall, the core 206.7 um (188.1 before) and
+  123,746 um2 (110,657), and the RFIN strap 0.576 ohm (0.451); at 66 um, 205.1 um, 122,591 um2
+  and 0.565 ohm.
+- Tried: R_SRC as two 32.7 um segments side by side, joined at their top heads: core back to
+  184.3 um and 110,336 um2, the strap 0.426 ohm. DRC and LVS not run.
+- Not kept: the core's report names R_SRC's piece on RFIN as a resistor from rfin to vss; the
+  folded R_SRC has none, and annotate.tcl stops (no device for the series piece rfin rsrc). The
+  fold needs that line in osabalna_core.tcl to name the fold's inner node.
+
+### 62. CG: where the first cut stands
+- Runs: every figure the worst over its window, on the extraction of this branch with the outcs
+  pad at 12.3 um (osabalna_core.tcl and .spice changed in the work copy only); before, the CI run
+  of 052738d and entry 56.
+
+  | corner | S11 before | S11 after | NF before | NF after | gain before | gain after |
+  |---|---|---|---|---|---|---|
+  | tt | -8.703 | -9.728 | 3.671 | 3.725 | 18.84 | 18.38 |
+  | ss_hot | -8.192 | -8.783 | 4.217 | 4.389 | 19.03 | 18.40 |
+  | ss_cold | -8.617 | -10.160 | 2.782 | 2.827 | 20.30 | 19.96 |
+  | ff_cold | -9.017 | -10.345 | 3.008 | 2.958 | 18.77 | 18.44 |
+  | ff_hot | -8.728 | -9.329 | 4.464 | 4.492 | 17.50 | 16.92 |
+  | ss_low_hot_1v62 | -9.061 | -8.997 | 4.670 | 4.731 | | |
+  | ss_low_hot_1v98 | -9.167 | -9.329 | 4.547 | 4.589 | | |
+  | ff_low_hot_1v62 | -8.594 | -8.980 | 4.591 | 4.645 | | |
+  | ff_high_hot_1v62 | -7.619 | -8.736 | 4.197 | 4.376 | | |
+  | ff_high_hot_1v98 | -7.830 | -9.091 | 4.085 | 4.234 | | |
+
+- RFIN at 915 MHz, pad included, inside each window: at most 2.02 pF (ff_low_hot_1v62, code 8);
+  Rin 46.4 ohm (ff_cold) to 65.1 ohm (ss_hot, code 4).
+- Other rows: ac at tt imbalance -0.02 dB, tau_diff +2.45 ps (+2.84 at worst), phase 179.9
+  deg; p1db at ss_cold -11.49 dBm (-9.75 before); wakeup at ss_hot 122.4 ns; power at tt 23.28
+  mW (24.03 before); biasdc at ss_cold, 1.62 V: vgcg 1.258 V, the CG 205 mV and its cascode 436
+  mV over Vdsat, I·R_CG 0.33 V; at ss_hot the CG 132 mV and the cascode 295 mV, the CG leg's
+  PMOS cascode 47.6 mV (58.7 before). At -15 dBm the gain at ss_cold is 0.23 dB under its
+  small-signal value, so both devices hold saturation with the swing at -18 dBm.
+- Left open: NF is 0.03 dB worse at ff_hot and 0.06 dB at ss_low_hot_1v62, 0.15 to 0.18 dB at
+  the high-resistor corners (entry 59). Levers not taken here: the 0.7 mW freed at tt into the
+  CS stage; a pad nearer 12 um (the CG's drain lagging the CS's by nearly 5 ps at tt); R_SRC at
+  67.6 um (Rin 65.3 ohm at ss_hot, 0.01 dB).
