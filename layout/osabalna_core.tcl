@@ -210,6 +210,7 @@ proc core::build {} {
     puts "core_area_um2 = [format %.0f [* $width $top]]"
 
     # vdd strap along the top, the whole strap the pin
+    set pad_side 10.0
     rect metal3 0 $vdd_y1 $width $top
     lassign [at xcg vdd] x1 y1 x2 y2
     set rcg_tap [via_ohm via2 [+ $x1 0.5] [+ $y1 0.3] [- $x2 0.5] [- $y2 0.3]]
@@ -300,8 +301,22 @@ proc core::build {} {
     rect metal2 $vx1 $ny1 [+ $nx1 0.5] $ny2
     puts "outcs_wire_um = [format %.1f [+ [- $ny2 $sy2] [- $nx1 $vx1]]]"
 
-    # no outcs pad: each drain carries the opposite output's sink, and with it the drains'
-    # time constants agree within 3 ps at the typical corner
+    # outcs pad: a MIM to vdd above the N follower; the CG's drain, under its cascode, sees
+    # R_CG alone and lags the CS's, and the pad brings the two within the row at the typical corner
+    set px [+ $nx1 5.0]
+    set py [+ $ny2 8.0]
+    box values [um $px] [um $py] [um $px] [um $py]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcpad w $pad_side l $pad_side
+    select cell xcpad
+    set bb [select bbox]
+    move [- [round [/ $px 0.005]] [lindex $bb 0]] [- [round [/ $py 0.005]] [lindex $bb 1]]
+    select clear
+    rect metal2 $vx1 $ny2 $vx2 [+ $py 4.5]
+    via [+ $vx1 0.2] [+ $py 2.2] [- $vx2 0.2] [+ $py 4.3] metal2 metal3
+    via [+ $vx1 0.2] [+ $py 2.2] [- $vx2 0.2] [+ $py 4.3] metal3 metal4
+    rect metal4 $vx1 [+ $py 2.1] [+ $px 2.0] [+ $py 4.4]
+    rect metal3 [+ $px 0.5] [+ $py $pad_side] [+ $px $pad_side] $vdd_y1
+    puts "outcs_pad_um = $pad_side x $pad_side"
 
     # gcs: C_C's bottom-plate sheet on in met3 over R_B and the gap onto the CS stage's
     # gate band, met4 over it from the MIM array's edge to the CS gate plate's own met4;

@@ -7,5 +7,6 @@ XDEG src vss en trim0 trim1 trim2 trim3 lna_degen
 XSFP vdd vss outcg outp outn vbsf vgsf lna_sf
 XSFN vdd vss outcs outn outp vbsf vgsf lna_sf
 
-* no outcs pad: with the sinks' gates on the drains their time constants agree within 3 ps
+* outcs pad to vdd: the CG's drain, under its cascode, lags the CS's without it
+XCPAD outcs vdd sky130_fd_pr__cap_mim_m3_1 W=10.0 L=10.0
 .ends osabalna_core
