@@ -47,7 +47,7 @@ foreach vs 1.62 1.98
   let i_cg = @m.xdut.xcore.xcg.xmcg.msky130_fd_pr__nfet_01v8_lvt[id]
   let i_bias = i_ref + i_vbpc + i_vgsf + i_cgrep + i_csrep + i_vcas + i_vbsf
   let okop = (abs(i_ref/50u - 1) lt 0.3) and (abs(i_vbpc/25u - 1) lt 0.3) and (abs(i_vgsf/50u - 1) lt 0.3)
-  let okop = okop and (abs(i_cgrep/156.25u - 1) lt 0.3) and (abs(i_csrep/200u - 1) lt 0.3)
+  let okop = okop and (abs(i_cgrep/168.75u - 1) lt 0.3) and (abs(i_csrep/200u - 1) lt 0.3)
   let okop = okop and (abs(i_vcas/100u - 1) lt 0.3) and (abs(i_vbsf/50u - 1) lt 0.3)
   let okop = okop and (v(xdut.vbp) gt 0.2) and (v(xdut.vbp) lt $vs - 0.2) and (v(xdut.vbpc) gt 0.2) and (v(xdut.vbpc) lt $vs - 0.2)
   if okop = 0
@@ -55,7 +55,7 @@ foreach vs 1.62 1.98
     quit
   end
   let cs_ratio = i_cs/(40*i_csrep)
-  let cg_ratio = i_cg/(8*i_cgrep)
+  let cg_ratio = i_cg/(5*i_cgrep)
   let i_cs_ma = 1e3*i_cs
   let i_cg_ma = 1e3*i_cg
   let vgcg_v = v(xdut.vgcg)
@@ -108,6 +108,7 @@ foreach vs 1.62 1.98
   let m_mcc = 1e3*(abs(@m.xdut.xcore.xcs.xmcc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xcs.xmcc.msky130_fd_pr__nfet_01v8[vdsat]))
   let m_mcs = 1e3*(abs(@m.xdut.xcore.xcs.xmcs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xcs.xmcs.msky130_fd_pr__nfet_01v8[vdsat]))
   let m_mcg = 1e3*(abs(@m.xdut.xcore.xcg.xmcg.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcg.xmcg.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+  let m_mcgc = 1e3*(abs(@m.xdut.xcore.xcg.xmcc.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcg.xmcc.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
   echo "margin_mp_ref_mv_$sfx = $&m_mp0"
   echo "margin_mp_cg_mv_$sfx = $&m_mp1"
   echo "margin_mp_cs_mv_$sfx = $&m_mp2"
@@ -128,6 +129,7 @@ foreach vs 1.62 1.98
   echo "margin_cs_cascode_mv_$sfx = $&m_mcc"
   echo "margin_cs_mv_$sfx = $&m_mcs"
   echo "margin_cg_mv_$sfx = $&m_mcg"
+  echo "margin_cg_cascode_mv_$sfx = $&m_mcgc"
   let mmin = m_mpc0
   if m_mpc1 lt mmin
     let mmin = m_mpc1
@@ -146,6 +148,9 @@ foreach vs 1.62 1.98
   end
   if m_mcc lt mmin
     let mmin = m_mcc
+  end
+  if m_mcgc lt mmin
+    let mmin = m_mcgc
   end
   echo "margin_cascode_min_mv_$sfx = $&mmin"
   if pass = 0
