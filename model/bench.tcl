@@ -196,7 +196,7 @@ proc ::bench::deck_blocks {} {
 VRF srf 0 dc 0 ac 1
 CRF srf rfin 1u
 
-* stand-ins for the followers' inputs
+* stand-ins for the output stage's inputs
 CSTP outcg 0 $c_stand
 CSTN outcs 0 $c_stand
 
@@ -206,7 +206,7 @@ ITN 0 outcs dc 0 ac 0
 ITOP 0 outp dc 0 ac 0
 ITON 0 outn dc 0 ac 0
 
-* followers driven from resistors
+* the output stage's inputs driven from resistors
 VFP sfp 0 dc 0 ac 0
 RFP sfp fin_p $r_drive_p
 VFN sfn 0 dc 0 ac 0
@@ -235,36 +235,37 @@ let kdiv = v(gcs)/v(rfin)
 let yin = -i(vrf)/v(rfin)
 wrdata blocks_rf.txt hcg hcs kdiv yin
 
-* CG drain's impedance, RFIN at AC ground
+* drains' impedances, RFIN at AC ground: a test current into the CG drain
 alter @vrf\[acmag\] = 0
 alter @itp\[acmag\] = 1
 $ac
 let zdp = v(outcg)
-wrdata blocks_zdp.txt zdp
+let zdpx = v(outcs)
+wrdata blocks_zdp.txt zdp zdpx
 
-* CS drain's impedance
+* the same into the CS drain
 alter @itp\[acmag\] = 0
 alter @itn\[acmag\] = 1
 $ac
 let zdn = v(outcs)
-wrdata blocks_zdn.txt zdn
+let zdnx = v(outcg)
+wrdata blocks_zdn.txt zdn zdnx
 
-* followers driven in antiphase, as the drains drive them
+* output stage from its CG input alone: each output mixes both inputs
 alter @itn\[acmag\] = 0
 alter @vfp\[acmag\] = 1
-alter @vfn\[acmag\] = 1
-alter @vfn\[acphase\] = 180
 $ac
-let asfp = v(outp)/v(fin_p)
-let asfn = v(outn)/v(fin_n)
-let yinp = (v(sfp) - v(fin_p))/$r_drive_p/v(fin_p)
-let yinn = (v(sfn) - v(fin_n))/$r_drive_n/v(fin_n)
-let ylp = i(vlp)/v(outp)
-let yln = i(vln)/v(outn)
-wrdata blocks_sf.txt asfp asfn yinp yinn ylp yln
+[stage_vectors]
+wrdata blocks_sfp.txt vfinp vfinn ifinp ifinn voutp voutn ylp yln
+
+* output stage from its CS input alone
+alter @vfp\[acmag\] = 0
+alter @vfn\[acmag\] = 1
+$ac
+[stage_vectors]
+wrdata blocks_sfn.txt vfinp vfinn ifinp ifinn voutp voutn ylp yln
 
 * output impedances, antiphase test currents
-alter @vfp\[acmag\] = 0
 alter @vfn\[acmag\] = 0
 alter @itop\[acmag\] = 1
 alter @iton\[acmag\] = 1
@@ -273,6 +274,20 @@ $ac
 let zop = v(outp)
 let zon = -v(outn)
 wrdata blocks_zo.txt zop zon" blocks]"
+}
+
+# the output stage's inputs, their currents, its outputs and the loads' admittances
+proc ::bench::stage_vectors {} {
+    variable r_drive_p
+    variable r_drive_n
+    return "let vfinp = v(fin_p)
+let vfinn = v(fin_n)
+let ifinp = (v(sfp) - v(fin_p))/$r_drive_p
+let ifinn = (v(sfn) - v(fin_n))/$r_drive_n
+let voutp = v(outp)
+let voutn = v(outn)
+let ylp = i(vlp)/v(outp)
+let yln = i(vln)/v(outn)"
 }
 
 # Gm against code: CS drain over CS gate at 915 MHz, and the CS drain's impedance at c_nom
@@ -313,7 +328,7 @@ print code${c}_re code${c}_im"
 VRF srf 0 dc 0 ac 1
 CRF srf rfin 1u
 
-* stand-ins for the followers' inputs; their inputs grounded through resistors
+* stand-ins for the output stage's inputs; its inputs grounded through resistors
 CSTP outcg 0 $c_stand
 CSTN outcs 0 $c_stand
 RFP fin_p 0 1k
@@ -349,7 +364,7 @@ proc ::bench::deck_wake_bias {} {
 
 [rf_source "sin(0 [peak $tone_dbm] $freq)"]
 
-* stand-ins for the followers' inputs; their inputs grounded through resistors
+* stand-ins for the output stage's inputs; its inputs grounded through resistors
 CSTP outcg 0 $c_stand
 CSTN outcs 0 $c_stand
 RFP fin_p 0 1k
@@ -693,7 +708,7 @@ proc ::bench::table {file} {
 
 # --- fits ------------------------------------------------------------------------------------
 
-# R_in, C_in, both paths at c_nom, output levels and impedances
+# R_in, C_in, each output's two paths at c_nom, output levels and impedances
 proc ::bench::fit_blocks {} {
     namespace upvar ::osabalna::model pi pi
     variable freq
@@ -702,10 +717,11 @@ proc ::bench::fit_blocks {} {
     set rf [table blocks_rf.txt]
     set zdp [table blocks_zdp.txt]
     set zdn [table blocks_zdn.txt]
-    set sf [table blocks_sf.txt]
+    set sfp [table blocks_sfp.txt]
+    set sfn [table blocks_sfn.txt]
     set zo [table blocks_zo.txt]
     set freqs [::osabalna::model::column $rf frequency]
-    foreach t [list $zdp $zdn $sf $zo] {
+    foreach t [list $zdp $zdn $sfp $sfn $zo] {
         if {[::osabalna::model::column $t frequency] ne $freqs} {
             fail "[dict get $t what] is not on the frequencies of blocks_rf.txt"
         }
@@ -725,42 +741,81 @@ proc ::bench::fit_blocks {} {
     set p [dict create r_in [expr {1.0/$g}] c_in [expr {$b/$w}]]
     set k [::osabalna::model::cabs [lindex [::osabalna::model::column $rf kdiv] $i]]
 
-    # each path composed from its blocks, then one pole
-    set out {}
-    foreach side {p n} h {hcg hcs} z [list $zdp $zdn] zname {zdp zdn} \
-            a [list asfp asfn] y [list yinp yinn] yl [list ylp yln] zout {zop zon} sign {1 -1} {
-        set comp {}
-        set mags {}
-        foreach f $freqs hv [::osabalna::model::column $rf $h] zv [::osabalna::model::column $z $zname] \
-                av [::osabalna::model::column $sf $a] yv [::osabalna::model::column $sf $y] {
-            set c [::osabalna::model::compose $f $hv [::osabalna::model::cdiv {1 0} $zv] $yv $c_stand $av]
-            lappend comp $c
-            lappend mags [::osabalna::model::cabs $c]
+    # columns: the drains, then the output stage from each input alone
+    foreach {name tbl} [list hcg $rf hcs $rf zdp $zdp zdpx $zdp zdn $zdn zdnx $zdn] {
+        set col($name) [::osabalna::model::column $tbl $name]
+    }
+    foreach run {p n} tbl [list $sfp $sfn] {
+        foreach name {vfinp vfinn ifinp ifinn voutp voutn ylp yln} {
+            set col($name,$run) [::osabalna::model::column $tbl $name]
         }
+    }
+
+    # each output's part from each drain, composed from the blocks at every frequency
+    set parts {}
+    for {set j 0} {$j < [llength $freqs]} {incr j} {
+        set x [dict create]
+        foreach name [array names col] {
+            dict set x $name [lindex $col($name) $j]
+        }
+        # column k: a test current into drain k
+        set zd [list [list [dict get $x zdp] [dict get $x zdnx]] [list [dict get $x zdpx] [dict get $x zdn]]]
+        set vin {}
+        set iin {}
+        set vout {}
+        foreach side {p n} {
+            lappend vin [list [dict get $x vfin$side,p] [dict get $x vfin$side,n]]
+            lappend iin [list [dict get $x ifin$side,p] [dict get $x ifin$side,n]]
+            lappend vout [list [dict get $x vout$side,p] [dict get $x vout$side,n]]
+        }
+        lassign [::osabalna::model::from_runs $vin $iin $vout] y_stage a_stage
+        if {$j == $i} {
+            set y915 $y_stage
+        }
+        lappend parts [::osabalna::model::compose_pair [lindex $freqs $j] \
+            [list [dict get $x hcg] [dict get $x hcs]] $zd $y_stage $a_stage $c_stand]
+    }
+
+    # each output: one pole on the sum of its parts, split along the sum's phase at 915 MHz
+    foreach side {p n} row {0 1} sign {1 -1} other {cs cg} {
+        set mags {}
+        foreach pf $parts {
+            lappend mags [::osabalna::model::cabs [::osabalna::model::cadd {*}[lindex $pf $row]]]
+        }
+        set at915 [lindex $parts $i $row]
+        set sum [::osabalna::model::cadd {*}$at915]
         # OUTP in phase, OUTN inverted
-        set re915 [expr {$sign*[lindex $comp $i 0]}]
-        if {$re915 <= 0} {
-            fail "the [expr {$side eq "p" ? "CG path (OUTP)" : "CS path (OUTN)"}] has the wrong sign at 915 MHz: [lindex $comp $i]"
+        if {$sign*[lindex $sum 0] <= 0} {
+            fail "OUT[string toupper $side] has the wrong sign at 915 MHz: $sum"
+        }
+        lassign [::osabalna::model::shares $at915] share_cg share_cs
+        foreach src {cg cs} share [list $share_cg $share_cs] {
+            if {$share <= 0} {
+                fail "OUT[string toupper $side]'s part from the [string toupper $src] drain works against its sum at 915 MHz (share [format %.3g $share])"
+            }
         }
         set pole [::osabalna::model::fit_one_pole $freqs $mags]
-        set r_out [lindex [::osabalna::model::column $zo $zout] 0 0]
+        set r_out [lindex [::osabalna::model::column $zo zo$side] 0 0]
         if {$r_out <= 0} {
-            fail "the follower's output resistance on out$side is $r_out ohm"
+            fail "the output stage's output resistance on out$side is $r_out ohm"
         }
-        set c_load [expr {[lindex [::osabalna::model::column $sf $yl] $i 1]/$w}]
-        set c_in_sf [expr {[lindex [::osabalna::model::column $sf $y] $i 1]/$w}]
+        set c_load [expr {[lindex $col(yl$side,$side) $i 1]/$w}]
         set c_out [expr {1.0/(2*$pi*[dict get $pole fp]*$r_out) - $c_load}]
         if {$c_out <= 0} {
-            fail "out$side: the path's pole at [format %.3g [dict get $pole fp]] Hz is faster than its output resistance of $r_out ohm into the load alone"
+            fail "out$side: the pole at [format %.3g [dict get $pole fp]] Hz is faster than its output resistance of $r_out ohm into the load alone"
         }
-        dict set p gm_$side [expr {[dict get $pole a0]/$r_out}]
+        set gm [expr {[dict get $pole a0]/$r_out}]
+        dict set p gm_${side}_cg [expr {$gm*$share_cg}]
+        dict set p gm_${side}_cs [expr {$gm*$share_cs}]
         dict set p r_out$side $r_out
         dict set p c_out$side $c_out
         dict set p v_out$side [dict get $v vout_${side}_dc]
+        set c_stage [expr {[lindex $y915 $row $row 1]/$w}]
         figure gain_path_${side}_915_db [format %.4f [::osabalna::model::db [lindex $mags $i]]]
+        figure share_${side}_${other}_drain [format %.4f [expr {$other eq "cs" ? $share_cs : $share_cg}]]
         figure pole_${side}_ghz [format %.4f [expr {[dict get $pole fp]/1e9}]]
         figure pole_${side}_fit_rms_db [format %.2g [dict get $pole rms_db]]
-        figure c_follower_${side}_ff [format %.2f [expr {$c_in_sf*1e15}]]
+        figure c_stage_${side}_ff [format %.2f [expr {$c_stage*1e15}]]
         figure c_load_${side}_ff [format %.2f [expr {$c_load*1e15}]]
     }
     dict set p r_iref [expr {[dict get $v v_iref]/50e-6}]
@@ -900,8 +955,8 @@ proc ::bench::fit_noise {p} {
 
 # the model's parameter file
 proc ::bench::write_params {p} {
-    set order {r_in c_in gm_p r_outp c_outp v_outp gm_n r_outn c_outn v_outn gm_cs r_unit n0 c_nom
-        v_sat a3 e_in tau_wake r_iref}
+    set order {r_in c_in gm_p_cg gm_p_cs r_outp c_outp v_outp gm_n_cs gm_n_cg r_outn c_outn v_outn
+        gm_cs r_unit n0 c_nom v_sat a3 e_in tau_wake r_iref}
     set lines [list "* osabalna model, fitted at corner $::env(SIGNOFF_CORNER)" ".model osabalna_fit osabalna"]
     foreach n $order {
         if {![dict exists $p $n]} {
@@ -1087,8 +1142,10 @@ proc ::bench::main {} {
     # fitted parameters, in the units one reads them in
     foreach {n key scale fmt} {
         r_in_ohm r_in 1 %.4f c_in_pf c_in 1e12 %.5f
-        gm_p_ms gm_p 1e3 %.4f r_outp_ohm r_outp 1 %.4f c_outp_pf c_outp 1e12 %.5f v_outp_v v_outp 1 %.5f
-        gm_n_ms gm_n 1e3 %.4f r_outn_ohm r_outn 1 %.4f c_outn_pf c_outn 1e12 %.5f v_outn_v v_outn 1 %.5f
+        gm_p_cg_ms gm_p_cg 1e3 %.4f gm_p_cs_ms gm_p_cs 1e3 %.4f r_outp_ohm r_outp 1 %.4f
+        c_outp_pf c_outp 1e12 %.5f v_outp_v v_outp 1 %.5f
+        gm_n_cs_ms gm_n_cs 1e3 %.4f gm_n_cg_ms gm_n_cg 1e3 %.4f r_outn_ohm r_outn 1 %.4f
+        c_outn_pf c_outn 1e12 %.5f v_outn_v v_outn 1 %.5f
         gm_cs_ms gm_cs 1e3 %.4f r_unit_ohm r_unit 1 %.4f n0 n0 1 %.4f c_nom c_nom 1 %g
         v_sat_v v_sat 1 %.5f a3_per_v2 a3 1 %.5f e_in_nv e_in 1e9 %.5f tau_wake_ns tau_wake 1e9 %.4f
         r_iref_kohm r_iref 1e-3 %.4f

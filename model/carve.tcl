@@ -3,10 +3,12 @@
 package require Tcl 8.6
 
 namespace eval ::osabalna::carve {
-    # follower links: drain, follower gate, new net for the follower's input
-    variable links {outcg xsfp_g fin_p outcs xsfn_g fin_n}
+    # drains and the new nets for what the output stage takes off them
+    variable links {outcg fin_p outcs fin_n}
+    # the output stage is found from these
+    variable outputs {outp outn}
     # nets every block deck needs
-    variable expected {rfin outcg outcs gcs src outp outn xsfp_g xsfn_g vdd vss}
+    variable expected {rfin outcg outcs gcs src outp outn vdd vss}
 }
 
 proc ::osabalna::carve::fail {msg} {
@@ -171,16 +173,63 @@ proc ::osabalna::carve::flatten {all name {prefix ""} {map {}}} {
     return $out
 }
 
-# a net and its annotated pieces (xsfp_g, xsfp_g_gate)
-proc ::osabalna::carve::on_net {node net} {
-    expr {$node eq $net || [string match ${net}_* $node]}
+# the output stage's nets: from the outputs through every device but plain wiring capacitors,
+# stopping at the core's other ports and at the drains
+proc ::osabalna::carve::output_side {devices ports} {
+    variable links
+    variable outputs
+    set stops [dict create 0 1]
+    foreach n $ports {
+        if {$n ni $outputs} {
+            dict set stops $n 1
+        }
+    }
+    foreach {drain fresh} $links {
+        dict set stops $drain 1
+    }
+    # devices by net, wiring capacitors left out
+    set on [dict create]
+    foreach dev $devices {
+        lassign $dev dname nodes model
+        if {$model eq "" && [string tolower [string index $dname 0]] eq "c"} {
+            continue
+        }
+        foreach n [lsort -unique $nodes] {
+            dict lappend on $n $nodes
+        }
+    }
+    set side [dict create]
+    set queue $outputs
+    while {[llength $queue]} {
+        set n [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        if {[dict exists $side $n]} {
+            continue
+        }
+        dict set side $n 1
+        if {![dict exists $on $n]} {
+            continue
+        }
+        foreach nodes [dict get $on $n] {
+            foreach m $nodes {
+                if {![dict exists $stops $m] && ![dict exists $side $m]} {
+                    lappend queue $m
+                }
+            }
+        }
+    }
+    dict keys $side
 }
 
-# cut CORE's follower links; returns {text moved}
-#   text: subcircuit NEW with CORE's ports plus the drains and the followers' new inputs
-#   moved: per link, the devices taken off the drain
+# cut CORE's output stage off its drains; returns {text moved}
+#   text: subcircuit NEW with CORE's ports plus the drains and the output stage's new inputs
+#   moved: per drain, the devices taken off it
+# Every device that joins a drain to the output stage's nets is moved onto the drain's new net,
+# whatever lies between the drains and the outputs: coupling capacitors, their feeds, a sink's
+# gate, the wiring capacitance between them.
 proc ::osabalna::carve::cut {text {core osabalna_core} {new osabalna_core_cut}} {
     variable links
+    variable outputs
     variable expected
     set all [subckts $text]
     if {![dict exists $all $core]} {
@@ -206,36 +255,52 @@ proc ::osabalna::carve::cut {text {core osabalna_core} {new osabalna_core_cut}} 
     if {[llength $missing]} {
         fail "$core has no net [join $missing {, }]: it is not the core the block decks expect"
     }
-    set moved [dict create]
-    foreach {drain gate fresh} $links {
+    foreach {drain fresh} $links {
         if {[dict exists $nets $fresh]} {
             fail "$core already has a net $fresh"
         }
-        set names {}
-        set kept {}
-        foreach dev $devices {
-            lassign $dev dname nodes model rest
-            set hits_drain [expr {[lsearch -exact $nodes $drain] >= 0}]
-            set hits_gate 0
-            foreach n $nodes {
-                if {[on_net $n $gate]} {
-                    set hits_gate 1
+    }
+
+    # the output stage
+    set side [dict create]
+    foreach n [output_side $devices $ports] {
+        dict set side $n 1
+    }
+
+    # devices joining a drain to the output stage
+    set fresh_of [dict create {*}$links]
+    set moved [dict create]
+    foreach {drain fresh} $links {
+        dict set moved $drain {}
+    }
+    set kept {}
+    foreach dev $devices {
+        lassign $dev dname nodes model rest
+        set reaches 0
+        foreach n $nodes {
+            if {[dict exists $side $n]} {
+                set reaches 1
+            }
+        }
+        if {$reaches} {
+            foreach drain [dict keys $fresh_of] {
+                if {$drain in $nodes} {
+                    dict lappend moved $drain $dname
                 }
             }
-            if {$hits_drain && $hits_gate} {
-                set nodes [lmap n $nodes {expr {$n eq $drain ? $fresh : $n}}]
-                lappend names $dname
-            }
-            lappend kept [list $dname $nodes $model $rest]
+            set nodes [lmap n $nodes {expr {[dict exists $fresh_of $n] ? [dict get $fresh_of $n] : $n}}]
         }
-        if {![llength $names]} {
-            fail "no device of $core joins $drain to $gate: the follower's coupling capacitor is not where the carve looks"
-        }
-        set devices $kept
-        dict set moved $drain $names
+        lappend kept [list $dname $nodes $model $rest]
     }
+    set devices $kept
+    foreach {drain fresh} $links {
+        if {![llength [dict get $moved $drain]]} {
+            fail "no device of $core joins $drain to the output stage ([join $outputs { and }] and what reaches them)"
+        }
+    }
+
     # the drains keep their own devices
-    foreach {drain gate fresh} $links {
+    foreach {drain fresh} $links {
         set left 0
         foreach dev $devices {
             if {[lsearch -exact [lindex $dev 1] $drain] >= 0} {
@@ -247,13 +312,13 @@ proc ::osabalna::carve::cut {text {core osabalna_core} {new osabalna_core_cut}} 
         }
     }
     set extra {}
-    foreach {drain gate fresh} $links {
+    foreach {drain fresh} $links {
         if {$drain ni $ports} {
             lappend extra $drain
         }
         lappend extra $fresh
     }
-    set lines [list "* $core with its followers cut off the drains" \
+    set lines [list "* $core with its output stage cut off the drains" \
         ".subckt $new [join [concat $ports $extra]]"]
     foreach dev $devices {
         lappend lines [device_line $dev]

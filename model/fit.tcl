@@ -153,17 +153,72 @@ proc ::osabalna::model::db {ratio} {
     expr {20.0*log10($ratio)}
 }
 
-# --- gain path: composition and one pole ---------------------------------------------------
+# --- two drains into two outputs: 2x2 complex matrices as {{m00 m01} {m10 m11}} ------------
 
-# a drain's transfer with its stand-in swapped for the follower's input, then the follower
-#   h: drain over RFIN; y_drain: drain admittance with RFIN at AC ground
-#   y_follower: follower's input admittance; a_follower: its output over its input
-proc ::osabalna::model::compose {freq h y_drain y_follower c_stand a_follower} {
-    variable pi
-    set y_stand [list 0.0 [expr {2*$pi*$freq*$c_stand}]]
-    set y_new [cadd [csub $y_drain $y_stand] $y_follower]
-    cmul [cmul $h [cdiv $y_drain $y_new]] $a_follower
+proc ::osabalna::model::mmul {a b} {
+    set out {}
+    foreach row $a {
+        set r {}
+        foreach j {0 1} {
+            lappend r [cadd [cmul [lindex $row 0] [lindex $b 0 $j]] [cmul [lindex $row 1] [lindex $b 1 $j]]]
+        }
+        lappend out $r
+    }
+    return $out
 }
+
+proc ::osabalna::model::madd {a b} {
+    lmap ra $a rb $b {lmap x $ra y $rb {cadd $x $y}}
+}
+
+proc ::osabalna::model::minv {m} {
+    lassign [lindex $m 0] a b
+    lassign [lindex $m 1] c d
+    set det [csub [cmul $a $d] [cmul $b $c]]
+    if {[cabs $det] <= 1e-300 || [cabs $det] < 1e-12*[cabs [cmul $a $d]]} {
+        fail "a singular 2x2 matrix"
+    }
+    set k [cdiv {1.0 0.0} $det]
+    set neg {-1.0 0.0}
+    list [list [cmul $d $k] [cmul [cmul $neg $b] $k]] [list [cmul [cmul $neg $c] $k] [cmul $a $k]]
+}
+
+# an output stage from two excitations of its two inputs; column k of each matrix is run k
+#   v: input voltages, i: currents into the inputs, o: output voltages
+#   returns {y a}: input admittance, output over input
+proc ::osabalna::model::from_runs {v i o} {
+    set vi [minv $v]
+    list [mmul $i $vi] [mmul $o $vi]
+}
+
+# each output's part from each drain's path: p(i,j), output i from drain j
+#   h: the drains over RFIN, stand-ins on them; z_drain: the drains' impedance matrix, RFIN at AC
+#   ground; y_stage, a_stage: the output stage's input admittance and gain matrices
+# The drains' Norton currents drive the drains with their stand-ins swapped for the stage.
+proc ::osabalna::model::compose_pair {freq h z_drain y_stage a_stage c_stand} {
+    variable pi
+    set jw [list 0.0 [expr {2*$pi*$freq*$c_stand}]]
+    set y_drain [minv $z_drain]
+    set y_stand [list [list [csub {0.0 0.0} $jw] {0.0 0.0}] [list {0.0 0.0} [csub {0.0 0.0} $jw]]]
+    set m [mmul [minv [madd [madd $y_drain $y_stand] $y_stage]] $y_drain]
+    set am [mmul $a_stage $m]
+    lmap row $am {lmap x $row hj $h {cmul $x $hj}}
+}
+
+# each part's share of its sum, along the sum's phase; the shares add to 1
+proc ::osabalna::model::shares {parts} {
+    set total {0.0 0.0}
+    foreach x $parts {
+        set total [cadd $total $x]
+    }
+    set t2 [expr {[lindex $total 0]**2 + [lindex $total 1]**2}]
+    if {$t2 == 0.0} {
+        fail "shares of a zero sum"
+    }
+    lmap x $parts {expr {([lindex $x 0]*[lindex $total 0] + [lindex $x 1]*[lindex $total 1])/$t2}}
+}
+
+# --- gain path: one pole -------------------------------------------------------------------
 
 # |H| = a0/sqrt(1 + (f/fp)^2) by least squares on 1/|H|^2 = c0 + c1·f^2
 proc ::osabalna::model::fit_one_pole {freqs mags} {

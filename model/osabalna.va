@@ -13,14 +13,17 @@ module osabalna(vdd, vss, rfin, outp, outn, iref, en, trim0, trim1, trim2, trim3
     parameter real r_in = 50 from (0:inf);
     parameter real c_in = 1.8e-12 from [0:inf);
 
-    // OUTP (CG path), a transconductance into R_out || C_out
-    parameter real gm_p = 0.1 from (0:inf);
+    // OUTP: the CG path through its follower, the CS path through its sink,
+    // a transconductance each into R_out || C_out
+    parameter real gm_p_cg = 0.08 from [0:inf);
+    parameter real gm_p_cs = 0.03 from [0:inf);
     parameter real r_outp = 40 from (0:inf);
     parameter real c_outp = 1e-12 from [0:inf);
     parameter real v_outp = 1.3;
 
-    // OUTN (CS path) at c_nom
-    parameter real gm_n = 0.1 from (0:inf);
+    // OUTN: the CS path through its follower, the CG path through its sink; CS at c_nom
+    parameter real gm_n_cs = 0.08 from [0:inf);
+    parameter real gm_n_cg = 0.03 from [0:inf);
     parameter real r_outn = 40 from (0:inf);
     parameter real c_outn = 1e-12 from [0:inf);
     parameter real v_outn = 1.3;
@@ -75,9 +78,11 @@ module osabalna(vdd, vss, rfin, outp, outn, iref, en, trim0, trim1, trim2, trim3
         gm_ref = gm_cs/(1 + gm_cs*r_unit/(n0 + c_nom));
         trim = gm_code/gm_ref;
 
-        // OUTP in phase, OUTN inverted
-        I(outp, vss) <+ (V(outp, vss) - w*v_outp)/r_outp + c_outp*ddt(V(outp, vss)) - w*gm_p*y;
-        I(outn, vss) <+ (V(outn, vss) - w*v_outn)/r_outn + c_outn*ddt(V(outn, vss)) + w*gm_n*trim*y;
+        // each output from both drains: OUTP in phase, OUTN inverted
+        I(outp, vss) <+ (V(outp, vss) - w*v_outp)/r_outp + c_outp*ddt(V(outp, vss))
+                      - w*(gm_p_cg + gm_p_cs*trim)*y;
+        I(outn, vss) <+ (V(outn, vss) - w*v_outn)/r_outn + c_outn*ddt(V(outn, vss))
+                      + w*(gm_n_cs*trim + gm_n_cg)*y;
 
         // reference input
         I(iref, vss) <+ V(iref, vss)/r_iref;

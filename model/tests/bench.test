@@ -72,7 +72,7 @@ test env-1.6 {a netlist without the core: the carve fails before any simulation}
 test env-1.7 {a netlist whose core lacks the expected nets} -body {
     set f [makeFile ".subckt osabalna_core vdd vss rfin\nR1 rfin vss 50\n.ends osabalna_core\n" bare.spice $work]
     run_bench [dict replace $good SIGNOFF_NETLIST $f]
-} -result {1 {model bench error: carve: osabalna_core has no net outcg, outcs, gcs, src, outp, outn, xsfp_g, xsfn_g: it is not the core the block decks expect}}
+} -result {1 {model bench error: carve: osabalna_core has no net outcg, outcs, gcs, src, outp, outn: it is not the core the block decks expect}}
 
 # --- runs and transcripts
 
@@ -129,6 +129,77 @@ test fit-1.1 {the blocks' fit without its tables fails} -body {
     makeFile "vout_p_dc = 1.37\nvout_n_dc = 1.37\nv_iref = 0.76\nv_rfin_dc = 0.44\nmodel bench: blocks done\n" blocks.log $work
     error_of {::bench::fit_blocks}
 } -match glob -result {blocks_rf.txt: no file *blocks_rf.txt}
+
+# a wrdata table: the frequencies, then complex columns {name values}
+proc wrdata_table {file freqs cols} {
+    set head [list frequency]
+    foreach {name vals} $cols {
+        lappend head $name $name
+    }
+    set lines [list [join $head]]
+    set k 0
+    foreach f $freqs {
+        set row [list $f]
+        foreach {name vals} $cols {
+            lappend row {*}[lindex $vals $k]
+        }
+        lappend lines [join $row]
+        incr k
+    }
+    makeFile [join $lines \n] $file $::work
+}
+
+# blocks whose drains pass 4/(1 + jf/2 GHz) in antiphase; the CG drain's test current shows
+# on the CS drain (50 ohm), not the other way; the stage loads each input with 5 mS and gives
+# OUTP = 0.8 v(outcg) + CROSS v(outcs), OUTN = 0.8 v(outcs) + CROSS v(outcg), into 40 ohm
+proc blocks_files {cross} {
+    set w [expr {2*acos(-1)*915e6}]
+    set freqs {366e6 549e6 732e6 915e6 1098e6 1281e6}
+    set one [lmap f $freqs {::osabalna::model::cdiv {1.0 0.0} [list 1.0 [expr {$f/2e9}]]}]
+    set h [lmap x $one {::osabalna::model::cmul {4.0 0.0} $x}]
+    set hn [lmap x $one {::osabalna::model::cmul {-4.0 0.0} $x}]
+    set n [llength $freqs]
+    proc const {v n} {lrepeat $n $v}
+    makeFile "vout_p_dc = 1.36\nvout_n_dc = 1.36\nv_iref = 0.76\nv_rfin_dc = 0.44\nmodel bench: blocks done\n" blocks.log $::work
+    wrdata_table blocks_rf.txt $freqs [list hcg $h hcs $hn kdiv [const {0.9 0.0} $n] \
+        yin [const [list 0.02 [expr {$w*1.9e-12}]] $n]]
+    wrdata_table blocks_zdp.txt $freqs [list zdp [const {200.0 0.0} $n] zdpx [const {50.0 0.0} $n]]
+    wrdata_table blocks_zdn.txt $freqs [list zdn [const {100.0 0.0} $n] zdnx [const {0.0 0.0} $n]]
+    # run p drives fin_p, run n fin_n; each leaks a little onto the other input
+    set yl [lmap f $freqs {list 0.0 [expr {2*acos(-1)*$f*30e-15}]}]
+    foreach run {p n} v {{1.0 0.05} {0.1 1.0}} {
+        lassign $v vp vn
+        set op [expr {0.8*$vp + $cross*$vn}]
+        set on [expr {0.8*$vn + $cross*$vp}]
+        wrdata_table blocks_sf$run.txt $freqs [list vfinp [const [list $vp 0.0] $n] vfinn [const [list $vn 0.0] $n] \
+            ifinp [const [list [expr {0.005*$vp}] 0.0] $n] ifinn [const [list [expr {0.005*$vn}] 0.0] $n] \
+            voutp [const [list $op 0.0] $n] voutn [const [list $on 0.0] $n] ylp $yl yln $yl]
+    }
+    wrdata_table blocks_zo.txt $freqs [list zop [const {40.0 0.0} $n] zon [const {40.0 0.0} $n]]
+}
+
+test fit-1.5 {the blocks' fit: each output's two transconductances, the drains' cross impedance the right way round} -setup {
+    set saved $::bench::c_stand
+    set ::bench::c_stand 0.0
+} -body {
+    blocks_files -0.3
+    set p [::bench::fit_blocks]
+    # by hand: the loaded drains are (1 + Z_D·Y)^-1 = {{0.5 0} {-1/12 2/3}} times the sources
+    # {4 -4}; with A that gives OUTP 1.7 (CG) + 0.8 (CS), OUTN -0.867 (CG) - 2.133 (CS), over 40 ohm
+    lmap k {gm_p_cg gm_p_cs gm_n_cs gm_n_cg r_outp c_outp} {format %.4g [dict get $p $k]}
+} -cleanup {
+    set ::bench::c_stand $saved
+} -result {0.0425 0.02 0.05333 0.02167 40 1.959e-12}
+
+test fit-1.6 {a sink that adds the opposite drain against its own output fails} -setup {
+    set saved $::bench::c_stand
+    set ::bench::c_stand 0.0
+} -body {
+    blocks_files 0.3
+    error_of {::bench::fit_blocks}
+} -cleanup {
+    set ::bench::c_stand $saved
+} -result {OUTP's part from the CS drain works against its sum at 915 MHz (share -1.14)}
 
 test fit-1.2 {the codes' fit with a code missing fails} -body {
     set text "zdn_re = 80\nzdn_im = -27\n"

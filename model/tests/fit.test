@@ -242,17 +242,86 @@ test wake-1.4 {tau: t_wake = ln(1/(1 - 10^(-1/20))) tau = 2.219 tau} -body {
 
 # --- composition, input, noise
 
-test compose-1.1 {a stand-in equal to the follower's input leaves the drain as it was} -body {
-    set w [expr {2*acos(-1)*915e6}]
-    set c [compose 915e6 {5.0 -2.0} {0.004 0.001} [list 0.0 [expr {$w*0.2e-12}]] 0.2e-12 {0.8 -0.03}]
-    set want [cmul {5.0 -2.0} {0.8 -0.03}]
-    list [near [lindex $c 0] [lindex $want 0] 1e-12] [near [lindex $c 1] [lindex $want 1] 1e-12]
-} -result {1 1}
+# complex 2x2 matrices to three decimals
+proc mfmt {m} {
+    lmap row $m {lmap x $row {lmap v $x {format %.3f [expr {abs($v) < 5e-13 ? 0.0 : $v}]}}}
+}
 
-test compose-1.2 {a follower that loads twice the drain's conductance: a third of the gain} -body {
-    set c [compose 915e6 {6.0 0.0} {0.005 0.0} {0.01 0.0} 0.0 {1.0 0.0}]
-    format %.6f [cabs $c]
-} -result 2.000000
+test matrix-1.1 {a known inverse, and the product gives the unit matrix} -body {
+    set m {{{2.0 1.0} {1.0 0.0}} {{0.0 -1.0} {3.0 0.0}}}
+    list [mfmt [minv $m]] [mfmt [mmul $m [minv $m]]]
+} -result {{{{0.346 -0.231} {-0.115 0.077}} {{0.077 0.115} {0.308 -0.038}}} {{{1.000 0.000} {0.000 0.000}} {{0.000 0.000} {1.000 0.000}}}}
+
+test matrix-1.2 {a singular matrix is an error, not a huge inverse} -body {
+    error_of {minv {{{1.0 0.0} {2.0 0.0}} {{2.0 0.0} {4.0 0.0}}}}
+} -result {a singular 2x2 matrix}
+
+test runs-1.1 {the stage's admittance and gain come back from two mixed runs} -body {
+    set y {{{0.001 0.002} {0.0 -0.0001}} {{0.0 0.0002} {0.001 0.0021}}}
+    set a {{{0.8 -0.05} {-0.3 0.02}} {{-0.28 0.01} {0.79 -0.06}}}
+    # each run drives one input; the other answers through its own drive resistor
+    set v {{{1.0 0.0} {0.1 0.02}} {{-0.05 0.01} {0.9 -0.1}}}
+    lassign [from_runs $v [mmul $y $v] [mmul $a $v]] yb ab
+    list [expr {[mfmt $yb] eq [mfmt $y]}] [mfmt $ab]
+} -result {1 {{{0.800 -0.050} {-0.300 0.020}} {{-0.280 0.010} {0.790 -0.060}}}}
+
+test runs-1.2 {two runs that drive the same input cannot be told apart} -body {
+    set v {{{1.0 0.0} {1.0 0.0}} {{0.1 0.0} {0.1 0.0}}}
+    error_of {from_runs $v $v $v}
+} -result {a singular 2x2 matrix}
+
+test compose-1.1 {a stand-in equal to the stage's input, no cross: each drain reaches its own output as it was} -body {
+    set w [expr {2*acos(-1)*915e6}]
+    set jc [list 0.0 [expr {$w*0.2e-12}]]
+    set z [list [list [cdiv {1 0} {0.004 0.001}] {0 0}] [list {0 0} [cdiv {1 0} {0.01 0.0}]]]
+    set p [compose_pair 915e6 {{5.0 -2.0} {-3.0 1.0}} $z [list [list $jc {0 0}] [list {0 0} $jc]] \
+        {{{0.8 -0.03} {0 0}} {{0 0} {0.7 0.0}}} 0.2e-12]
+    # against the products worked by hand: (5 - 2j)(0.8 - 0.03j), (-3 + j)0.7
+    mfmt $p
+} -result {{{3.940 -1.750} {0.000 0.000}} {{0.000 0.000} {-2.100 0.700}}}
+
+test compose-1.2 {a stage that loads twice the drain's conductance: a third of the gain} -body {
+    set z {{{200.0 0.0} {0 0}} {{0 0} {200.0 0.0}}}
+    set p [compose_pair 915e6 {{6.0 0.0} {-6.0 0.0}} $z {{{0.01 0.0} {0 0}} {{0 0} {0.01 0.0}}} \
+        {{{1.0 0.0} {0 0}} {{0 0} {1.0 0.0}}} 0.0]
+    mfmt $p
+} -result {{{2.000 0.000} {0.000 0.000}} {{0.000 0.000} {-2.000 0.000}}}
+
+test compose-1.3 {cross-driven sinks: each output gains the opposite drain's part, in phase} -body {
+    # drains in antiphase; OUTP = 0.8 v(outcg) - 0.3 v(outcs), OUTN = 0.8 v(outcs) - 0.3 v(outcg)
+    set z {{{100.0 0.0} {0 0}} {{0 0} {100.0 0.0}}}
+    set p [compose_pair 915e6 {{4.0 0.0} {-4.0 0.0}} $z {{{0 0} {0 0}} {{0 0} {0 0}}} \
+        {{{0.8 0.0} {-0.3 0.0}} {{-0.3 0.0} {0.8 0.0}}} 0.0]
+    mfmt $p
+} -result {{{3.200 0.000} {1.200 0.000}} {{-1.200 0.000} {-3.200 0.000}}}
+
+test compose-1.4 {a stage input loading the opposite drain moves both drains} -body {
+    # the N input draws 0.005 S per volt of the P input: v(outcs) falls by 0.005 x 100 x v(outcg)
+    set z {{{100.0 0.0} {0 0}} {{0 0} {100.0 0.0}}}
+    set p [compose_pair 915e6 {{4.0 0.0} {-4.0 0.0}} $z {{{0 0} {0 0}} {{0.005 0.0} {0 0}}} \
+        {{{1.0 0.0} {0 0}} {{0 0} {1.0 0.0}}} 0.0]
+    mfmt $p
+} -result {{{4.000 0.000} {0.000 0.000}} {{-2.000 0.000} {-4.000 0.000}}}
+
+test shares-1.1 {shares along the sum, larger first} -body {
+    lmap x [shares {{3.0 0.0} {1.0 0.0}}] {format %.4f $x}
+} -result {0.7500 0.2500}
+
+test shares-1.2 {shares along the sum, larger second} -body {
+    lmap x [shares {{0.0 -1.0} {0.0 -3.0}}] {format %.4f $x}
+} -result {0.2500 0.7500}
+
+test shares-1.3 {a part against the sum has a negative share; the shares still add to 1} -body {
+    lmap x [shares {{3.0 0.0} {-1.0 0.0}}] {format %.4f $x}
+} -result {1.5000 -0.5000}
+
+test shares-1.4 {a part in quadrature counts for nothing along the sum} -body {
+    lmap x [shares {{2.0 0.0} {0.0 1.0}}] {format %.4f $x}
+} -result {0.8000 0.2000}
+
+test shares-1.5 {a zero sum is an error} -body {
+    error_of {shares {{1.0 0.0} {-1.0 0.0}}}
+} -result {shares of a zero sum}
 
 test input-1.1 {a matched port without capacitance: half the source voltage} -body {
     set h [input_transfer 50.0 0.0 915e6]
