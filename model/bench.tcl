@@ -25,12 +25,12 @@ namespace eval ::bench {
     # ac lin: 183 MHz steps around 915 MHz, the band the one-pole fit follows
     variable sweep {6 366e6 1281e6}
 
-    # stand-in for a follower's input on each drain: the natives' gate overlap and about 65 fF
-    # of gate wiring, seen through C_F; 0.2 pF at tt. The composition swaps it for the
-    # follower's own input admittance, so its value only has to be near.
+    # stand-in for the output stage's input on each drain: the followers' and the sink's gates
+    # and their wiring, seen through C_F and C_X; about 0.24 pF at tt. The composition swaps it
+    # for the stage's own input admittance, so its value only has to be near.
     variable c_stand 0.2e-12
 
-    # each follower driven from about its drain's resistance: R_CG, R_CS
+    # each input of the output stage driven from about its drain's resistance: R_CG, R_CS
     variable r_drive_p 400
     variable r_drive_n 100
 
@@ -122,7 +122,7 @@ proc ::bench::instance {name cell} {
 }
 
 proc ::bench::blocks_dut {} {
-    return "* the blocks' own bias and power-down; the core with its followers cut off the drains
+    return "* the blocks' own bias and power-down; the core with its output stage cut off the drains
 [instance Xbias lna_bias]
 [instance Xpd lna_pd]
 [instance Xcore osabalna_core_cut]"
@@ -1022,7 +1022,7 @@ proc ::bench::main {} {
         fail "c_nom disagrees: spice/lna_degen.spice states $c_nom, benches/fixture.spice $fc"
     }
 
-    # the core cut at its followers' inputs
+    # the core cut at its output stage's inputs
     set text [::osabalna::model::read_file $netlist SIGNOFF_NETLIST]
     lassign [::osabalna::carve::cut $text] cut moved
     write core_cut.spice $cut

@@ -268,16 +268,22 @@ model/osabalna.va is a Verilog-A model of the whole macro with the same pins, co
 (`make model`). Use it where a transistor simulation of the LNA is too slow, for example in a
 receiver's system simulation.
 
-It carries the input impedance, as R_in in parallel with C_in at RFIN. Each output is a
-transconductance into R_out in parallel with C_out, with one pole, OUTP in phase and OUTN inverted.
-The common-source path follows the trim code as the array does, with
-Gm(code) = gm/(1 + gm·R_unit/(n0 + code)), so the model's imbalance moves with the TRIM pins. The
-noise is one white input noise voltage, sized so that the model's noise figure at 915 MHz is the
-transistors'. Compression is a soft limit with its own third-order term. Wake-up is a continuous RC
-on EN whose state scales both transconductances, with t_wake = 2.2·τ.
+It carries the input impedance, as R_in in parallel with C_in at RFIN. Each output takes both
+drains, as the cross-driven output stage does. OUTP sums the common-gate path through its follower
+(gm_p_cg) and the common-source path through the sink that drives it (gm_p_cs); OUTN sums the
+common-source path through its follower (gm_n_cs) and the common-gate path through its sink
+(gm_n_cg). Each output drives its sum into R_out in parallel with C_out, with one pole, OUTP in
+phase and OUTN inverted. Both common-source parts follow the trim code as the array does, with
+Gm(code) = gm/(1 + gm·R_unit/(n0 + code)), so the model's imbalance moves with the TRIM pins, and
+by as little as the transistors' does. The noise is one white input noise voltage, sized so that
+the model's noise figure at 915 MHz is the transistors'. Compression is a soft limit with its own
+third-order term. Wake-up is a continuous RC on EN whose state scales every transconductance, with
+t_wake = 2.2·τ.
 
 Every parameter is fitted at each corner from a simulation of one block alone, never from the
-whole macro's output. The model bench then compares the model's gain at 915 MHz with the whole
+whole macro's output. The output stage is simulated from each of its inputs in turn, and each
+output's transconductance is shared between its two paths as their parts of the output at 915 MHz
+are. The model bench then compares the model's gain at 915 MHz with the whole
 extracted macro's (row model_gain). The table below lists what the model bench prints at each
 corner.
 

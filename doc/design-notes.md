@@ -1077,3 +1077,47 @@ says what that file held.
   followers or less sink (entry 58) give at most -8.128 dB. Not kept.
 - Left: S11 stays 0.14 dB short of where it stood; the lever is the CG's output conductance (a
   cascode over the CG takes the drain's impedance off RFIN, entry 50), the CG work's.
+
+## The model after the cross-driven output stage
+
+### 60. Model: each output composed from one drain
+- Seen: with each output's sink driven from the opposite drain (entry 57), the model read 18.730
+  dB at tt against the transistors' 22.803 dB: model_gain 4.073 dB against 0.5.
+- Cause: the model gave OUTP the CG path alone and OUTN the CS path alone, and the carve moved only
+  the devices that join a drain to a follower's gate (by the gate's net name), so each C_X stayed
+  on its drain in the block decks and the sink's part of each output was never measured.
+- Fix: the carve now finds the output stage from the outputs, through every device but the wiring
+  capacitors, stopping at the core's other ports and at the drains, and moves every device that
+  joins a drain to it: the C_F and C_X feeds and the drain's wiring to either cell or output (six
+  devices a drain on the extraction). A series device inside a stage, such as a cascode over the
+  CG, stays with its stage. The blocks deck drives the output stage from each input alone and
+  measures both drains' impedance matrix; the fit composes each output's part from each drain at
+  every frequency, fits one pole to each output's sum, and shares its transconductance between
+  the two paths along the sum's phase at 915 MHz. The model gives OUTP gm_p_cg + gm_p_cs·trim and
+  OUTN gm_n_cs·trim + gm_n_cg.
+- Figures, `signoff sim signoff/osabalna.toml model --corner C --samples 0` on the annotated
+  extraction of de755b7 (before) and of 8cebd7e (after):
+
+  | corner | model_gain dB, before | after | OUTP's share from the CS drain | OUTN's share from the CG drain |
+  |---|---|---|---|---|
+  | tt | 4.073 | 0.0048 | 0.378 | 0.340 |
+  | ss_hot | | 0.0133 | 0.392 | 0.331 |
+  | ss_cold | | 0.0049 | 0.351 | 0.326 |
+  | ff_cold | | 0.0011 | 0.362 | 0.342 |
+  | ff_hot | | 0.0037 | 0.404 | 0.369 |
+
+- The trim: from tt's fitted parameters, codes 0 and 15 move the model's output imbalance by
+  +0.379 and -0.429 dB from c_nom, while they move the drains by 1.338 and -1.526 dB; the
+  transistors' outputs move +0.369 and -0.416 dB (entry 57).
+- The planted trim3 fault (the macro at code 12, the model fitted at c_nom), the same bench on a
+  copy of the project with tests/cases/faults/trim3_tied_high.patch applied: 0.6573 dB at tt
+  (macro 23.455 dB, model 22.798 dB), so the row still fails under it.
+
+### 61. Model: the drains' impedance matrix was read transposed
+- Seen: the first run of the composition gave 22.689 dB at tt, 0.11 dB under the transistors;
+  the blocks deck with its cut joined again by 1 uohm resistors gave 22.8025 dB, the macro's figure,
+  so the loss lay in the composition, not in the block decks.
+- Cause: the fit put the CS drain's own impedance where the CG drain's current shows on the CS
+  drain, and the other way round (0.9 ohm one way, 0.004 ohm the other at 366 MHz).
+- Fix: each column of the matrix is one test current's run. Composed 22.8033 dB against 22.8025
+  dB; a bench test with a one-way cross impedance now fails if the matrix is transposed.
