@@ -1110,8 +1110,12 @@ says what that file held.
   +0.379 and -0.429 dB from c_nom, while they move the drains by 1.338 and -1.526 dB; the
   transistors' outputs move +0.369 and -0.416 dB (entry 57).
 - The planted trim3 fault (the macro at code 12, the model fitted at c_nom), the same bench on a
-  copy of the project with tests/cases/faults/trim3_tied_high.patch applied: 0.6573 dB at tt
-  (macro 23.455 dB, model 22.798 dB), so the row still fails under it.
+  copy of the project with tests/cases/faults/trim3_tied_high.patch applied: model_gain 0.6573 dB
+  at tt (macro 23.455 dB, model 22.798 dB), 0.6965 at ss_hot, 0.7571 at ss_cold, 0.5147 at
+  ff_cold and 0.5549 at ff_hot, so the row fails under it at every corner, though by only 0.015 dB
+  at ff_cold, where R_unit is smallest (39 ohm) and the code moves the gain least.
+- The schematic, `--schematic` at tt: the carve moves C_F and C_X of each cell off its drain, and
+  model_gain reads 0.0023 dB.
 
 ### 61. Model: the drains' impedance matrix was read transposed
 - Seen: the first run of the composition gave 22.689 dB at tt, 0.11 dB under the transistors;
