@@ -768,7 +768,10 @@ proc ::bench::fit_blocks {} {
             lappend iin [list [dict get $x ifin$side,p] [dict get $x ifin$side,n]]
             lappend vout [list [dict get $x vout$side,p] [dict get $x vout$side,n]]
         }
-        lassign [::osabalna::model::from_runs $vin $iin $vout] y_stage a_stage
+        if {[catch {::osabalna::model::from_runs $vin $iin $vout} stage]} {
+            fail "the output stage's two runs do not tell its inputs apart at [format %.4g [expr {[lindex $freqs $j]/1e6}]] MHz ($stage)"
+        }
+        lassign $stage y_stage a_stage
         if {$j == $i} {
             set y915 $y_stage
         }

@@ -201,6 +201,24 @@ test fit-1.6 {a sink that adds the opposite drain against its own output fails} 
     set ::bench::c_stand $saved
 } -result {OUTP's part from the CS drain works against its sum at 915 MHz (share -1.14)}
 
+test fit-1.7 {the output stage's second run missing fails} -body {
+    blocks_files -0.3
+    file delete [file join $work blocks_sfn.txt]
+    error_of {::bench::fit_blocks}
+} -match glob -result {blocks_sfn.txt: no file *blocks_sfn.txt}
+
+test fit-1.8 {a drain impedance table without its cross column fails} -body {
+    blocks_files -0.3
+    wrdata_table blocks_zdn.txt {366e6 549e6 732e6 915e6 1098e6 1281e6} [list zdn [lrepeat 6 {100.0 0.0}]]
+    error_of {::bench::fit_blocks}
+} -result {blocks_zdn.txt: no column zdnx}
+
+test fit-1.9 {two stage runs that drive the same input fail} -body {
+    blocks_files -0.3
+    file copy -force [file join $work blocks_sfp.txt] [file join $work blocks_sfn.txt]
+    error_of {::bench::fit_blocks}
+} -result {the output stage's two runs do not tell its inputs apart at 366 MHz (a singular 2x2 matrix)}
+
 test fit-1.2 {the codes' fit with a code missing fails} -body {
     set text "zdn_re = 80\nzdn_im = -27\n"
     for {set c 0} {$c < 15} {incr c} {
