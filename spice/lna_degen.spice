@@ -7,18 +7,19 @@
 * code windows: the codes the trim search chooses at 1.8 V and 27 C, by process and passives
 * From 50 mismatch samples of each pairing; an end that fewer than 5 of them took gets one
 * more code. The benches judge gain, noise and S11 over their corner's window.
-* code window: tt typ 3 to 7
-* code window: ss high 4 to 7
-* code window: ss low 7 to 13
-* code window: ff low 4 to 8
-* code window: ff high 2 to 3
+* code window: tt typ 3 to 5
+* code window: ss high 5 to 9
+* code window: ss low 3 to 5
+* code window: ff low 2 to 4
+* code window: ff high 5 to 8
 
 * unit: 33 ohm at tt, gm·Rdeg about 0.25 at c_nom
 * resistor W = 16 um: 47 contacts a head keep the heads at 6.2 ohm, a fifth of the unit
 * heads follow the kit's poly contact, 2 x sw_rcp1 over 47 contacts; body 19 ohm
 * switch 100 um in 10 fingers: 7.6 ohm on 1.8 V, a quarter of the unit
 * every unit its own resistor and switch, each with its own mismatch draw
-* code 0 sits 1.2 to 1.5 dB of imbalance above c_nom, code 15 1.4 to 1.75 dB below
+* at the drains code 0 sits 1.3 dB above c_nom and code 15 1.5 dB below; each output mixes both
+* drains, so at the outputs the range is +0.36 to -0.40 dB at tt
 
 * base: 8 units on EN
 XR_en_0 src n_en_0 sky130_fd_pr__res_generic_po W=16 L=6.29 r={2*sw_rcp1/47}

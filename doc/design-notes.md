@@ -1252,3 +1252,138 @@ S11 -8.192 dB at ss_hot (code 7), -7.618 dB at ff_high_hot_1v62 (code 3); NF 4.4
   drain, and the other way round (0.9 ohm one way, 0.004 ohm the other at 366 MHz).
 - Fix: each column of the matrix is one test current's run. Composed 22.8033 dB against 22.8025
   dB; a bench test with a one-way cross impedance now fails if the matrix is transposed.
+
+## The trim range at every pairing
+
+These three entries were worked on the design before the CG's cascode and the cross-driven
+sinks (entries 57 and 63), on a branch that was not merged: the cascode takes away the cause
+that entry 68 found, and entry 71 gives the range of the merged design. The array and the CS
+replica stay as they were (n0 = 8, a 33 ohm unit, c_nom = 4, the replica a scaled unit).
+
+Runs of this part: `signoff sim CONFIG codesweep --corner C --samples 0 --at vdd=1.8 --at temp=27`
+at the five pairings (tt; ss_hot for ss with high passives; ss_low_hot_1v62 of crossings.toml;
+ff_hot for ff with low passives; ff_high_hot_1v62), and `signoff sim CONFIG trim --corner C
+--samples 50 -j 2` at the same corners, on the annotated extraction of the commit or netlist
+named. A die's room at an end is the nominal sweep moved by the die's own reading at code 8 (the
+search's first, at the tester's condition), as in entry 53: above code 15 it is -(nominal at 15 +
+the die's offset), below code 0 the nominal at 0 + the die's offset; the worst die of the 50 sets
+each end.
+
+### 68. Trim: why ss with low passives wants so strong a CS path
+- Seen: at the tester's condition the nominal die balances at code 4.05 at tt, 4.34 at ss with
+  high passives, 8.73 at ss with low passives, 4.71 at ff with low passives and 2.67 at ff with
+  high passives (codesweep, commit 7474774).
+- How measured: the ac bench at 1.8 V and 27 C at each process (tt, ss, ff) with typical, low
+  and high passives, in a work configuration of those nine corners, its per-path gains at code 4
+  (gain_cg_db_c4, gain_cs_db_c4); then the operating point of one of the CG's 32 fingers and one
+  of the CS's 200 from the same decks.
+
+  | process | passives | CG path dB | CS path dB | imbalance dB |
+  |---|---|---|---|---|
+  | tt | typical | 12.951 | 12.941 | +0.010 |
+  | tt | low | 12.228 | 11.887 | +0.340 |
+  | tt | high | 13.555 | 13.826 | -0.272 |
+  | ss | typical | 13.234 | 12.863 | +0.371 |
+  | ss | low | 12.465 | 11.747 | +0.718 |
+  | ss | high | 13.881 | 13.797 | +0.084 |
+  | ff | typical | 12.573 | 12.715 | -0.142 |
+  | ff | low | 11.897 | 11.768 | +0.128 |
+  | ff | high | 13.130 | 13.490 | -0.360 |
+
+- Cause: two terms that add at ss with low passives, both from the CG's output resistance, not
+  from the array. A CG finger's gds is 41.8 uS at tt and 35.4 uS at ss (its gm 0.679 and 0.664
+  mS), so the CG's 32 fingers have only 748 ohm of output resistance at tt and 883 ohm at ss
+  against R_CG's 414 ohm. The CG path's gain follows (1 + (gm + gmb)·ro)·R_CG/(ro + R_CG): slow
+  process raises it 0.28 dB (the CS path loses 0.08 dB), and the passives move it as R_CG∥ro,
+  1.33 dB from low to high against the cascoded CS path's 1.94 dB, which follows R_CS less what
+  its own Rdeg takes back. The two terms add to +0.71 dB at ss with low passives and to -0.37 dB
+  at ff with high ones.
+- Which part should move: the CG's output resistance takes out both terms at their root (a
+  longer CG or a cascode over it, entries 49 and 50, both of which cost NF as they stand). The
+  array alone cannot hold the spread (entry 69); the CS bias can follow it.
+
+### 69. Trim: the array and the CS replica resized for the range
+- Seen: the three codes above the worst die at ss with low passives gave about 0.25 dB against
+  the 0.4 dB owed (entry 56).
+- Tried, in order (codesweep at the five pairings; dies from trim runs of 50 samples at ss with
+  low passives and ff with high passives; a step is the largest over the five nominal sweeps):
+
+  | design | netlist | tt balances at | ss low: code 15, worst die, room | ff high: code 0, worst die, room | largest step |
+  |---|---|---|---|---|---|
+  | n0 8, 33 ohm unit, 100 um switch, c_nom 4 | 7474774 | 4.05 | -0.538, +0.31 (entry 53), 0.22 | +0.979, -0.28 (entry 53), 0.70 | 0.455 |
+  | n0 8, 30.0 ohm, 250 um switch, c_nom 3, replica still at code 4 | copy of 7474774 | 3.29 | -0.636 | +0.801 | 0.429 |
+  | the same, replica at code 3 | copy of 7474774 | 3.01 | -0.693, +0.357, 0.34 | +0.744, -0.143, 0.60 | 0.430 |
+  | n0 7.25, 26.6 ohm unit of 19 um poly, 210 um switch, c_nom 3 | drawn | 2.65 | -0.761, +0.450, 0.31 | +0.652, -0.139, 0.51 | 0.460 |
+  | the same, 420 um switch | copy | 2.63 | -0.770, 0.32 | +0.659, 0.52 | 0.444 |
+  | the same with 210 um, replica's source half nfet | drawn | 2.69 | -0.811, 0.36 | +0.711, 0.57 | 0.459 |
+  | the same, replica's source all nfet | f83a410 | 2.64 | -0.969, +0.435, 0.53 | +0.831, -0.176, 0.66 | 0.458 |
+  | n0 8 array of 7474774, replica's source all nfet | copy of 7474774 | 4.02 | -0.729, 0.29 | +1.146, 0.97 | 0.454 |
+  | n0 7.25 with a 100 um switch, replica all nfet (kept) | this commit | 2.69 | -0.907, +0.358, 0.55 | +0.750, -0.148, 0.60 | 0.463 |
+
+  The die offsets of a row without its own run are those of the row above it.
+- Why the array alone falls short: the room above code 15 at ss with low passives is set by how
+  far Rdeg(15) lies under Rdeg at the typical balance, (n0 + 15)/(n0 + c_nom), and Gm never
+  exceeds gm; a smaller n0 raises it but makes the first step larger, and at n0 = 7 the first
+  step at ss with high passives nears 0.5 dB. With the dies' spread of 0.55 to 0.70 dB at ss with
+  low passives and the nominal die at code 6.3 to 8.7, the best the array gave was about 0.3 dB.
+  A larger switch takes less of the unit, so the unit follows the poly's corner and the pairings
+  draw closer, but by little (0.06 dB from 100 to 210 um, 0.01 dB more at 420 um).
+- Fix: the CS replica's source (40 x Rdeg(c_nom), which sets the CS current) is one nfet on VDD
+  of the array switch's length, 104 ohm at tt, no longer a scaled unit of poly. Its resistance
+  rises at slow process and does not fall with low passives, so the CS current rises where the
+  CG path gains. biasdc `--schematic --at c_nom=3`, CS current at 1.62 V: 8.08 mA at tt (8.08
+  at 1.98 V), 8.06 at ss_hot, 7.57 at ss_cold, 7.79 at ff_cold, 8.63 at ff_hot; with the scaled
+  unit 7.92 (8.16), 7.96, 7.86, 7.87 and 8.01. Neither change alone holds the range: the array of
+  7474774 with this replica leaves 0.29 dB above its worst die at ss with low passives, the new
+  array with the old replica 0.31 dB.
+- Chosen on that branch, not merged: n0 = 7.25 as eight base units, each 29/32 of a trim unit (19 x 6.44 um of poly against
+  the trim unit's 19 x 5.37 um, the same 100 um switch), a trim unit of 26.6 ohm at tt (heads 5.3
+  ohm, under a fifth of it), c_nom = 3, and the replica's nfet. The typical die balances at code
+  2.69, -0.09 dB at c_nom. The array is drawn again (layout/cs_stage.tcl: 25 columns on a 11.25
+  um pitch instead of 11.1, 19 um wide resistors, the heads moved out with each resistor's
+  length); DRC and LVS clean (`signoff run signoff/osabalna_core.toml --only drc,lvs`), core
+  592 x 191 um against 588 x 188 um, the unit's strap spread 0.16 to 0.38 ohm (0.15 to 0.38).
+  benches/fixture.spice still sets c_nom = 4, so the benches that check it stop until it reads 3.
+- Range on this commit, every pairing with its own 50 dies (codesweep and trim as above):
+
+  | pairing | nominal at 0, 3, 15 (dB) | dies about the nominal at 8 | room below 0 | room above 15 | largest step | codes chosen (dies) | window |
+  |---|---|---|---|---|---|---|---|
+  | tt, typical | +0.960, -0.089, -1.699 | -0.182 to +0.370 | 0.78 dB | 1.33 dB | 0.418 | 2 (16), 3 (31), 4 (3) | 2 to 5 |
+  | ss, high | +1.226, +0.057, -1.779 | -0.182 to +0.362 | 1.04 dB | 1.42 dB | 0.463 | 3 (40), 4 (9), 5 (1) | 3 to 6 |
+  | ss, low | +1.400, +0.476, -0.907 | -0.197 to +0.358 | 1.20 dB | 0.55 dB | 0.370 | 4 (1), 5 (22), 6 (21), 7 (5), 8 (1) | 3 to 9 |
+  | ff, low | +0.864, -0.024, -1.345 | -0.160 to +0.351 | 0.70 dB | 0.99 dB | 0.357 | 2 (8), 3 (34), 4 (7), 5 (1) | 2 to 6 |
+  | ff, high | +0.750, -0.326, -1.969 | -0.148 to +0.293 | 0.60 dB | 1.68 dB | 0.428 | 1 (1), 2 (46), 3 (3) | 0 to 4 |
+
+  Every sweep is monotonic. That branch set its windows from these runs by the rule of entry 52.
+
+### 70. Trim: what the range cost elsewhere
+- Before: the CI run of 052738d (entries 56 and the README). After: `signoff sim
+  signoff/osabalna.toml noise|sparam --corner ff_hot|ss_hot` and `signoff sim
+  signoff/crossings.toml noise|sparam --corner ss_low_hot_1v62|ff_high_hot_1v62`, and the trim
+  runs of entry 69, on the annotated extraction of this commit with its windows.
+
+  | figure | before | after |
+  |---|---|---|
+  | NF ff_hot, worst over the window | 4.464 dB (code 4) | 4.462 dB (code 2) |
+  | NF ss_low_hot_1v62 | 4.670 dB (code 7) | 4.692 dB (code 3) |
+  | S11 ss_hot | -8.192 dB (code 7) | -8.162 dB (code 6) |
+  | S11 ff_high_hot_1v62 | -7.618 dB (code 3) | -7.544 dB (code 4) |
+  | trimmed imbalance, 50 dies, tt | | 0.007 to 0.145 dB |
+  | trimmed imbalance, ss_hot | up to 0.42 dB | 0.291 to 0.589 dB |
+  | trimmed imbalance, ff_hot | | 0.075 to 0.321 dB |
+  | trimmed imbalance, ss_low_hot_1v62 | | 0.086 to 0.327 dB |
+  | trimmed imbalance, ff_high_hot_1v62 | | 0.068 to 0.448 dB |
+  | phase over those runs | 178.8 to 183.9 deg | 178.5 to 184.0 deg |
+  | power at tt, at c_nom | 24.03 mW | 24.04 mW (`power --at c_nom=3`) |
+
+- At equal Rdeg the drawn array leaves S11 where it was (ss_hot at 2.4 ohm: -8.223 dB before,
+  -8.221 dB after; with the 210 um switch of f83a410 -8.181 dB, its CS gate feed 21.6 um longer).
+  The losses come from where the dies now sit: the nfet replica moves the CS current with the
+  corner and the dies follow with Rdeg, so at ff with high passives they take codes 1 to 3 at
+  less Rdeg (a larger CS input capacitance), and at ss with low passives codes 4 to 8 at more
+  Rdeg (its noise); a window's extra code past a lone die adds to both. The CS current also
+  follows temperature now (8.63 mA at ff_hot against 8.08 at tt), while the code is frozen at
+  27 C, so the trimmed imbalance at ss_hot grows from 0.42 to 0.59 dB, inside the 1 dB row.
+- Left open: the NF and S11 rows at the crossings were missed before and stay missed, 0.02 and
+  0.07 dB further. A CG with more output resistance (entries 49 and 50) would take the cause
+  away, and the replica could then copy the array's unit again.
