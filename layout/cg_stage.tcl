@@ -479,7 +479,7 @@ proc cg_stage::load_resistor {cell} {
     begin_cell $cell
 
     set rcs_width 30.0
-    set rcs_length 60.2
+    set rcs_length 57.6
     set ry 0.5
     set rcs [place sky130_fd_pr__res_generic_po rcs 0 $ry w $rcs_width l $rcs_length guard 0]
     set top [lindex $rcs 3]

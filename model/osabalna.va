@@ -32,7 +32,7 @@ module osabalna(vdd, vss, rfin, outp, outn, iref, en, trim0, trim1, trim2, trim3
     parameter real gm_cs = 0.1 from (0:inf);
     parameter real r_unit = 33 from [0:inf);
     parameter real n0 = 8 from (0:inf);
-    parameter real c_nom = 4 from [0:15];
+    parameter real c_nom = 6 from [0:15];
 
     // compression: y = V_sat·tanh((x + a3·x³)/V_sat)
     parameter real v_sat = 0.3 from (0:inf);

@@ -61,15 +61,15 @@ XCBG vss vgcg vss vss sky130_fd_pr__nfet_01v8 W=600 L=2 nf=60 ad=87 as=89.9 pd=6
 * vbcs: cascoded CS replica at 1:40, 200 uA
 * five of the CS's 3.5 um fingers: a wider finger moves the ratio by the narrow-width effect
 * three cascode fingers on vcas, so its drain sits where the CS's does
-* source: 40 x Rdeg(c_nom), one array unit at 0.3 of its width with its switch on VDD
+* source: 40 x Rdeg(c_nom), one array unit at 0.35 of its width with its switch on VDD
 * R_B (lna_cs) carries no current; lna_pd shorts it at wake-up
 XMP2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=64 ad=29 as=29.91 pd=218.6 ps=225.4
 XMPC2 vbcs vbpc p2 vdd sky130_fd_pr__pfet_01v8_lvt W=280 L=0.35 nf=64 ad=40.6 as=41.87 pd=298.6 ps=307.9
 XMCCR vbcs vcas dcr vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMCSR dcr vbcs scr vss sky130_fd_pr__nfet_01v8 W=17.5 L=0.15 nf=5 ad=3.045 as=3.045 pd=22.74 ps=22.74
-* 14 contacts a 4.8 um head
-XRDR scr ndr sky130_fd_pr__res_generic_po W=4.8 L=6.29 r={2*sw_rcp1/14}
-XSDR ndr vdd vss vss sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* 16 contacts a 5.6 um head
+XRDR scr ndr sky130_fd_pr__res_generic_po W=5.6 L=6.29 r={2*sw_rcp1/16}
+XSDR ndr vdd vss vss sky130_fd_pr__nfet_01v8 W=35 L=0.15 nf=3 ad=6.767 as=6.767 pd=47.83 ps=47.83
 
 * vcas: 100 uA into a cascode-density diode over 3 kohm
 * vcas = Vgs + 0.3 V: CS and cascode each 170 mV out of triode at ss_hot

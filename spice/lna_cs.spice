@@ -24,5 +24,5 @@ XMCC outcs vcas dcs vss sky130_fd_pr__nfet_01v8 W=500 L=0.15 nf=125
 * R_CS: 98 ohm at tt balances the CG path at c_nom
 * 0.78 V at 8 mA: the cascode keeps 211 mV and the CS 164 mV out of triode at ss_hot
 * heads: 2 x sw_rcp1 over 88 contacts a head
-XRCS vdd outcs sky130_fd_pr__res_generic_po W=30 L=60.2 r={2*sw_rcp1/88}
+XRCS vdd outcs sky130_fd_pr__res_generic_po W=30 L=57.6 r={2*sw_rcp1/88}
 .ends lna_cs

@@ -2,7 +2,8 @@
 .subckt lna_degen src vss en trim0 trim1 trim2 trim3
 
 * Rdeg(code) = R_unit/(n0 + code), n0 = 8 base units on EN
-* c_nom = 4: the typical corner balances at this code by design
+* c_nom = 6: the typical corner balances at this code by design
+* high in the range, so each die runs at less Rdeg: its noise and R_CS's are lower
 
 * code windows: the codes the trim search chooses at 1.8 V and 27 C, by process and passives
 * From 50 mismatch samples of each pairing; an end that fewer than 5 of them took gets one
@@ -13,7 +14,7 @@
 * code window: ff low 2 to 4
 * code window: ff high 5 to 8
 
-* unit: 33 ohm at tt, gm·Rdeg about 0.25 at c_nom
+* unit: 33 ohm at tt, gm·Rdeg about 0.21 at c_nom
 * resistor W = 16 um: 47 contacts a head keep the heads at 6.2 ohm, a fifth of the unit
 * heads follow the kit's poly contact, 2 x sw_rcp1 over 47 contacts; body 19 ohm
 * switch 100 um in 10 fingers: 7.6 ohm on 1.8 V, a quarter of the unit
