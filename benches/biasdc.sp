@@ -48,7 +48,7 @@ foreach vs 1.62 1.98
   let i_bias = i_ref + i_vbpc + i_vgsf + i_cgrep + i_csrep + i_vcas + i_vbsf
   let okop = (abs(i_ref/50u - 1) lt 0.3) and (abs(i_vbpc/25u - 1) lt 0.3) and (abs(i_vgsf/50u - 1) lt 0.3)
   let okop = okop and (abs(i_cgrep/168.75u - 1) lt 0.3) and (abs(i_csrep/200u - 1) lt 0.3)
-  let okop = okop and (abs(i_vcas/100u - 1) lt 0.3) and (abs(i_vbsf/50u - 1) lt 0.3)
+  let okop = okop and (abs(i_vcas/100u - 1) lt 0.3) and (abs(i_vbsf/100u - 1) lt 0.3)
   let okop = okop and (v(xdut.vbp) gt 0.2) and (v(xdut.vbp) lt $vs - 0.2) and (v(xdut.vbpc) gt 0.2) and (v(xdut.vbpc) lt $vs - 0.2)
   if okop = 0
     echo "ERROR: the operating point at VDD = $vs V is out of range (a leg off its current or a PMOS gate at a rail): no figures"

@@ -20,7 +20,7 @@ twice inside each MIM taken out.
 
 ```
             VDD ──────────┬──────────────────────────────┬──────────────────────────
-                        R_CG 380                       R_CS 98               vgsf (VDD - 0.4 V)
+                        R_CG 380                       R_CS 96               vgsf (VDD - 0.4 V)
                           │ outcg ── C_F ──┬─ SF_P ──► OUTP │ outcs ── C_F ──┬─ SF_N ──► OUTN
              VDD ──┤ M_CGC (lvt cascode)  R_G      vcas ──┤ M_CC            R_G
             vgcg ──┤ M_CG (lvt, 0.85 mA)                    │

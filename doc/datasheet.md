@@ -5,11 +5,13 @@ single-ended 50 ohm antenna input and gives a differential output that drives th
 passive mixer. It is made for a duty-cycled receiver at 433, 868 and 915 MHz on an industrial
 wireless sensor chip, so it wakes from power-down within a fraction of a microsecond.
 
-A common-gate stage sets the input match and drives OUTP. A cascoded common-source stage, coupled
-to the input through a MIM capacitor, drives OUTN in antiphase. The common-gate stage's channel
+A common-gate stage under a cascode sets the input match and drives OUTP. A cascoded
+common-source stage, coupled to the input through a MIM capacitor, drives OUTN in antiphase. The common-gate stage's channel
 noise reaches both outputs in phase, so it cancels in OUTP − OUTN. The two paths balance when
 Gm·R_CS equals R_CG/Rs, and a 4-bit array of poly resistors in the common-source stage's source
-trims Gm so that they do on every die. Two source followers drive the load. A cascode current
+trims Gm so that they do on every die. Two source followers drive the load. Each output's current
+sink takes its gate from the opposite drain, so it adds its gain to the follower's and the output
+stage's own noise falls; each output then carries a part of both paths. A cascode current
 mirror fed from a 50 uA reference biases the stages, and power-down switches with a timed
 fast-start wake them.
 
@@ -17,10 +19,11 @@ fast-start wake them.
 
 ```
             VDD ────────┬──────────────────────────────┬─────────────────────────────
-                      R_CG                           R_CS
+                      R_CG                           R_CS                 vgsf
                         │ outcg ── C_F ── SF_P ──► OUTP │ outcs ── C_F ── SF_N ──► OUTN
-            vgcg ──┤ M_CG (common gate)      vcas ──┤ M_CC (cascode)
-                        │                               │
+              VDD ──┤ M_CGC (cascode)        vcas ──┤ M_CC (cascode)
+            vgcg ──┤ M_CG (common gate)              │
+                        │ outcg ── C_X ── sink of OUTN  │ outcs ── C_X ── sink of OUTP
   RFIN ───────┬─────────┴──── C_C ──── gcs ──┤ M_CS (common source)
   (pad)     R_SRC                 R_B ← vbcs            │ src
               │                      lna_degen: 8 base units on EN, 1, 2, 4, 8 units on TRIM0..3
@@ -29,7 +32,8 @@ fast-start wake them.
   EN ───► lna_pd: enable buffer, bias pull-ups and pull-downs, CS-gate fast-start timer
 ```
 
-The core (M_CG, M_CS with its cascode and array, and both followers) is a drawn layout. The bias
+The core (M_CG with its cascode, M_CS with its cascode and array, and both followers with their
+sinks) is a drawn layout. The bias
 and power-down blocks are schematics placed beside it.
 
 ## Pins
