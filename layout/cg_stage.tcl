@@ -297,7 +297,7 @@ proc cg_stage::stage {cell} {
     set rb [+ $top_strap_high 1.0]
     set rsrc_x [- $rfin_right 6.0]
     set rcg_x [+ $cx 0.5]
-    set rcg [place sky130_fd_pr__res_generic_po rcg $rcg_x $rb w 6 l 45.2 guard 0]
+    set rcg [place sky130_fd_pr__res_generic_po rcg $rcg_x $rb w 6 l 49.4 guard 0]
     set rsrc [place sky130_fd_pr__res_generic_po rsrc $rsrc_x $rb w 6 l 66 guard 0]
     set head_cuts [cuts [- 6.0 0.16]]
     if {[+ $rcg_x 6.5] > [- $rsrc_x 0.5]} {
@@ -479,7 +479,7 @@ proc cg_stage::load_resistor {cell} {
     begin_cell $cell
 
     set rcs_width 30.0
-    set rcs_length 57.6
+    set rcs_length 63.6
     set ry 0.5
     set rcs [place sky130_fd_pr__res_generic_po rcs 0 $ry w $rcs_width l $rcs_length guard 0]
     set top [lindex $rcs 3]

@@ -210,7 +210,7 @@ proc core::build {} {
     puts "core_area_um2 = [format %.0f [* $width $top]]"
 
     # vdd strap along the top, the whole strap the pin
-    set pad_side 9.6
+    set pad_side 10.2
     rect metal3 0 $vdd_y1 $width $top
     lassign [at xcg vdd] x1 y1 x2 y2
     set rcg_tap [via_ohm via2 [+ $x1 0.5] [+ $y1 0.3] [- $x2 0.5] [- $y2 0.3]]

@@ -20,7 +20,7 @@ XMCC outcg vdd dcg vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8
 * 0.33 V at ss_cold, 0.38 V at ss_hot: the cascode keeps 0.29 V over Vdsat at ss_hot
 * same resistor type as R_CS, so the balance holds over corners
 * heads: 2 x sw_rcp1 over 17 contacts a head
-XRCG vdd outcg sky130_fd_pr__res_generic_po W=6 L=45.2 r={2*sw_rcp1/17}
+XRCG vdd outcg sky130_fd_pr__res_generic_po W=6 L=49.4 r={2*sw_rcp1/17}
 
 * R_SRC: DC return, 547 ohm, noise term about Rs/R_SRC = 0.09
 * more would lift RFIN and vgcg past the feed leg's headroom at ss_cold

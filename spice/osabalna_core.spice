@@ -8,5 +8,5 @@ XSFP vdd vss outcg outp outn vbsf vgsf lna_sf
 XSFN vdd vss outcs outn outp vbsf vgsf lna_sf
 
 * outcs pad to vdd: the CG's drain, under its cascode, lags the CS's without it
-XCPAD outcs vdd sky130_fd_pr__cap_mim_m3_1 W=9.6 L=9.6
+XCPAD outcs vdd sky130_fd_pr__cap_mim_m3_1 W=10.2 L=10.2
 .ends osabalna_core
