@@ -8,11 +8,11 @@
 * code windows: the codes the trim search chooses at 1.8 V and 27 C, by process and passives
 * From 50 mismatch samples of each pairing; an end that fewer than 5 of them took gets one
 * more code. The benches judge gain, noise and S11 over their corner's window.
-* code window: tt typ 3 to 9
-* code window: ss high 7 to 11
+* code window: tt typ 5 to 9
+* code window: ss high 7 to 12
 * code window: ss low 3 to 9
-* code window: ff low 3 to 6
-* code window: ff high 5 to 12
+* code window: ff low 2 to 8
+* code window: ff high 6 to 13
 
 * unit: 33 ohm at tt, gm·Rdeg about 0.21 at c_nom
 * resistor W = 16 um: 47 contacts a head keep the heads at 6.2 ohm, a fifth of the unit
