@@ -1387,3 +1387,95 @@ each end.
 - Left open: the NF and S11 rows at the crossings were missed before and stay missed, 0.02 and
   0.07 dB further. A CG with more output resistance (entries 49 and 50) would take the cause
   away, and the replica could then copy the array's unit again.
+
+## The merged design: CG cascode, cross-driven sinks, c_nom 6
+
+### 71. The merged design balanced again, and its windows
+- Seen: with the CG's cascode (entries 57 to 62) and the cross-driven sinks (entries 63 to 65)
+  together, and no outcs pad, the CG's drain lagged the CS's by 19.5 ps at worst over the tt
+  window, and the typical die balanced near code 4.8 (ac at tt on the merged extraction, without
+  the pad and with it at 10 um).
+- First balance: the outcs pad back at 9.6 um and R_CS 60.2 um: 0.005 dB at code 4 at tt. The
+  dies then chose codes 3 to 5 at tt and at ss with low passives (50 samples a pairing), and the
+  16 ends (`make range-short`) met every limit but NF at ss_low_hot_1v62: 4.523 dB at code 3,
+  4.481 dB at code 4 (commits b953233 and 2689add). NF there falls 0.03 to 0.05 dB a code.
+- Cause: at the balance Gm·R_CS is fixed, so a shorter R_CS asks for a larger Gm and so less
+  Rdeg: the Rdeg term falls with Rdeg, and the R_CS term as 1/R_CS at a fixed Gm·R_CS. The dies
+  ran low in the range, at the most degeneration.
+- Fix, in two steps: c_nom = 6 with R_CS 57.6 um, the CS replica copying Rdeg(6) (one array unit
+  at 0.35 of its width, W = 5.6 um, 16 contacts a head, its switch 35 um); then R_CG and R_CS both
+  9 % longer (45.2 to 49.4 um and 57.6 to 63.6 um, 380 to 414 ohm and 96 to 105 ohm), which
+  lowers both resistors' noise terms at the same balance, and the outcs pad at 10.2 um for the
+  drains' time constants. NF at ss_low_hot_1v62 at code 3: 4.557 dB after the first step, 4.465
+  dB after the second (`signoff sim signoff/crossings.toml noise --corner ss_low_hot_1v62`,
+  commits 4d966c0 and 73cbec4 before its pad and R_CS trim).
+- Headroom, biasdc `--schematic` at 1.62 V: at ss_hot the CS keeps 164 mV and its cascode 143 mV
+  over Vdsat, the CG 147 mV and its cascode 266 mV, the least bias cascode 64 mV; at ss_cold 190,
+  318, 214 and 409 mV, the least bias cascode 133 mV. vgcg 1.246 V at ss_cold.
+- The CG's current moves 5.9 % at ss_hot and 6.5 % at ss_cold from 1.62 to 1.98 V (biasdc
+  dep_cg_pct), against 2.9 to 3.2 % for its replica's leg: its cascode's gate is VDD, so the
+  CG's drain follows the supply, and its short channel passes that on. Every bias leg stays within
+  3.2 %. The rows at both supplies carry the effect.
+- Balance at tt on commit 73cbec4 (ac at tt): 0.009 dB at code 6; tau_diff from +2.42 ps at
+  code 3 to -1.25 ps at code 9. Power at tt 23.24 mW. At ss_hot RFIN carries 1.90 to 2.06 pF at
+  915 MHz over the 16 codes with Rin 64.1 to 65.7 ohm (sparam), against 2.41 pF and 58 ohm before.
+- Windows, from `signoff sim CONFIG trim --corner C --samples 50` at each pairing on that commit,
+  by the rule of entry 52 (commit 73cbec4; the windows went in with eb49fa1):
+
+  | pairing | run at | codes chosen (dies) | window |
+  |---|---|---|---|
+  | tt, typical | tt | 5 (16), 6 (20), 7 (13), 8 (1) | 5 to 9 |
+  | ss, high | ss_hot | 7 (5), 8 (19), 9 (14), 10 (11), 11 (1) | 7 to 12 |
+  | ss, low | ss_low_hot_1v62 | 4 (3), 5 (17), 6 (17), 7 (12), 8 (1) | 3 to 9 |
+  | ff, low | ff_hot | 3 (3), 4 (19), 5 (16), 6 (11), 7 (1) | 2 to 8 |
+  | ff, high | ff_high_hot_1v62 | 7 (2), 8 (13), 9 (18), 10 (6), 11 (9), 12 (2) | 6 to 13 |
+
+  The windows are wider than before: each output now carries both drains, so a code moves the
+  outputs about 0.28 as far as the drains, while a die's mismatch between the two output stages
+  moves them one to one.
+- The whole range on commit eb49fa1 with these windows (`make range-short`), each figure the worst
+  over the end's window, with its code:
+
+  | end | gain dB | NF dB | S11 dB |
+  |---|---|---|---|
+  | ff_high_cold_1v62 | 24.09 (6) | 2.527 (6) | -9.610 (13) |
+  | ff_high_cold_1v98 | 24.74 (6) | 2.488 (6) | -9.872 (13) |
+  | ff_high_hot_1v62 | 23.13 (6) | 3.796 (6) | -8.415 (13) |
+  | ff_high_hot_1v98 | 23.82 (6) | 3.695 (6) | -8.745 (13) |
+  | ff_low_cold_1v62 | 21.91 (2) | 2.886 (2) | -10.069 (8) |
+  | ff_low_cold_1v98 | 22.52 (2) | 2.821 (2) | -10.304 (8) |
+  | ff_low_hot_1v62 | 20.93 (2) | 4.284 (2) | -8.923 (8) |
+  | ff_low_hot_1v98 (ff_hot) | 21.58 (2) | 4.156 (2) | -9.271 (8) |
+  | ss_high_cold_1v62 (ss_cold) | 24.40 (7) | 2.624 (7) | -9.981 (12) |
+  | ss_high_cold_1v98 | 24.87 (7) | 2.588 (7) | -10.193 (12) |
+  | ss_high_hot_1v62 (ss_hot) | 23.19 (7) | 3.942 (7) | -8.640 (12) |
+  | ss_high_hot_1v98 | 23.79 (7) | 3.855 (7) | -9.025 (12) |
+  | ss_low_cold_1v62 | 21.97 (3) | 2.993 (3) | -10.225 (9) |
+  | ss_low_cold_1v98 | 22.48 (3) | 2.925 (3) | -10.403 (9) |
+  | ss_low_hot_1v62 | 20.84 (3) | 4.469 (3) | -9.019 (9) |
+  | ss_low_hot_1v98 | 21.39 (3) | 4.338 (3) | -9.351 (9) |
+
+  Every limit holds at every end. The five corners of crossings.toml stay the worst: NF at
+  ss_low_hot_1v62, ss_low_hot_1v98 and ff_low_hot_1v62, the least gain at ss_low_hot_1v62 and
+  ff_low_hot_1v62, S11 at ff_high_hot_1v62 and ff_high_hot_1v98 (ss_high_hot_1v62 is the lock's
+  ss_hot). At the five lock corners NF is at most 4.156 dB (ff_hot) and S11 at most -8.640 dB
+  (ss_hot), inside the design's targets of 4.3 and -8.3 dB.
+
+### 72. The trim range at the outputs
+- Seen: the codesweep of the nominal die at 1.8 V and 27 C, moved by each die's own reading at
+  code 8 (entry 53's method), on commit eb49fa1 with the 50 samples a pairing of entry 71:
+
+  | pairing | nominal at 0, 6, 15 (dB) | dies about the nominal at 8 | room below 0 | room above 15 | largest step |
+  |---|---|---|---|---|---|
+  | tt, typical | +0.469, +0.009, -0.274 | -0.086 to +0.074 | 0.383 | 0.199 | 0.110 |
+  | ss, high | +0.687, +0.144, -0.193 | -0.084 to +0.066 | 0.604 | 0.128 | 0.129 |
+  | ss, low | +0.439, +0.001, -0.262 | -0.087 to +0.078 | 0.352 | 0.184 | 0.106 |
+  | ff, low | +0.318, -0.041, -0.258 | -0.091 to +0.072 | 0.228 | 0.186 | 0.088 |
+  | ff, high | +0.547, +0.131, -0.122 | -0.074 to +0.054 | 0.473 | 0.067 | 0.100 |
+
+- Cause: each output carries both drains, so the 16 codes span only 0.58 to 0.88 dB at the
+  outputs, and 0.4 dB at each end cannot hold at any pairing. Every step is at most 0.13 dB and
+  the sweeps are monotonic; the dies' whole spread at the outputs is about 0.17 dB.
+- Left open in signoff/pending: the range above the worst die at ff with high passives is 0.067 dB
+  at the outputs, 0.24 dB at the drains. A die beyond it would stop at code 15 with its excess
+  left as imbalance.
