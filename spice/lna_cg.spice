@@ -16,8 +16,9 @@ XMCG dcg vgcg rfin vss sky130_fd_pr__nfet_01v8_lvt W=200 L=0.15 nf=40
 XMCC outcg vdd dcg vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8
 + ad=6.6 as=8.05 pd=42.64 ps=53.22
 
-* R_CG: 380 ohm at tt, sets the CG path's gain for the balance at c_nom
-* 0.33 V at ss_cold, 0.38 V at ss_hot: the cascode keeps 0.29 V over Vdsat at ss_hot
+* R_CG: 414 ohm at tt, sets the CG path's gain for the balance at c_nom
+* longer than the balance alone needs, with R_CS: both resistors' noise terms fall
+* 0.35 V at 0.84 mA: the cascode keeps 0.27 V over Vdsat at ss_hot, 1.62 V
 * same resistor type as R_CS, so the balance holds over corners
 * heads: 2 x sw_rcp1 over 17 contacts a head
 XRCG vdd outcg sky130_fd_pr__res_generic_po W=6 L=49.4 r={2*sw_rcp1/17}

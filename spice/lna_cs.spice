@@ -21,8 +21,8 @@ XMCS dcs gcs src vss sky130_fd_pr__nfet_01v8 W=700 L=0.15 nf=200
 XMCC outcs vcas dcs vss sky130_fd_pr__nfet_01v8 W=500 L=0.15 nf=125
 + ad=83.08 as=83.08 pd=545.54 ps=545.54
 
-* R_CS: 96 ohm at tt balances the CG path at c_nom
-* 0.77 V at 8 mA: the cascode keeps 231 mV and the CS 169 mV out of triode at ss_hot, 1.62 V
+* R_CS: 105 ohm at tt balances the CG path at c_nom
+* 0.84 V at 8 mA: the cascode keeps 143 mV and the CS 164 mV out of triode at ss_hot, 1.62 V
 * heads: 2 x sw_rcp1 over 88 contacts a head
 XRCS vdd outcs sky130_fd_pr__res_generic_po W=30 L=63.6 r={2*sw_rcp1/88}
 .ends lna_cs

@@ -20,10 +20,10 @@ twice inside each MIM taken out.
 
 ```
             VDD ──────────┬──────────────────────────────┬──────────────────────────
-                        R_CG 380                       R_CS 96               vgsf (VDD - 0.4 V)
+                        R_CG 414                       R_CS 105              vgsf (VDD - 0.4 V)
                           │ outcg ── C_F ──┬─ SF_P ──► OUTP │ outcs ── C_F ──┬─ SF_N ──► OUTN
              VDD ──┤ M_CGC (lvt cascode)  R_G      vcas ──┤ M_CC            R_G
-            vgcg ──┤ M_CG (lvt, 0.85 mA)                    │
+            vgcg ──┤ M_CG (lvt, 0.8 mA)                     │
                           │ outcg ── C_X ── sink of OUTN    │ outcs ── C_X ── sink of OUTP
   RFIN ─────────┬─────────┴── C_C 15 pF ── gcs ──┤ M_CS (8 mA)      sinks 1.74 mA, gates from vbsf
   (pad)      R_SRC 547            R_B 20k ← vbcs            │ src
@@ -163,7 +163,7 @@ already holds.
 | outn | RF out | antiphase (CS path), same DC level as outp |
 | iref | analog in | 50 uA reference current into an NMOS diode; may stay on in power-down |
 | en | 1.8 V CMOS | high: active; low: power-down |
-| trim0..trim3 | 1.8 V CMOS | trim code = 8·trim3 + 4·trim2 + 2·trim1 + trim0; a higher code lowers Rdeg and raises OUTN; static during reception; c_nom = 4 |
+| trim0..trim3 | 1.8 V CMOS | trim code = 8·trim3 + 4·trim2 + 2·trim1 + trim0; a higher code lowers Rdeg and raises OUTN; static during reception; c_nom = 6 |
 
 `.subckt osabalna vdd vss rfin outp outn iref en trim0 trim1 trim2 trim3`
 
@@ -208,15 +208,16 @@ inside its window.
 
 | process | passives | corners | codes |
 |---|---|---|---|
-| tt | typical | tt | 3 to 7 |
-| ss | high | ss_hot, ss_cold | 4 to 7 |
-| ss | low | ss_low_hot_1v62, ss_low_hot_1v98 | 7 to 13 |
-| ff | low | ff_cold, ff_hot, ff_low_hot_1v62 | 4 to 8 |
-| ff | high | ff_high_hot_1v62, ff_high_hot_1v98 | 2 to 3 |
+| tt | typical | tt | 5 to 9 |
+| ss | high | ss_hot, ss_cold | 7 to 12 |
+| ss | low | ss_low_hot_1v62, ss_low_hot_1v98 | 3 to 9 |
+| ff | low | ff_cold, ff_hot, ff_low_hot_1v62 | 2 to 8 |
+| ff | high | ff_high_hot_1v62, ff_high_hot_1v98 | 6 to 13 |
 
 Each window holds the codes that 50 dies of its pairing chose, and one code more past an end that
-fewer than five of them took (design notes entry 56). The untrimmed default is c_nom = 4, where
-the typical die balances (0.01 dB at tt).
+fewer than five of them took (design notes entry 71). The untrimmed default is c_nom = 6, where
+the typical die balances (0.009 dB at tt). Each output carries a part of both drains, so the 16
+codes span only 0.58 to 0.88 dB at the outputs, in steps of at most 0.13 dB.
 
 Four planted faults, patches under `tests/cases/faults/` that signoff applies to a copy, show that
 the checks catch a slip: a CG replica wired to VSS (row s11), an enable inverter in lna_pd on the

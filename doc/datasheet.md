@@ -206,7 +206,7 @@ edge until the gain stays within 1 dB of its final value.
 ## Trim
 
 Each die gets its trim code once, on the production tester, and keeps it at every supply and
-temperature. Until it is trimmed, hold the TRIM pins at the nominal code c_nom = 4, at which the
+temperature. Until it is trimmed, hold the TRIM pins at the nominal code c_nom = 6, at which the
 typical corner balances by design (spice/lna_degen.spice states it).
 
 The code a die takes follows its process, its passives and its mismatch. spice/lna_degen.spice
@@ -215,14 +215,15 @@ of that pairing chose; the gain, noise figure and S11 rows are the worst over th
 
 | process | passives | codes |
 |---|---|---|
-| typical | typical | 3 to 7 |
-| slow | high | 4 to 7 |
-| slow | low | 7 to 13 |
-| fast | low | 4 to 8 |
-| fast | high | 2 to 3 |
+| typical | typical | 5 to 9 |
+| slow | high | 7 to 12 |
+| slow | low | 3 to 9 |
+| fast | low | 2 to 8 |
+| fast | high | 6 to 13 |
 
-At slow transistors with low resistors and capacitors the range above the worst die is short,
-about 0.25 dB; every one of the 50 dies there still trims within 0.25 dB.
+Each output carries a part of both paths, so the codes move the outputs' imbalance in fine steps,
+at most 0.13 dB, over 0.58 to 0.88 dB in all. At fast transistors with high resistors and
+capacitors the range above the most demanding of 50 dies is short, 0.067 dB at the outputs.
 
 The tester trims at 1.8 V and 27 C, with EN high, 50 uA into IREF, the source and loads above, and
 a small-signal 915 MHz tone at the input. Each reading sets the TRIM pins to one code and measures the
