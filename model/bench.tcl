@@ -46,7 +46,9 @@ namespace eval ::bench {
     variable tone_dbm -40
     variable edge_cycles 10
     # the fast-start ends 140 to 185 ns after EN; the final value is read after it
-    variable bias_window 230e-9
+    # At ss_hot the CS gate's release from the fast-start leaves a tail that R_B·C_C (300 ns)
+    # takes off: at 230 ns the drains' tone was still 0.77 dB short of its AC value.
+    variable bias_window 400e-9
     variable macro_window 300e-9
     variable model_window 3e-6
 

@@ -114,9 +114,10 @@ cells.spice holds the core as its annotated extraction. The rdeg row, on the cor
 
 The picture is drawn from the built GDS by `$PYTHON_EXE layout/plot_core.py
 build/layout/osabalna_core.gds doc/osabalna_core.png`, which marks the PNG as generated. The core measures
-589.2 x 188.1 um (0.111 mm²), as `make layout` prints it. From left to right: the P follower, the
-CG stage with R_CG and R_SRC, the ten C_C units, and the CS stage (cascode, CS as two mirrored
-halves, the 25-column array underneath) with R_CS and the N follower above it. Each follower's
+598.7 x 205.1 um (0.123 mm²), as `make layout` prints it. From left to right: the P follower, the
+CG stage (its cascode and the CG in one row) with R_CG and R_SRC, the ten C_C units, and the CS
+stage (cascode, CS as two mirrored halves, the 25-column array underneath) with R_CS, the outcs
+pad and the N follower above it. Each follower's
 cell holds the sink of the opposite output under its followers and that sink's C_X above them,
 beside the drain that drives it; the two sinks' drains cross to their outputs on met4 buses over
 the bottom edge. RFIN enters on the top edge between the P follower and the CG; VDD and VSS are
@@ -125,22 +126,26 @@ OUTN at its two ends on equal 98.6 um paths. C_C's bottom plates reach the CS ga
 no cut in the path, and every layer change of rfin, gcs and the C_F feeds is an array of at least
 3 x 3 cuts.
 
-| figure the layout script prints (make layout, CI run of 052738d) | value |
+| figure the layout script prints (make layout, CI run of a398dd4) | value |
 |---|---|
 | CS gate resistance, poly and contacts | 0.83 ohm |
 | CS gate resistance from C_C's plates | 1.24 ohm |
-| CG gate resistance, with its feed | 8.0 ohm |
-| cascode gate resistance | 3.8 ohm |
-| follower gate resistance, each | 5.2 ohm |
+| CG gate resistance, with its feed | 6.7 ohm |
+| CG cascode's gate resistance to VDD | 32.5 ohm |
+| CS cascode's gate resistance | 3.8 ohm |
+| follower gate resistance, each | 6.9 ohm |
+| sink gate resistance, each | 14.4 ohm |
 | src strap to each unit | 0.15 to 0.38 ohm |
 | head contacts: unit (16 um), R_CG and R_SRC (6 um), R_CS (30 um) | 47, 17, 88 |
 | outcg wire | 10 um |
 | outcs wire | 35 um |
-| RFIN strap, pin to the CG's tap | 0.45 ohm |
+| outcs pad | 10.2 x 10.2 um |
+| RFIN strap, pin to the CG's tap | 0.57 ohm |
 | RFIN, CG's tap to the CG and R_SRC | 0.23 ohm |
-| RFIN, CG's tap to C_C's top plates | 0.76 ohm |
+| RFIN, CG's tap to C_C's top plates | 0.88 ohm |
 | C_F feed, drain to C_F, each follower | 0.66 ohm |
-| VDD tap of R_CG, of R_CS | 0.012, 0.047 ohm |
+| C_X feed, drain to C_X, each follower | 0.78 ohm |
+| VDD tap of R_CG, of R_CS | 0.001, 0.061 ohm |
 | array's return to VSS | 0.002 ohm |
 
 Each head is written r={2*sw_rcp1/N} for N contacts a head, so it follows the kit's contact
