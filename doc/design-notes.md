@@ -1479,3 +1479,14 @@ each end.
 - Left open in signoff/pending: the range above the worst die at ff with high passives is 0.067 dB
   at the outputs, 0.24 dB at the drains. A die beyond it would stop at code 15 with its excess
   left as imbalance.
+
+### 73. The model bench's wake-up window was short at ss_hot
+- Seen: in the CI run of a398dd4 the model bench stopped at ss_hot: "wake_bias run: the drains'
+  tone ends -0.771 dB from its AC value; the window is too short". model_gain had no value there,
+  and the planted trim3 fault could not be judged, so both the spec and the faults group failed.
+  The other four corners read 0.0045 to 0.0148 dB. CI took 1,490 s.
+- Cause: the blocks' wake-up run read its final value 230 ns after EN. At ss_hot the CS gate's
+  release from the fast-start leaves a tail that R_B·C_C (300 ns) takes off, and the wake-up row
+  reads 146 ns there in the same run.
+- Fix: the window is 400 ns. `signoff sim signoff/osabalna.toml model --corner ss_hot` on the
+  extraction of ead9be1: model_gain 0.0303 dB, t_wake_blocks_ns 140.98, the wake_bias run 38.7 s.
