@@ -3,7 +3,7 @@ osabalna design review
 
 The findings of the plan's design reviews and the two cases of the second review of the first
 cut, each with the test or run that covers it and its state. R1 to R20 and the two cases give
-their state in the runs of cd078aa below; R21 to R37 give theirs in the CI run of 052738d on a
+their state in the runs of cd078aa below; R21 to R37 give theirs in the CI run of ead9be1 on a
 clean clone, on the honest netlist and over the code windows. "Schematic run" is
 ``signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=`` on commit cd078aa, and
 "extraction run" is the CI run of commit cd078aa on a clean clone (``make check``: the layout
@@ -168,25 +168,25 @@ low where only a figure's truth was.
      - high
      - C_C's plates join the CS gate plate on one metal; via arrays of at least 3 x 3 cuts on rfin, gcs and the C_F feeds; each series piece printed by the layout script and carried by ``layout/annotate.tcl``
      - row nf_915 on the annotated extraction; ``layout/tests/annotate.test``
-     - CS gate 1.243 ohm from C_C's plates, C_F feeds 0.659 ohm and the RFIN strap 0.451 ohm, all annotated (make layout); NF 4.464 dB at worst, ff_hot, over the window (CI run of 052738d); the design's own 4.3 dB target is missed, in ``signoff/pending``
+     - CS gate 1.243 ohm from C_C's plates, C_F feeds 0.659 ohm, C_X feeds 0.782 ohm and the RFIN strap 0.565 ohm, all annotated (make layout); NF 4.156 dB at worst, ff_hot, over the window, inside the design's own 4.3 dB (CI run of ead9be1)
    * - R22. The poly heads stood still while the kit's contact resistance moves
      - S11 at ss_hot -8.028 to -7.984 dB with heads that follow sw_rcp1
      - high
      - every head written r={2*sw_rcp1/N}, in spice/ and in the annotation
      - row s11 at ss_hot; row unit_resistance; ``layout/tests/annotate.test``
-     - heads on sw_rcp1 everywhere; S11 -8.192 dB at worst, ss_hot, over the window; unit_resistance 0.164 % (CI run of 052738d)
+     - heads on sw_rcp1 everywhere; S11 -8.640 dB at worst, ss_hot, over the window; unit_resistance 0.164 % (CI run of ead9be1)
    * - R23. Gain, NF and S11 were judged at the nominal code only
      - S11 at ss_hot -7.980 dB at code 6, a code its dies take
      - high
      - the ac, noise and sparam benches print the worst over the corner's code window; a row holds the trim bench's code inside it
      - rows gain_915, nf_915, s11 and code_window
-     - each corner's worst over its window; code_window met, every die inside its window, margin 0 at worst (CI run of 052738d)
+     - each corner's worst over its window; code_window met, every die inside its window, margin 0 at worst (CI run of ead9be1)
    * - R24. The crossings missed NF and S11, and the attempts were bias only
      - NF 4.69 dB at ss_low_hot, 4.52 dB at ff_hot_low_supply; S11 -7.58 dB at ff_high_hot
      - high
      - input capacitance and output-stage noise budgets; the crossings as rows of ``signoff/crossings.toml``, run by CI
      - rows of ``signoff/crossings.toml``; design notes on the attempts
-     - crossing_gain met, 16.96 dB; crossing_nf missed, 4.669 dB at ss_low_hot_1v62, and crossing_s11 missed, -7.618 dB at ff_high_hot_1v62, both pending with their attempts (CI run of 052738d, design notes 47 to 51 and 56)
+     - met: crossing_gain 20.84 dB, crossing_nf 4.469 dB at ss_low_hot_1v62, crossing_s11 -8.415 dB at ff_high_hot_1v62 (CI run of ead9be1), after the CG's cascode, the cross-driven sinks and c_nom 6 with R_CG and R_CS longer (design notes 57 to 65 and 71); the output stage's share at ss_low_hot_1v62 is 0.231 against 0.20, in ``signoff/pending``
    * - R25. The model's IIP3 was 4.5 dB optimistic
      - a cubic term of the wrong sign: +10.08 dBm at tt against +5.7 dBm from the transistors
      - medium
@@ -216,13 +216,13 @@ low where only a figure's truth was.
      - low
      - the overlap taken out in the annotation; the outcs pad sized again
      - row drain_time_constants; ``layout/tests/annotate.test``
-     - 635.5 fF out beside C_C, 125.3 fF beside each C_F; outcs pad 5.3 um; drain_time_constants -1.39 ps at tt (CI run of 052738d)
+     - 635.5 fF out beside C_C, 125.3 fF beside each C_F, 33.6 fF beside each C_X; outcs pad 10.2 um; drain_time_constants -1.25 ps at worst over the tt window (CI run of ead9be1)
    * - R30. CI took 36 min against the 30 it aims at
      - spec checks 1903 s, of which 250 trim samples about 15 min and the wake-up bench about 10 min a corner
      - medium
      - a CPU budget a bench, met where the figure's accuracy allows; the wake-up bench's own time limit
      - the CI run's time on a clean clone
-     - the CI run of 052738d on a clean clone took 17 min 20 s on 8 cores, the crossings configuration included; wake-up 423 to 441 s a run, P1dB 254 to 276 s, trim 6.7 to 9.8 s a sample (design notes 55)
+     - the CI run of ead9be1 on a clean clone took 29 min 45 s on 8 cores, the crossings configuration included, inside the 30 minutes with 15 s to spare; the bench times of design notes 55 were not measured again
    * - R31. One pending row claimed a tool fault that was not one
      - signoff labels a row schematic when any cell in its deck has no layout
      - low
@@ -234,7 +234,7 @@ low where only a figure's truth was.
      - high
      - a window for each pairing of process and passives, stated in ``spice/lna_degen.spice``; the trim range checked at each pairing
      - row code_window; ``benches/codesweep.sp``
-     - a window for each pairing (design notes 56); every die of the 50 at each pairing trims in range, but at ss with low passives the range above the worst die is about 0.25 dB against 0.4 dB: in ``signoff/pending``
+     - a window for each pairing (design notes 71); every die of the 50 at each pairing trims in range; each output now carries both drains, so the 16 codes span 0.58 to 0.88 dB at the outputs and 0.4 dB at each end cannot hold: 0.067 dB above the worst die at ff with high passives, in ``signoff/pending`` (design notes 72)
    * - R33. C_C over the CS would add back input capacitance
      - over met1 about +170 fF at RFIN
      - medium
@@ -246,13 +246,13 @@ low where only a figure's truth was.
      - medium
      - junction geometry and wire-load estimates in ``spice/lna_bias.spice`` and ``spice/lna_pd.spice``; drawable res_high_po widths
      - rows s11 and nf_915
-     - junctions and wire loads in both blocks, drawable widths, fast-start switches 20 um each (design notes 45, 46); S11 -8.192 dB at ss_hot, NF 4.464 dB at ff_hot (CI run of 052738d)
+     - junctions and wire loads in both blocks, drawable widths, fast-start switches 20 um each (design notes 45, 46); S11 -8.640 dB at ss_hot, NF 4.156 dB at ff_hot (CI run of ead9be1)
    * - R35. The crossings missed the worst point of the range for S11
      - ff, high passives, 85 C, 1.62 V run nowhere, about -7.5 dB
      - high
      - ``make crossings`` runs ac, noise and sparam at all 16 combinations; the worst become the corners of ``signoff/crossings.toml``
      - rows of ``signoff/crossings.toml``
-     - 16 ends run by ``make crossings``; the five worst are the corners of ``signoff/crossings.toml``, run by CI (design notes 56)
+     - 16 ends run by ``make crossings``; the five worst are the corners of ``signoff/crossings.toml``, run by CI, all met (design notes 71)
    * - R36. Planted circuit faults would stop reaching the simulated netlist once the macro is drawn
      - a patched schematic of a drawn block changes no simulated device
      - medium

@@ -35,10 +35,10 @@ twice inside each MIM taken out.
 
 ## Results
 
-Two runs of commit 052738d give the figures below. The extraction run is the CI run on a clean
+Two runs of commit ead9be1 give the figures below. The extraction run is the CI run on a clean
 clone (`.ci/run`, which runs `make check`: the layout and the model built from source, the tests,
 then `signoff run` of `signoff/osabalna_core.toml`, `signoff/osabalna.toml` and
-`signoff/crossings.toml`), 17 min 20 s on 8 cores. The schematic run is `signoff run
+`signoff/crossings.toml`), 29 min 45 s on 8 cores. The schematic run is `signoff run
 signoff/osabalna.toml -D core_layout= -D core_netlist=` on the same commit. The corner columns are
 the extraction run's. Gain, NF and S11 are each the worst over the corner's code window, the trim
 rows run 50 mismatch samples at each of the five corners, and the margin is the extraction's worst
@@ -47,40 +47,41 @@ tools/results_table.tcl SCHEMATIC_RUN EXTRACTION_RUN` from the two run folders.
 
 | row | limit | unit | schematic, worst | tt | ss_hot | ss_cold | ff_cold | ff_hot | samples | extraction, worst | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| gain_915 | at least 11 | dB | 18.22 at ff_hot | 18.84 | 19.03 | 20.3 | 18.77 | 17.5 |  | 17.5 at ff_hot | 6.498 | met on the schematic |
-| nf_915 | at most 4.5 | dB | 4.057 at ff_hot | 3.671 | 4.217 | 2.782 | 3.008 | 4.464 |  | 4.464 at ff_hot | 0.03575 | met on the schematic |
-| s11 | at most -8 | dB | -9.187 at ss_hot | -8.703 | -8.192 | -8.617 | -9.017 | -8.728 |  | -8.192 at ss_hot | 0.1919 | met on the schematic |
-| imbalance_trimmed | at most 1 | dB | 0.3497 at ss_hot sample 21 |  |  |  |  |  | 0.0006226 to 0.4169 (250) | 0.4169 at ss_hot sample 24 | 0.5831 | met on the schematic |
-| phase | at least 175, at most 185 | deg | 183.3 at ss_hot sample 23 |  |  |  |  |  | 179.5 to 182.4 (250) | 182.4 at ss_hot sample 30 | 2.626 | met on the schematic |
-| imbalance_pretrim | no limit | dB | 0.1637 at tt sample 1 |  |  |  |  |  | 0.0008925 to 0.6146 (250) | 0.1193 at tt sample 1 |  | measured on the schematic (stretch) |
-| ip1db | at least -18 | dBm | -12.85 at ss_hot | -8.679 | -11.65 | -9.748 | -7.769 | -10.55 |  | -11.65 at ss_hot | 6.35 | met on the schematic |
-| wakeup | at most 500 | ns | 135.5 at ss_hot | 64.48 | 124.6 | 77.6 | 60.11 | 57.92 |  | 124.6 at ss_hot | 375.4 | met on the schematic |
-| power | at most 25 | mW | 24.23 at tt | 24.03 |  |  |  |  |  | 24.03 at tt | 0.9658 | met on the schematic |
-| pd_current | at most 1 | uA | 0.08319 at ff_hot |  |  |  |  | 0.08977 |  | 0.08977 at ff_hot | 0.9102 | met on the schematic (stretch) |
-| nf_915_typical | at most 3.5 | dB | 3.311 at tt | 3.671 |  |  |  |  |  | 3.671 at tt | -0.1713 | missed on the schematic (stretch) |
-| function_tt | at least 11 | dB | 19.77 at tt | 18.95 |  |  |  |  |  | 18.95 at tt | 7.954 | met on the schematic |
-| function | at least 11 | dB | 18.22 at ff_hot | 18.95 | 19.02 | 20.28 | 18.76 | 17.49 |  | 17.49 at ff_hot | 6.488 | met on the schematic |
-| model_gain | at most 0.5 | dB |  | 0.0082 | 0.0105 | 0.0054 | 0.0055 | 0.0095 |  | 0.0105 at ss_hot | 0.4895 | met on the schematic |
-| model_iip3 | no limit | dBm |  | 7.51 | -0.564 | 8.618 | 6.614 | 1.699 |  | 7.51 at tt |  | measured on the schematic (stretch) |
-| load_on | at least 100 | mV | 302 at ss_cold | 669.2 | 486.7 | 301.1 | 839.9 | 1035 |  | 301.1 at ss_cold | 201.1 | met on the schematic |
-| drain_time_constants | at least -5, at most 5 | ps | -5.691 at tt | -1.39 |  |  |  |  |  | -1.39 at tt | 3.61 | met on the schematic |
-| unit_resistance | at least -2, at most 2 | % | 0.02268 at tt | 0.1641 |  |  |  |  |  | 0.1641 at tt | 1.836 | met |
-| code_window | at least 0 | codes | -1 at tt sample 12 |  |  |  |  |  | 0 to 2 (250) | 0 at tt sample 3 | 0 | met on the schematic |
-| pd_current_corners | at most 1 | uA | 0.08319 at ff_hot | 0.006925 | 0.01346 | 0.001787 | 0.003198 | 0.08977 |  | 0.08977 at ff_hot | 0.9102 | met on the schematic |
+| gain_915 | at least 11 | dB | 22.52 at ff_hot | 23.04 | 23.19 | 24.4 | 22.52 | 21.58 |  | 21.58 at ff_hot | 10.58 | met on the schematic |
+| nf_915 | at most 4.5 | dB | 3.771 at ff_hot | 3.397 | 3.942 | 2.624 | 2.821 | 4.156 |  | 4.156 at ff_hot | 0.3443 | met on the schematic |
+| s11 | at most -8 | dB | -9.774 at ss_hot | -9.628 | -8.64 | -9.981 | -10.3 | -9.271 |  | -8.64 at ss_hot | 0.6402 | met on the schematic |
+| imbalance_trimmed | at most 1 | dB | 0.2154 at ss_hot sample 22 |  |  |  |  |  | 0.0002371 to 0.1286 (250) | 0.1286 at ss_hot sample 37 | 0.8714 | met on the schematic |
+| phase | at least 175, at most 185 | deg | 183.3 at ss_hot sample 2 |  |  |  |  |  | 179.6 to 180.9 (250) | 180.9 at ss_hot sample 16 | 4.081 | met on the schematic |
+| imbalance_pretrim | no limit | dB | 0.0279 at tt sample 1 |  |  |  |  |  | 0.0002109 to 0.3181 (250) | 0.02402 at tt sample 1 |  | measured on the schematic (stretch) |
+| ip1db | at least -18 | dBm | -15.76 at ss_hot | -12.49 | -14.94 | -13.9 | -11.85 | -13.78 |  | -14.94 at ss_hot | 3.065 | met on the schematic |
+| wakeup | at most 500 | ns | 318 at ss_hot | 115.8 | 146.4 | 153 | 97.27 | 93.99 |  | 153 at ss_cold | 347 | met on the schematic |
+| power | at most 25 | mW | 23.5 at tt | 23.24 |  |  |  |  |  | 23.24 at tt | 1.762 | met on the schematic |
+| pd_current | at most 1 | uA | 0.07614 at ff_hot |  |  |  |  | 0.08291 |  | 0.08291 at ff_hot | 0.9171 | met on the schematic (stretch) |
+| nf_915_typical | at most 3.5 | dB | 3.038 at tt | 3.397 |  |  |  |  |  | 3.397 at tt | 0.1028 | met on the schematic (stretch) |
+| function_tt | at least 11 | dB | 24.14 at tt | 23.13 |  |  |  |  |  | 23.13 at tt | 12.13 | met on the schematic |
+| function | at least 11 | dB | 22.96 at ff_hot | 23.13 | 23.08 | 24.28 | 22.91 | 22.01 |  | 22.01 at ff_hot | 11.01 | met on the schematic |
+| model_gain | at most 0.5 | dB |  | 0.0138 | 0.0303 | 0.0148 | 0.0045 | 0.0107 |  | 0.0303 at ss_hot | 0.4697 | met on the schematic |
+| model_iip3 | no limit | dBm |  | 10.56 | -5.06 | -3.844 | 4.448 | -2.92 |  | 10.56 at tt |  | measured on the schematic (stretch) |
+| load_on | at least 100 | mV | 293.6 at ss_cold | 651 | 475.4 | 298.8 | 814.4 | 998.3 |  | 298.8 at ss_cold | 198.8 | met on the schematic |
+| drain_time_constants | at least -5, at most 5 | ps | -23.08 at tt | -1.251 |  |  |  |  |  | -1.251 at tt | 3.749 | met on the schematic |
+| unit_resistance | at least -2, at most 2 | % | 0.02244 at tt | 0.1639 |  |  |  |  |  | 0.1639 at tt | 1.836 | met |
+| code_window | at least 0 | codes | -1 at tt sample 5 |  |  |  |  |  | 0 to 3 (250) | 0 at tt sample 2 | 0 | met on the schematic |
+| pd_current_corners | at most 1 | uA | 0.07614 at ff_hot | 0.007631 | 0.01355 | 0.002613 | 0.004019 | 0.08291 |  | 0.08291 at ff_hot | 0.9171 | met on the schematic |
 
-The extraction run gave SIGNOFF PASS for the core's configuration and for the whole macro's, and
-SIGNOFF OPEN for the crossings'. The core's covers DRC in Magic and KLayout, LVS, the extraction,
-the core's gain at 915 MHz at tt (judged on the layout) and the planted layout fault. The whole
-macro's covers every row above and the three planted circuit faults. The thinnest margins are NF
-at ff_hot (0.036 dB) and S11 at ss_hot (0.192 dB): the design's own targets of 4.3 dB and -8.3 dB
-are not met, and `signoff/pending` holds them as design_margin. The one stretch row missed is
-nf_915_typical, 3.671 dB against 3.5 dB at tt.
+The extraction run gave SIGNOFF PASS for the core's configuration, for the whole macro's and for
+the crossings'. The core's covers DRC in Magic and KLayout, LVS, the extraction, the core's gain
+at 915 MHz at tt (judged on the layout) and the planted layout fault. The whole macro's covers
+every row above and the three planted circuit faults. The thinnest margins are NF at ff_hot
+(0.344 dB) and S11 at ss_hot (0.640 dB), both inside the design's own targets of 4.3 dB and
+-8.3 dB. `signoff/pending` holds what the design still owes beyond the limits: the output
+stage's share of the noise factor (0.231 against 0.20), the input P1dB at ss_hot (-14.94 dBm
+against the -14 dBm target) and the trim range at the outputs.
 
-The schematic run fails drain_time_constants (-5.69 ps; the outcs pad is sized for the
-extraction) and code_window (the windows hold the codes the extracted dies choose). Its model
-bench stopped at ss_hot, where the schematic wakes more slowly than the bench's 230 ns bias
-window allows, so that run has no model figure there and could not judge the planted fault on
-model_gain; the extraction run judged both.
+The schematic run fails drain_time_constants (-23.1 ps: the outcs pad is sized for the
+extraction's drains) and code_window (4 of 250 dies outside: the windows hold the codes the
+extracted dies choose). Its model bench stopped at ss_hot, where the schematic wakes in 318 ns and
+the bench's 400 ns window leaves the drains' tone 0.83 dB short, so that run has no model figure
+there and could not judge the planted fault on model_gain; the extraction run judged both.
 
 The crossings' rows hold the specification's limits at the five worst of the 16 ends of process,
 supply, temperature and passives. Their table, as signoff wrote it in the same CI run
@@ -88,19 +89,19 @@ supply, temperature and passives. Their table, as signoff wrote it in the same C
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| voltage gain at 915 MHz, the least over the corner's code window | at least 11 | 16.964 | dB | ff_low_hot_1v62 | 16.964 | 18.699 | met on the schematic |
-| noise figure at 915 MHz, the greatest over the corner's code window | at most 4.5 | 4.6695 | dB | ss_low_hot_1v62 | 4.0851 | 4.6695 | missed on the schematic |
-| worst input reflection from 400 MHz to 1 GHz, the greatest over the corner's code window | at most -8 | -7.6185 | dB | ff_high_hot_1v62 | -9.1671 | -7.6185 | missed on the schematic |
+| voltage gain at 915 MHz, the least over the corner's code window | at least 11 | 20.84 | dB | ss_low_hot_1v62 | 20.84 | 23.817 | met on the schematic |
+| noise figure at 915 MHz, the greatest over the corner's code window | at most 4.5 | 4.4692 | dB | ss_low_hot_1v62 | 3.6946 | 4.4692 | met on the schematic |
+| worst input reflection from 400 MHz to 1 GHz, the greatest over the corner's code window | at most -8 | -8.4151 | dB | ff_high_hot_1v62 | -9.3509 | -8.4151 | met on the schematic |
 
-NF misses 4.5 dB at ss_low_hot_1v62 (4.669 dB), ff_low_hot_1v62 and ss_low_hot_1v98, and S11
-misses -8 dB at ff_high_hot_1v62 (-7.618 dB) and ff_high_hot_1v98. Both stand in
-`signoff/pending` with their attempts (design notes, entries 32, 33, 46 to 51 and 56); the
-figures at all 16 ends are in entry 56.
+Every limit holds at all 16 ends (design notes entry 71 has the figures at each). The thinnest is
+NF at ss_low_hot_1v62, 0.031 dB inside 4.5 dB at code 3, the lowest code of its window.
 
-The Verilog-A model agrees with the extracted transistors within 0.0105 dB at 915 MHz at every
-corner (row model_gain, limit 0.5 dB), with each gain parameter fitted from one block alone. Its
-IIP3 runs from -0.56 dBm at ss_hot to 8.62 dBm at ss_cold (row model_iip3). doc/datasheet.md has
-every parameter at every corner.
+The Verilog-A model agrees with the extracted transistors within 0.0303 dB at 915 MHz at every
+corner (row model_gain, limit 0.5 dB). Each output carries a part of both drains, and the model
+composes each from the common-gate and the common-source paths, fitted from the blocks alone. Its
+IIP3 runs from -5.06 dBm at ss_hot to 10.56 dBm at tt (row model_iip3); the cubic term is still
+fitted from compression data, not from a two-tone run. doc/datasheet.md has every parameter at
+every corner.
 
 In the extraction run, signoff's status reads "on the schematic" and the netlist column of its
 values.csv reads "schematic" for every row whose bench holds the whole macro: lna_bias and lna_pd

@@ -1490,3 +1490,6 @@ each end.
   reads 146 ns there in the same run.
 - Fix: the window is 400 ns. `signoff sim signoff/osabalna.toml model --corner ss_hot` on the
   extraction of ead9be1: model_gain 0.0303 dB, t_wake_blocks_ns 140.98, the wake_bias run 38.7 s.
+- Left open: the schematic run of ead9be1 wakes in 318 ns at ss_hot (146 ns on the extraction),
+  past the 300 ns budget though inside the 500 ns row, and its model bench still stops there at
+  400 ns (-0.832 dB). Why the schematic's tail is so much longer was not traced.
