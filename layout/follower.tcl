@@ -25,6 +25,25 @@ proc follower_draw {cell} {
             [expr {round($x0 * 200)}] [expr {round($y0 * 200)}]
     }}
 
+    # high_po in five series segments about (x, y): the generator's segments sit at
+    # -2.34 + 1.17 i, its end pads at +-(8.195 .. 10.3); the first link on the side given
+    set serpentine {{name x y w l n first} {
+        upvar 1 place place rect rect
+        apply $place [expr {$x - 3.25}] [expr {$y - 10.895}]
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name \
+            w $w l $l nx $n guard 1 full_metal 1
+        set top [list [expr {$y + 8.195}] [expr {$y + 10.3}]]
+        set bottom [list [expr {$y - 10.3}] [expr {$y - 8.195}]]
+        set sides [expr {$first eq "top" ? [list $top $bottom] : [list $bottom $top]}]
+        for {set i 0} {$i < $n - 1} {incr i} {
+            lassign [lindex $sides [expr {$i % 2}]] y0 y1
+            set xa [expr {$x - 2.34 + 1.17 * $i - 0.295}]
+            set xb [expr {$x - 2.34 + 1.17 * ($i + 1) + 0.295}]
+            apply $rect metal1 $xa $y0 $xb $y1
+        }
+        concat $top $bottom
+    }}
+
     # New cell
     if {[lsearch [cellname list allcells] $cell] >= 0} {
         error "follower_draw: cell $cell exists already"
@@ -142,7 +161,6 @@ proc follower_draw {cell} {
     apply $rect via1 [expr {$xs0 - 5.9}] [expr {$ys0 - 1.44}] [expr {$xs0 + 5.9}] [expr {$ys0 - 1.15}]
 
     # R_X beside the followers: five series segments, as R_G
-    # Generator geometry: segments at -2.34 + 1.17 i, end pads at +-(8.195 .. 10.3).
     # Its top sits under the followers' gate run to R_G; its ends are vbsf at the bottom left
     # and gx at the top right, beside the gx riser.
     set res_w 0.69
@@ -150,22 +168,8 @@ proc follower_draw {cell} {
     set res_n 5
     set xrx [expr {$follower_x1 + 4.86}]
     set yrx 17.6
-    apply $place [expr {$xrx - 3.25}] [expr {$yrx - 10.895}]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 XRX \
-        w $res_w l $res_l nx $res_n guard 1 full_metal 1
-    set xpad_top0 [expr {$yrx + 8.195}]
-    set xpad_top1 [expr {$yrx + 10.3}]
-    set xpad_bot0 [expr {$yrx - 10.3}]
-    set xpad_bot1 [expr {$yrx - 8.195}]
-    for {set i 0} {$i < $res_n - 1} {incr i} {
-        set xa [expr {$xrx - 2.34 + 1.17 * $i - 0.295}]
-        set xb [expr {$xrx - 2.34 + 1.17 * ($i + 1) + 0.295}]
-        if {$i % 2} {
-            apply $rect metal1 $xa $xpad_bot0 $xb $xpad_bot1
-        } else {
-            apply $rect metal1 $xa $xpad_top0 $xb $xpad_top1
-        }
-    }
+    lassign [apply $serpentine XRX $xrx $yrx $res_w $res_l $res_n top] \
+        xpad_top0 xpad_top1 xpad_bot0 xpad_bot1
 
     # R_X end to vbsf
     set xb0 [expr {$xrx - 2.34}]
@@ -196,22 +200,8 @@ proc follower_draw {cell} {
     set width [expr {$cap_x1 + 29.46}]
 
     # R_G in five series segments, as R_X
-    apply $place [expr {$xr - 3.25}] [expr {$yr - 10.895}]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 XRG \
-        w $res_w l $res_l nx $res_n guard 1 full_metal 1
-    set pad_top0 [expr {$yr + 8.195}]
-    set pad_top1 [expr {$yr + 10.3}]
-    set pad_bot0 [expr {$yr - 10.3}]
-    set pad_bot1 [expr {$yr - 8.195}]
-    for {set i 0} {$i < $res_n - 1} {incr i} {
-        set xa [expr {$xr - 2.34 + 1.17 * $i - 0.295}]
-        set xb [expr {$xr - 2.34 + 1.17 * ($i + 1) + 0.295}]
-        if {$i % 2} {
-            apply $rect metal1 $xa $pad_top0 $xb $pad_top1
-        } else {
-            apply $rect metal1 $xa $pad_bot0 $xb $pad_bot1
-        }
-    }
+    lassign [apply $serpentine XRG $xr $yr $res_w $res_l $res_n bottom] \
+        pad_top0 pad_top1 pad_bot0 pad_bot1
 
     # R_G end to vgsf
     set xv [expr {$xr + 2.34}]
