@@ -127,7 +127,7 @@ OUTN at its two ends on equal 98.6 um paths. C_C's bottom plates reach the CS ga
 no cut in the path, and every layer change of rfin, gcs and the C_F feeds is an array of at least
 3 x 3 cuts.
 
-| figure the layout script prints (make layout, CI run of a398dd4) | value |
+| figure the layout script prints (make layout, CI run of ead9be1) | value |
 |---|---|
 | CS gate resistance, poly and contacts | 0.83 ohm |
 | CS gate resistance from C_C's plates | 1.24 ohm |
