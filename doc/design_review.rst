@@ -3,7 +3,7 @@ osabalna design review
 
 The findings of the plan's design reviews and the two cases of the second review of the first
 cut, each with the test or run that covers it and its state. R1 to R20 and the two cases give
-their state in the runs of cd078aa below; R21 to R37 give theirs in the CI run of ead9be1 on a
+their state in the runs of cd078aa below; R21 to R38 give theirs in the CI run of ead9be1 on a
 clean clone, on the honest netlist and over the code windows. "Schematic run" is
 ``signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=`` on commit cd078aa, and
 "extraction run" is the CI run of commit cd078aa on a clean clone (``make check``: the layout
@@ -265,3 +265,9 @@ low where only a figure's truth was.
      - a CPU budget a bench, measured again on the macro's netlist
      - the CI run's time
      - open until the macro is drawn
+   * - R38. Wake-up figures named no trim code
+     - trimmed ss_hot dies at higher codes wake later
+     - low
+     - documents state c_nom = 6 and the amplitude measure
+     - row wakeup, ``benches/wakeup.sp`` at c_nom = 6
+     - documents only; no higher code is run

@@ -43,7 +43,9 @@ signoff/osabalna.toml -D core_layout= -D core_netlist=` on the same commit. The 
 the extraction run's. Gain, NF and S11 are each the worst over the corner's code window, the trim
 rows run 50 mismatch samples at each of the five corners, and the margin is the extraction's worst
 figure to its limit, negative where it misses. The table is written by `tclsh
-tools/results_table.tcl SCHEMATIC_RUN EXTRACTION_RUN` from the two run folders.
+tools/results_table.tcl SCHEMATIC_RUN EXTRACTION_RUN` from the two run folders, all but the words
+"at c_nom = 6" in the wakeup row, the code its bench runs at. The datasheet's Power-down and
+wake-up section tells what that code means for a trimmed die.
 
 | row | limit | unit | schematic, worst | tt | ss_hot | ss_cold | ff_cold | ff_hot | samples | extraction, worst | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -54,7 +56,7 @@ tools/results_table.tcl SCHEMATIC_RUN EXTRACTION_RUN` from the two run folders.
 | phase | at least 175, at most 185 | deg | 183.3 at ss_hot sample 2 |  |  |  |  |  | 179.6 to 180.9 (250) | 180.9 at ss_hot sample 16 | 4.081 | met on the schematic |
 | imbalance_pretrim | no limit | dB | 0.0279 at tt sample 1 |  |  |  |  |  | 0.0002109 to 0.3181 (250) | 0.02402 at tt sample 1 |  | measured on the schematic (stretch) |
 | ip1db | at least -18 | dBm | -15.76 at ss_hot | -12.49 | -14.94 | -13.9 | -11.85 | -13.78 |  | -14.94 at ss_hot | 3.065 | met on the schematic |
-| wakeup | at most 500 | ns | 318 at ss_hot | 115.8 | 146.4 | 153 | 97.27 | 93.99 |  | 153 at ss_cold | 347 | met on the schematic |
+| wakeup, at c_nom = 6 | at most 500 | ns | 318 at ss_hot | 115.8 | 146.4 | 153 | 97.27 | 93.99 |  | 153 at ss_cold | 347 | met on the schematic |
 | power | at most 25 | mW | 23.5 at tt | 23.24 |  |  |  |  |  | 23.24 at tt | 1.762 | met on the schematic |
 | pd_current | at most 1 | uA | 0.07614 at ff_hot |  |  |  |  | 0.08291 |  | 0.08291 at ff_hot | 0.9171 | met on the schematic (stretch) |
 | nf_915_typical | at most 3.5 | dB | 3.038 at tt | 3.397 |  |  |  |  |  | 3.397 at tt | 0.1028 | met on the schematic (stretch) |

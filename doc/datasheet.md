@@ -92,6 +92,12 @@ model. The tool reads the source from each bench's own cell file in the run, bec
 values file labels every row on the whole macro "schematic" even where the core was the
 extraction.
 
+The wakeup figures hold at c_nom = 6, the code at which the wakeup bench holds the TRIM pins at
+every corner. The bench measures the amplitude of the differential output against its amplitude
+3 us after the edge, with the source's tone held throughout. At ss_hot a die trimmed to a higher
+code wakes later, because the common-source gate recovers more slowly after the fast-start and
+dips the gain.
+
 <!-- figure-table begin -->
 Generated from the CI run of ead9be1 by `tclsh tools/figure_table.tcl "CI run of ead9be1" TREE doc/datasheet.md`, TREE being that run's project folder; do not edit by hand.
 
@@ -200,8 +206,13 @@ doc/osabalna_core.png shows the drawn core.
 With EN low, the bias lines go to their rails, the array's base units open and no DC path is left
 from VDD. Only leakage flows, and the reference current may keep flowing into IREF. When EN rises,
 the mirror comes up, the common-gate stage lifts RFIN to its DC level, and a fast-start holds the
-common-source gate at its bias until RFIN has settled. The wakeup row gives the time from the EN
-edge until the gain stays within 1 dB of its final value.
+common-source gate at its bias until RFIN has settled.
+
+The wakeup row gives the time from the EN edge until the amplitude of the differential output
+stays within 1 dB of its amplitude 3 us after the edge. The bench holds the source's tone
+throughout and the TRIM pins at c_nom = 6, so its figures hold at that code. At ss_hot a die
+trimmed to a higher code wakes later. Its common-source gate recovers more slowly once the
+fast-start releases it, and the gain dips while it does.
 
 ## Trim
 
