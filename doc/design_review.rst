@@ -1,12 +1,12 @@
 osabalna design review
 ======================
 
-The findings of the plan's design reviews and the two cases of the second review of the first
-cut, each with the test or run that covers it and its state. R1 to R20 and the two cases give
-their state in the runs of cd078aa below; R21 to R38 give theirs in the CI run of ead9be1 on a
-clean clone, on the honest netlist and over the code windows. "Schematic run" is
-``signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=`` on commit cd078aa, and
-"extraction run" is the CI run of commit cd078aa on a clean clone (``make check``: the layout
+The findings of the plan's design reviews, the two cases of the second review of the first cut and
+one later finding on the documents (R38), each with the test or run that covers it and its state. R1
+to R20 and the two cases give their state in the runs of cd078aa below; R21 to R38 give theirs in
+the CI run of ead9be1 on a clean clone, on the honest netlist and over the code windows. "Schematic
+run" is ``signoff run signoff/osabalna.toml -D core_layout= -D core_netlist=`` on commit cd078aa,
+and "extraction run" is the CI run of commit cd078aa on a clean clone (``make check``: the layout
 built from source, ``signoff run signoff/osabalna_core.toml`` and ``signoff run
 signoff/osabalna.toml``); "design run" is ``signoff sim`` of one bench, as the design notes say.
 Severity: high where a limit of the specification was at stake, medium where a design target was,

@@ -92,11 +92,9 @@ model. The tool reads the source from each bench's own cell file in the run, bec
 values file labels every row on the whole macro "schematic" even where the core was the
 extraction.
 
-The wakeup figures hold at c_nom = 6, the code at which the wakeup bench holds the TRIM pins at
-every corner. The bench measures the amplitude of the differential output against its amplitude
-3 us after the edge, with the source's tone held throughout. At ss_hot a die trimmed to a higher
-code wakes later, because the common-source gate recovers more slowly after the fast-start and
-dips the gain.
+The wakeup figures are measured at c_nom = 6, on the differential output's amplitude with the
+source held. At ss_hot a die at a higher code wakes later, because the common-source gate's slower
+recovery after the fast-start dips the gain (see Power-down and wake-up).
 
 <!-- figure-table begin -->
 Generated from the CI run of ead9be1 by `tclsh tools/figure_table.tcl "CI run of ead9be1" TREE doc/datasheet.md`, TREE being that run's project folder; do not edit by hand.
